@@ -1,0 +1,112 @@
+shifter_pos testbench
+* =============================================================================
+* shifter_pos.sp  PMOS Wilson mirror level shifter testbench
+* =============================================================================
+
+* bank use, supply pin on the higher of VPP and VRD at its lowest
+.param vlow = 2.375
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+
+* VDD is up first, VPP ramps from 0 V in 1 us
+Vdd       vdd        0          {vdd}
+Vpp       vpp        0          PWL(0 0 1u {vpp})
+Vlow      vlow       0          {vlow}
+
+* sense sources
+Vsdd      vdd        vdd_dut    0
+Vspp      vpp        vpp_dut    0
+
+* -----------------------------------------------------------------------------
+* Input drivers
+* -----------------------------------------------------------------------------
+
+Vstrobe   strobe_in  0          PULSE(0 {vdd} 5u 1n 1n 5u 20u)
+Vhigh     high_in    0          {vdd}
+
+Xbstrobe  strobe_in  0 0 vdd vdd strobe      sky130_fd_sc_hd__buf_2
+Xbstrlow  strobe_in  0 0 vdd vdd strobe_low  sky130_fd_sc_hd__buf_2
+Xbhigh    high_in    0 0 vdd vdd high        sky130_fd_sc_hd__buf_2
+Xblow     0          0 0 vdd vdd low         sky130_fd_sc_hd__buf_2
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+
+Xdut      strobe high low vdd_dut vpp_dut 0 qp shifter_pos
+
+* output stage gates, row load lumped at the drains
+XMPW      wl   qp   vpp  vpp  sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=8.7  as=8.7  pd=60.58 ps=60.58  $ MPW as in output_stage
+XMNW      wl   qp   0    0    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ MNW as in output_stage
+Cwl       wl   0    2p
+
+* -----------------------------------------------------------------------------
+* Parked copy, at work through the ramp
+* -----------------------------------------------------------------------------
+
+Xparked   low low high vdd vpp 0 qp_parked shifter_pos
+XMPWp     wlp  qp_parked  vpp  vpp  sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ MPW as in output_stage
+XMNWp     wlp  qp_parked  0    0    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ MNW as in output_stage
+Cwlp      wlp  0    2p
+
+* -----------------------------------------------------------------------------
+* Low-supply copy
+* -----------------------------------------------------------------------------
+
+Xlowsup   strobe_low high low vdd vlow 0 qp_low shifter_pos
+XMPL      inv_low  qp_low  vlow  vlow  sky130_fd_pr__pfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ light load of the bank use
+XMNL      inv_low  qp_low  0     0     sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ light load of the bank use
+
+* -----------------------------------------------------------------------------
+* Analysis and figures
+* -----------------------------------------------------------------------------
+
+.tran 0.1n 15u 0 10n
+
+* delay, QP falling to 1.4 V and rising to VPP/2
+.meas tran tfall      TRIG v(strobe) VAL={vdd/2} RISE=1 TD=4u  TARG v(qp) VAL=1.4     FALL=1 TD=4u
+.meas tran trise      TRIG v(strobe) VAL={vdd/2} FALL=1 TD=9u  TARG v(qp) VAL={vpp/2} RISE=1 TD=9u
+.meas tran delay_fall_ns  param='tfall*1e9'
+.meas tran delay_rise_ns  param='trise*1e9'
+
+* QP 10-90 %
+.meas tran efall      TRIG v(qp) VAL={0.9*vpp} FALL=1 TD=4u  TARG v(qp) VAL={0.1*vpp} FALL=1 TD=4u
+.meas tran erise      TRIG v(qp) VAL={0.1*vpp} RISE=1 TD=9u  TARG v(qp) VAL={0.9*vpp} RISE=1 TD=9u
+.meas tran edge_ns    param='max(efall,erise)*1e9'
+
+* static current, stop after the ramp, work, stop again
+.meas tran ipp_stop1  AVG i(Vspp) FROM=3u  TO=5u
+.meas tran ipp_work   AVG i(Vspp) FROM=8u  TO=10u
+.meas tran ipp_stop2  AVG i(Vspp) FROM=13u TO=15u
+.meas tran idd_stop1  AVG i(Vsdd) FROM=3u  TO=5u
+.meas tran idd_work   AVG i(Vsdd) FROM=8u  TO=10u
+.meas tran idd_stop2  AVG i(Vsdd) FROM=13u TO=15u
+.meas tran ivpp_static_na  param='max(max(abs(ipp_stop1),abs(ipp_work)),abs(ipp_stop2))*1e9'
+.meas tran ivdd_static_na  param='max(max(abs(idd_stop1),abs(idd_work)),abs(idd_stop2))*1e9'
+
+* QP during the ramp, stop copy against VPP, parked copy against HVGND
+.meas tran ramp_stop    MAX par('abs(v(vpp)-v(qp))')   FROM=0 TO=2u
+.meas tran ramp_parked  MAX par('abs(v(qp_parked))')   FROM=0 TO=2u
+.meas tran ramp_error_v param='max(ramp_stop,ramp_parked)'
+
+* low-supply copy, both edges to half supply
+.meas tran lfall      TRIG v(strobe_low) VAL={vdd/2} RISE=1 TD=4u  TARG v(qp_low) VAL={vlow/2} FALL=1 TD=4u
+.meas tran lrise      TRIG v(strobe_low) VAL={vdd/2} FALL=1 TD=9u  TARG v(qp_low) VAL={vlow/2} RISE=1 TD=9u
+.meas tran delay_low_supply_ns  param='max(lfall,lrise)*1e9'
+
+* HV device stress, gate to physical source and drain to source
+.meas tran gs_mp1     MAX par('v(vpp)-v(xdut.q1)')
+.meas tran gs_mn3     MAX par('v(qp)-min(v(xdut.q1),v(xdut.q3))')
+.meas tran gs_mp4     MAX par('v(vpp)-v(qp)')
+.meas tran gs_mp5     MAX par('v(vpp)-v(xdut.q2)')
+.meas tran gs_mno     MAX par('v(xdut.q2)')
+.meas tran ds_mn1     MAX par('abs(v(xdut.q3))')
+.meas tran ds_mn3     MAX par('abs(v(xdut.q1)-v(xdut.q3))')
+.meas tran ds_q2      MAX par('max(abs(v(xdut.q2)),abs(v(vpp)-v(xdut.q2)))')
+.meas tran ds_qp      MAX par('max(abs(v(qp)),abs(v(vpp)-v(qp)))')
+.meas tran vgs_max_v  param='max(max(max(gs_mp1,gs_mn3),max(gs_mp4,gs_mp5)),gs_mno)'
+.meas tran vds_max_v  param='max(max(max(ds_mn1,ds_mn3),max(ds_q2,ds_qp)),gs_mp1)'
+
+.end

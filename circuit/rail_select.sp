@@ -1,0 +1,24 @@
+* =============================================================================
+* rail_select.sp  Bank rail selector with its gate shifters
+* =============================================================================
+
+.subckt rail_select sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn
++ sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN VMID HVGND VTOP VBOT VISO
+
+* ---------------------------------------------------------------- VTOP gates
+* Supplied from VHI, so a VRD that leads or outlives VPP finds the VRD switch
+* off and the HVGND switch on.
+xtop_vpp VDD sel_top_vpp HVGND VDD VHI HVGND gate_top_vpp shifter_pos
+xtop_vrd VDD sel_top_vrd HVGND VDD VHI HVGND gate_top_vrd shifter_pos
+xtop_gnd VDD sel_top_gnd HVGND VDD VHI HVGND gate_top_gnd shifter_pos
+
+* ---------------------------------------------------------------- VISO and VBOT gates
+xiso_vpp VDD sel_iso_vpp HVGND VDD VPP HVGND gate_iso_vpp shifter_pos
+xbot_vnn VDD sel_bot_vnn HVGND VDD VPP VNN VMID HVGND gate_bot_vnn shifter_neg
+xbot_gnd VDD sel_bot_gnd HVGND VDD VPP VNN VMID HVGND gate_bot_gnd shifter_neg
+xiso_vnn VDD sel_iso_vnn HVGND VDD VPP VNN VMID HVGND gate_iso_vnn shifter_neg
+
+* ---------------------------------------------------------------- switches
+xswitch gate_top_vpp gate_top_vrd gate_top_gnd gate_iso_vpp gate_bot_vnn
++ gate_bot_gnd gate_iso_vnn VPP VRD VNN VMID HVGND VHI VTOP VBOT VISO rail_switch
+.ends rail_select

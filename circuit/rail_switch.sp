@@ -1,0 +1,187 @@
+* =============================================================================
+* rail_switch.sp  Bank switches for VTOP, VBOT and VISO
+* =============================================================================
+* Fingers are 20 um wide where a device has more than one. Junctions assume
+* 0.58 um shared diffusion stripes (ad = 0.29 W, pd = W + 0.58 nf).
+
+.subckt rail_switch sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn
++ sel_bot_gnd sel_iso_vnn VPP VRD VNN VMID HVGND VHI VTOP VBOT VISO
+
+* ---------------------------------------------------------------- VHI selector
+* 100 um carries the VTOP gate buffers' charge from VPP at |Vgs| = VPP - VRD
+xhi_vpp    VHI VRD VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
++ ad=29    as=29    pd=102.9  ps=102.9
+* 20 um only has to hold VHI while VRD leads VPP, when nothing switches
+xhi_vrd    VHI VPP VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1
++ ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* Twelve 30 x 30 um plates (about 22 pF) hold VHI within a few hundred mV
+* while the VRD switch gate, near 14 pC, is charged from it.
+xchi1  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi2  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi3  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi4  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi5  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi6  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi7  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi8  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi9  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi10 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi11 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi12 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------- VTOP from VPP
+* Two stages, 2/4 then 16/32 um, taper about 8 and 12 into the 560 um gate
+xtvpp_n1   top_vpp_mid  sel_top_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtvpp_p1   top_vpp_mid  sel_top_vpp  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Weak turn-on, strong turn-off: VTOP then moves in tens of ns and couples
+* less into VISO, while break-before-make keeps a fast open.
+xtvpp_n2   top_vpp_gate top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=1  l=2
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtvpp_p2   top_vpp_gate top_vpp_mid  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5
++ ad=9.28  as=9.28  pd=64.58  ps=64.58
+
+* 560 um keeps the leg near 12 Ohm at ss_hot with |Vgs| = VPP
+xtop_vpp   VTOP top_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 nf=28
++ ad=162.4 as=162.4 pd=576.24 ps=576.24
+
+* ---------------------------------------------------------------- VTOP from VRD
+* Two stages, 4/8 then 40/80 um, into about 5 pF of switch gate
+xtvrd_n1   top_vrd_mid  sel_top_vrd  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtvrd_p1   top_vrd_mid  sel_top_vrd  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+* weak turn-on, as for the VPP leg
+xtvrd_n2   top_vrd_gate top_vrd_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=2
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtvrd_p2   top_vrd_gate top_vrd_mid  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4
++ ad=23.2  as=23.2  pd=82.32  ps=82.32
+
+* |Vgs| is only VRD and the well sits at VHI, so the leg needs 1.4 mm (two
+* halves of 700 um) to stay near 13 Ohm at ss_hot.
+xtop_vrd_a VTOP top_vrd_gate VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=700 l=0.5 nf=35
++ ad=203   as=203   pd=720.3  ps=720.3
+xtop_vrd_b VTOP top_vrd_gate VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=700 l=0.5 nf=35
++ ad=203   as=203   pd=720.3  ps=720.3
+
+* ---------------------------------------------------------------- VTOP to HVGND
+* Three stages, so an asserted (HVGND) select drives the NMOS gate to VHI
+xtgnd_n1   top_gnd_mid1 sel_top_gnd  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtgnd_p1   top_gnd_mid1 sel_top_gnd  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtgnd_n2   top_gnd_mid2 top_gnd_mid1 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtgnd_p2   top_gnd_mid2 top_gnd_mid1 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+xtgnd_n3   top_gnd_gate top_gnd_mid2 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
++ ad=2.9   as=2.9   pd=20.58  ps=20.58
+* weak turn-on, as for the VPP leg
+xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* 200 um keeps the leg near 12 Ohm at ss_hot with Vgs = VHI
+xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10
++ ad=58    as=58    pd=205.8  ps=205.8
+
+* ---------------------------------------------------------------- VISO from VPP
+* Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate
+xivpp_n1   iso_vpp_mid  sel_iso_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xivpp_p1   iso_vpp_mid  sel_iso_vpp  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xivpp_n2   iso_vpp_gate iso_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5
++ ad=1.74  as=1.74  pd=12.58  ps=12.58
+xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
++ ad=3.48  as=3.48  pd=24.58  ps=24.58
+
+* 100 um each drives the 64 rows' isolation gates (about 6 pF) in a few ns.
+* The lower device's gate sits on VMID, so neither sees the whole span when
+* VISO is at VNN.
+xiso_vpp   iso_p iso_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
++ ad=29    as=29    pd=102.9  ps=102.9
+xiso_vmidp VISO  VMID         iso_p VPP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
++ ad=29    as=29    pd=102.9  ps=102.9
+
+* ---------------------------------------------------------------- VBOT from VNN
+* Buffer between HVGND and VNN, 2/4 then 10/20 um into the 200 um gate
+xbvnn_n1   bot_vnn_mid  sel_bot_vnn  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xbvnn_p1   bot_vnn_mid  sel_bot_vnn  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbvnn_n2   bot_vnn_gate bot_vnn_mid  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
++ ad=2.9   as=2.9   pd=20.58  ps=20.58
+* weak turn-on, as for the VTOP legs
+xbvnn_p2   bot_vnn_gate bot_vnn_mid  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+
+* 200 um keeps the leg near 12 Ohm at ss_hot with Vgs = -VNN
+xbot_vnn   VBOT bot_vnn_gate VNN VNN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10
++ ad=58    as=58    pd=205.8  ps=205.8
+
+* ---------------------------------------------------------------- VBOT to HVGND
+* Three stages, so an asserted (HVGND) select drives the PMOS gate to VNN
+xbgnd_n1   bot_gnd_mid1 sel_bot_gnd  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xbgnd_p1   bot_gnd_mid1 sel_bot_gnd  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbgnd_n2   bot_gnd_mid2 bot_gnd_mid1 VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbgnd_p2   bot_gnd_mid2 bot_gnd_mid1 HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+* weak turn-on, as for the VTOP legs
+xbgnd_n3   bot_gnd_gate bot_gnd_mid2 VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=1  l=2
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xbgnd_p3   bot_gnd_gate bot_gnd_mid2 HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5
++ ad=9.28  as=9.28  pd=64.58  ps=64.58
+
+* 560 um keeps the leg near 12 Ohm at ss_hot with |Vgs| = -VNN
+xbot_gnd   VBOT bot_gnd_gate HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 nf=28
++ ad=162.4 as=162.4 pd=576.24 ps=576.24
+
+* ---------------------------------------------------------------- VISO from VNN
+* Buffer between HVGND and VNN, 2/4 then 4/8 um into the 60 um gate
+xivnn_n1   iso_vnn_mid  sel_iso_vnn  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xivnn_p1   iso_vnn_mid  sel_iso_vnn  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xivnn_n2   iso_vnn_gate iso_vnn_mid  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+xivnn_p2   iso_vnn_gate iso_vnn_mid  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
++ ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* 60 um each roughly matches the PMOS pair's speed into the same 6 pF
+xiso_vnn   iso_n iso_vnn_gate VNN   VNN sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=3
++ ad=17.4  as=17.4  pd=61.74  ps=61.74
+xiso_vmidn VISO  VMID         iso_n VNN sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 nf=3
++ ad=17.4  as=17.4  pd=61.74  ps=61.74
+
+* ---------------------------------------------------------------- VISO decoupling
+* Twelve 30 x 30 um plates (about 22 pF) hold VISO while VTOP, VBOT and the
+* rows' word lines move under the 64 rows' isolation gates. Without them VISO
+* reached 5.7 V and -5.0 V.
+xciso1   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso2   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso3   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso4   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso5   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso6   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso7   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso8   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso9   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso10  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso11  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso12  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------- wells
+* VNN p-well (VBOT and VISO NMOS, negative buffers) estimated at 40 x 30 um,
+* inside a deep n-well at VPP of about 46 x 36 um. Areas are in m2 and the
+* junction capacitance sits beside each diode, as in output_stage.
+xdpw  VNN   VPP sky130_fd_pr__model__parasitic__diode_pw2dn area=1200p perim=140u
+cdpw  VNN   VPP 240f
+xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area=1660p perim=164u
+cdsub HVGND VPP 330f
+
+.ends rail_switch

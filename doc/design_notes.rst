@@ -1,0 +1,106 @@
+=========================================
+Word-Line Driver Macro: Design Notes
+=========================================
+
+Each note records a failure met while the blocks were designed, with its cause
+and the fix now in the netlist.
+
+1. shifter_pos
+==============
+
+1.1 Slow work edge at low supply
+--------------------------------
+
+With the current-cutting PMOS of the published Wilson shifter in series with
+the mirror diode, the input branch stacks two PMOS thresholds with body effect.
+With its supply pin at 2.375 V, as on the VHI node of the bank, the work edge
+took 1.18 us at tt. The cut device is now an NMOS gated by QP below the diode,
+so the branch needs one PMOS threshold, and the same edge takes 1.2 ns at tt
+and 1.9 ns at ss_cold.
+
+1.2 Nanoamperes from VPP at stop
+--------------------------------
+
+At stop the diode node settled in subthreshold and the mirror gain turned that
+tail into 4 to 6 nA from VPP at tt, decaying as 1/t. A weak PMOS gated by the
+mirror output now pulls the diode node to VPP at stop, and the current fell to
+84 pA.
+
+1.3 Input gate leakage
+----------------------
+
+At L = 0.15 um the 1.8 V input gate leaked 104 nA from VDD at ff_hot. Every
+input gate device is now 0.5 um long, which gives 17 pA at ff_hot.
+
+2. rail_switch and protect_bias
+===============================
+
+2.1 Deep n-well diodes in ngspice
+---------------------------------
+
+The kit's pw2dn and ps2dn junction models read area and perimeter in um2 and
+um for their capacitance, but their series resistance then falls near
+1e-12 Ohm. Roundoff across it appears as currents in steps of 2^-12 A
+(244 uA), in a DC sweep the current reads exactly zero, and a series
+resistor does not help because the node voltages themselves are disturbed.
+Given in m2 and m, the models are stable and keep their leakage, but their
+capacitance is scaled twice and vanishes. Every deep n-well diode is therefore
+given in m2, and its junction capacitance is added beside it as an estimate of
+0.2 fF/um2.
+
+2.2 VRD switch too narrow
+-------------------------
+
+At the planned 1.1 mm the VTOP leg from VRD came to about 16 Ohm at ss_hot,
+because its gate drive is only VRD. It is 1.4 mm (two halves of 700 um), which
+gives 12.2 Ohm.
+
+2.3 No substrate to n-well junction model
+-----------------------------------------
+
+The kit's model set has no diode for an n-well in the substrate. The bench
+models the 64 rows' n-wells on VTOP with the substrate to deep n-well junction,
+the nearest model.
+
+3. output_stage
+===============
+
+3.1 Aggregate rows out of the model's range
+-------------------------------------------
+
+The aggregate of 63 rows scales every width by 63, and a single 1.89 mm finger
+has no bin in the kit's model, so ngspice stopped with "could not find a valid
+modelname". Each device now has as many fingers as rows.
+
+2.4 VISO over- and undershoot
+-----------------------------
+
+In the first whole-macro run at tt, VISO reached 5.67 V when VTOP stepped from
+HVGND to VPP in 6 ns, and -5.0 V when VBOT stepped to VNN, because the 64 rows'
+isolation gates couple both rails into VISO. That put 5.67 V across the gate
+of MNWI, above the 5.5 V rating. Twelve MIM plates (about 22 pF) now hold VISO
+to HVGND, and the last buffer stage of each VTOP and VBOT switch has a weak
+turn-on device and a strong turn-off device, so the rails move in about 20 ns
+while break before make keeps a fast open. VISO now stays between -4.71 V and
+4.76 V at tt.
+
+4. sequencer
+============
+
+4.1 Ready after reset for a mode not requested
+----------------------------------------------
+
+The self-checking testbench found that the end of the reset walk raised ready
+without comparing the request or the strobe. With write requested through a
+reset, ready rose for one cycle with the idle outputs, and a strobe held high
+through a reset did not hold ready back. The walk now ends through the normal
+enable step with idle as its target, so ready rises only for the requested
+mode and only while the strobe is low.
+
+4.2 Reset pulse between clock edges
+-----------------------------------
+
+A reset pulse that spanned no clock edge cleared the enables, parks and ready
+but never started the walk, so the sequencer sat with ready low until the mode
+changed. The reset is now held in a flip-flop with an asynchronous set until
+the walk has started.

@@ -1,0 +1,171 @@
+=============================================
+Word-Line Driver Macro: Design Review Record
+=============================================
+
+1. Findings on the architecture
+===============================
+
+The architecture was reviewed against the specification before any circuit was
+drawn, by reading and hand calculation only. The table below gives each
+finding with its severity, the fix now in the design and the bench, row or test
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Write to read parks shifter_pos while VTOP is still at VPP, so MPW
+       charges WL with the strobe low. Erase mirrors it through MNE.
+     - serious
+     - Both shifters sit at stop between modes, and a shifter is parked only
+       after its own rail has reached HVGND (sequencer steps).
+     - function bench, hold windows of write to read, read to erase and erase
+       to write (rows function_typ, function), sequencer testbench park rules
+       (row sequencer_bench), planted fault sequencer_early_park
+   * - R2
+     - One isolated p-well at VNN puts 9.45 V from WL to the body of MNE and
+       MNWI in write.
+     - serious
+     - Two isolated p-wells in the deep n-well at VPP, one at VBOT (MNE,
+       MNWI) and one at VNN (shifter_neg mirror and cascodes).
+     - stress bench, body-source figure. The layout is not drawn yet.
+   * - R3
+     - The stacked VISO devices had no gate bias because VMID was missing
+       from the rail switch ports.
+     - moderate
+     - VMID is a port of rail_switch and rail_select.
+     - function bench netlist at every corner
+   * - R4
+     - With fewer negative shifters, VBOT and VISO switches share gates and
+       cannot break before make.
+     - moderate
+     - rail_select holds four shifter_pos and three shifter_neg, one per
+       switch gate.
+     - function bench, peak rail current printed
+   * - R5
+     - 1 uA through the shared bias at 9 V would be counted as 9 uW of
+       per-driver static power.
+     - moderate
+     - Static power sums the currents into the driver's own pins through 0 V
+       sense sources. The bias current has its own row.
+     - static and bias benches
+   * - R6
+     - A 9 MOhm divider with one capacitor to HVGND lags a 10 us VNN ramp,
+       so a cascode sees about 6.6 V gate-source.
+     - serious
+     - Compensated divider, with equal MIM capacitors from VMID to VPP and to
+       VNN.
+     - bias bench (ramp error), startup bench, stress over the startup run
+   * - R7
+     - With VDD absent every input leg is off, and with VPP last VMID sits
+       at VNN/2.
+     - serious
+     - Supported order: VDD first and last, rst_n low with the clock running,
+       then the high rails in any order. Each shifter holds its idle output
+       while a rail ramps.
+     - startup bench, six orders at 1 us and one at 100 us, peak supply
+       current printed, at every corner
+   * - R8
+     - An asynchronous reset in erase moves every rail select to idle at
+       once, so QN parks while VBOT is still at VNN.
+     - serious
+     - Reset drops the enables and the parks at once (both shifters at stop),
+       and the rail selects walk to idle through the clocked exit order.
+     - function bench, reset in erase with the strobe low and high, in write
+       with the strobe high and mid-change; sequencer testbench, random resets
+       in every mode and mid-change (row sequencer_bench), reset test (row
+       sequencer_reset)
+   * - R9
+     - VRD arriving before VPP forward-biases the VRD switch's source into an
+       n-well at VPP.
+     - serious
+     - The VRD switch's n-well is the higher of VPP and VRD (VHI), from a
+       two-PMOS selector.
+     - startup bench (VRD-to-VPP current), rail_switch bench
+   * - R10
+     - A bit-sliced read switches all 64 rows at once, so a 300 Ohm VRD leg
+       looks like 19 kOhm to each row.
+     - serious
+     - Each VTOP and VBOT leg under 15 Ohm at ss_hot, with tapered gate
+       buffers.
+     - edges bench with the other 63 rows live on the same strobe,
+       rail_switch bench leg resistances
+   * - R11
+     - A 2.5 kOhm pull-path ceiling gives a 20.5 ns edge in read at ss_hot.
+     - moderate
+     - Pull-path ceiling of 1.6 kOhm at ss_hot with the bank share included.
+     - edges bench at ss_hot
+   * - R12
+     - A delay model of input delay plus ln(10)RC reads about 40 % low in
+       read.
+     - serious
+     - The model adds the pull device's turn-on time and twice the wire's
+       Elmore delay.
+     - not built yet. The model and its row model_delay are pending.
+   * - R13
+     - Shifter_neg input PMOS in an n-well at VPP cannot turn on with 1.62 V
+       of gate drive.
+     - serious
+     - The 1.8 V gates and the shifter_neg input PMOS sit in an n-well at VDD.
+     - shifter_neg bench and edges bench in erase at ss_cold, stress bench
+       body-source figure
+
+2. Cases from the second review
+===============================
+
+A second reading of the architecture and the specification raised the cases
+below. The table gives the outcome of each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Fix
+     - Covered by
+   * - 1
+     - Leaves are checked one by one, so a drawn driver with QP and QN
+       swapped, or with its p-wells too close, would still pass.
+     - not built yet
+     - The complete drawn driver gets its own layout key and analog
+       configuration, with DRC, LVS and extraction, and its extracted
+       netlist is used in the driver benches.
+     - pending list (driver layout)
+   * - 2
+     - VRD before VPP: shifters at VPP = 0 V turn the VRD switch on and
+       the HVGND switch off, so WL follows VRD.
+     - fixed
+     - The three VTOP gate shifters and their buffers are supplied from VHI.
+     - startup bench (cycles 5 to 7 bring VRD first), rail_switch bench
+       figure vtop_vrd_first_v, planted fault vtop_gates_on_vpp
+   * - 3
+     - A mode request that changes during a change gets ready for the mode
+       no longer asked for.
+     - fixed
+     - At the enable step the sequencer compares the request with the mode
+       just set and, if they differ, starts the next change without raising
+       an enable or ready.
+     - function bench, erase requested and replaced by read 200 ns later;
+       sequencer testbench, requests during a change
+   * - 4
+     - Rail selects hold power-up values while the high rails arrive.
+     - fixed
+     - VDD, rst_n low and the clock must be present for one mode-change time
+       before any high rail starts to ramp. The enables and parks clear at
+       once on reset.
+     - startup bench, rails start 3 us after VDD
+   * - 5
+     - The delay rows measured only the work edge, so a slow return to HVGND
+       was never seen.
+     - fixed
+     - Each delay_*_ns figure is the worse of the two strobe edges, each to
+       90 % of its own transition, and delay_max_ns takes both.
+     - edges bench

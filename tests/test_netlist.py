@@ -1,0 +1,50 @@
+# =============================================================================
+# test_netlist.py  SPICE hierarchy reader
+# =============================================================================
+
+import os
+
+import pytest
+
+from wordline import netlist
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_flatten_names_and_nets():
+    subcircuits, top = netlist.read(os.path.join(CASES, "hierarchy.sp"))
+    devices = {d.name: d for d in netlist.flatten(subcircuits, top)}
+
+    assert sorted(devices) == ["xtop.x1.xn", "xtop.x1.xp", "xtop.x2.xn", "xtop.x2.xp"]
+    first_n = devices["xtop.x1.xn"]
+    assert (first_n.kind, first_n.drain, first_n.gate, first_n.source, first_n.body) == \
+        ("n", "xtop.mid", "input", "0", "0")
+    second_p = devices["xtop.x2.xp"]
+    assert (second_p.kind, second_p.drain, second_p.gate, second_p.source, second_p.body) == \
+        ("p", "output", "xtop.mid", "supply", "supply")
+
+
+def test_unknown_model_is_listed():
+    subcircuits, top = netlist.read(os.path.join(CASES, "hierarchy.sp"))
+    assert netlist.unknown_models(subcircuits, top) == ["sky130_fd_sc_hd__buf_2"]
+
+
+def test_port_count_mismatch_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\n.subckt two a b\nxn a b b b sky130_fd_pr__nfet_01v8\n.ends\n"
+                    "x1 n1 n2 n3 two\n.end\n")
+    subcircuits, top = netlist.read(str(deck))
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(subcircuits, top)
+
+
+def test_unterminated_subcircuit_fails(tmp_path):
+    deck = tmp_path / "open.sp"
+    deck.write_text("* open\n.subckt two a b\nxn a b b b sky130_fd_pr__nfet_01v8\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(str(deck))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(str(tmp_path / "absent.sp"))

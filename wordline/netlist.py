@@ -1,0 +1,160 @@
+# =============================================================================
+# netlist.py  SPICE hierarchy reader and MOS device flattener
+# =============================================================================
+
+import os
+import re
+from dataclasses import dataclass, field
+
+MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
+GLOBAL_NETS = {"0", "gnd"}
+
+
+class NetlistError(Exception):
+    pass
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list
+    model: str
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    instances: list = field(default_factory=list)
+
+
+@dataclass
+class Device:
+    name: str       # flattened instance name, as ngspice names it
+    kind: str       # "n" or "p"
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+# ---------------------------------------------------------------- reading
+
+def logical_lines(text):
+    """Join continuation lines and drop comments."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        for mark in (" $ ", " ; ", "\t$", "\t;"):
+            if mark in line:
+                line = line[: line.index(mark)].rstrip()
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("continuation line with nothing before it")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def read(path, skip_prefixes=(), root=None, _seen=None):
+    """Read a deck and its includes. Returns (subcircuits, top instances)."""
+    seen = _seen if _seen is not None else set()
+    path = os.path.abspath(path)
+    if path in seen:
+        return {}, []
+    seen.add(path)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    if root is not None:
+        text = text.replace("$ROOT", root)
+
+    subcircuits, top = {}, []
+    current = None
+    in_control = False
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if in_control:
+            in_control = word != ".endc"
+            continue
+        if word == ".control":
+            in_control = True
+        elif word == ".include" or word == ".inc":
+            target = line.split(None, 1)[1].strip().strip("'\"")
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(path), target)
+            if any(target.startswith(prefix) for prefix in skip_prefixes):
+                continue
+            more, extra = read(target, skip_prefixes, root, seen)
+            subcircuits.update(more)
+            top.extend(extra)
+        elif word == ".subckt":
+            tokens = line.split()
+            if len(tokens) < 2:
+                raise NetlistError(f"{path}: .subckt without a name")
+            ports = [t.lower() for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
+            current = Subcircuit(tokens[1].lower(), ports)
+        elif word == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}: .ends without .subckt")
+            subcircuits[current.name] = current
+            current = None
+        elif word.startswith("x"):
+            instance = parse_instance(line, path)
+            (current.instances if current else top).append(instance)
+    if current is not None:
+        raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
+    return subcircuits, top
+
+
+def parse_instance(line, path):
+    # Drop name=value pairs, including ones written with spaces around '='
+    text = re.sub(r"\s*=\s*", "=", line)
+    tokens = [t for t in text.split() if "=" not in t]
+    if len(tokens) < 3:
+        raise NetlistError(f"{path}: instance line too short: {line}")
+    return Instance(tokens[0].lower(), [t.lower() for t in tokens[1:-1]], tokens[-1].lower())
+
+
+# ---------------------------------------------------------------- flattening
+
+def flatten(subcircuits, top):
+    """Every kit MOS device under the top instances, with flattened nets."""
+    devices = []
+
+    def walk(instances, prefix, netmap):
+        for instance in instances:
+            full = prefix + instance.name
+            nets = [netmap.get(n, n if n in GLOBAL_NETS or not prefix else prefix + n)
+                    for n in instance.nodes]
+            kind = MOS_MODEL.match(instance.model)
+            if kind:
+                if len(nets) != 4:
+                    raise NetlistError(f"{full}: a MOS device needs 4 nodes, has {len(nets)}")
+                devices.append(Device(full, kind.group(1), instance.model, *nets))
+                continue
+            child = subcircuits.get(instance.model)
+            if child is None:
+                continue
+            if len(child.ports) != len(nets):
+                raise NetlistError(
+                    f"{full}: {instance.model} has {len(child.ports)} ports, given {len(nets)}")
+            walk(child.instances, full + ".", dict(zip(child.ports, nets)))
+
+    walk(top, "", {})
+    return devices
+
+
+def unknown_models(subcircuits, top):
+    """Instance models that are neither a kit MOS device nor a known subcircuit."""
+    missing = set()
+    for instance in top + [i for s in subcircuits.values() for i in s.instances]:
+        if not MOS_MODEL.match(instance.model) and instance.model not in subcircuits:
+            missing.add(instance.model)
+    return sorted(missing)
