@@ -4,6 +4,7 @@
 
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -37,7 +38,7 @@ unit: deps
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
-	    $(SIGNOFF) run $$config || status=1; \
+	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 test: unit signoff

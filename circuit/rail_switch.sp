@@ -36,10 +36,8 @@ xtvpp_n1   top_vpp_mid  sel_top_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xtvpp_p1   top_vpp_mid  sel_top_vpp  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
-* Weak turn-on, strong turn-off: VTOP then moves in tens of ns and couples
-* less into VISO, while break-before-make keeps a fast open.
-xtvpp_n2   top_vpp_gate top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=1  l=2
-+ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtvpp_n2   top_vpp_gate top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
 xtvpp_p2   top_vpp_gate top_vpp_mid  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5
 + ad=9.28  as=9.28  pd=64.58  ps=64.58
 
@@ -53,9 +51,8 @@ xtvrd_n1   top_vrd_mid  sel_top_vrd  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xtvrd_p1   top_vrd_mid  sel_top_vrd  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
-* weak turn-on, as for the VPP leg
-xtvrd_n2   top_vrd_gate top_vrd_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=2
-+ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtvrd_n2   top_vrd_gate top_vrd_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2
++ ad=11.6  as=11.6  pd=41.16  ps=41.16
 xtvrd_p2   top_vrd_gate top_vrd_mid  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4
 + ad=23.2  as=23.2  pd=82.32  ps=82.32
 
@@ -78,9 +75,8 @@ xtgnd_p2   top_gnd_mid2 top_gnd_mid1 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
 xtgnd_n3   top_gnd_gate top_gnd_mid2 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 + ad=2.9   as=2.9   pd=20.58  ps=20.58
-* weak turn-on, as for the VPP leg
-xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2
-+ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
++ ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * 200 um keeps the leg near 12 Ohm at ss_hot with Vgs = VHI
 xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10
@@ -113,9 +109,8 @@ xbvnn_p1   bot_vnn_mid  sel_bot_vnn  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xbvnn_n2   bot_vnn_gate bot_vnn_mid  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 + ad=2.9   as=2.9   pd=20.58  ps=20.58
-* weak turn-on, as for the VTOP legs
-xbvnn_p2   bot_vnn_gate bot_vnn_mid  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=1  l=2
-+ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xbvnn_p2   bot_vnn_gate bot_vnn_mid  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
++ ad=5.8   as=5.8   pd=40.58  ps=40.58
 
 * 200 um keeps the leg near 12 Ohm at ss_hot with Vgs = -VNN
 xbot_vnn   VBOT bot_vnn_gate VNN VNN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10
@@ -131,9 +126,8 @@ xbgnd_n2   bot_gnd_mid2 bot_gnd_mid1 VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xbgnd_p2   bot_gnd_mid2 bot_gnd_mid1 HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
-* weak turn-on, as for the VTOP legs
-xbgnd_n3   bot_gnd_gate bot_gnd_mid2 VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=1  l=2
-+ ad=0.29  as=0.29  pd=2.58   ps=2.58
+xbgnd_n3   bot_gnd_gate bot_gnd_mid2 VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
 xbgnd_p3   bot_gnd_gate bot_gnd_mid2 HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5
 + ad=9.28  as=9.28  pd=64.58  ps=64.58
 

@@ -79,10 +79,18 @@ In the first whole-macro run at tt, VISO reached 5.67 V when VTOP stepped from
 HVGND to VPP in 6 ns, and -5.0 V when VBOT stepped to VNN, because the 64 rows'
 isolation gates couple both rails into VISO. That put 5.67 V across the gate
 of MNWI, above the 5.5 V rating. Twelve MIM plates (about 22 pF) now hold VISO
-to HVGND, and the last buffer stage of each VTOP and VBOT switch has a weak
-turn-on device and a strong turn-off device, so the rails move in about 20 ns
-while break before make keeps a fast open. VISO now stays between -4.71 V and
-4.76 V at tt.
+to HVGND.
+
+2.5 Switch gates kicked through a weak buffer
+---------------------------------------------
+
+A first fix for VISO also slowed the rail moves, with a weak turn-on device in
+the last buffer stage of each VTOP and VBOT switch. Once the stress replay ran
+the whole sequence, the 64 word lines falling in erase kicked the gate of the
+VBOT switch from VNN above HVGND through its Miller capacitance, and the switch
+saw 5.43 V gate-source at tt. The strong turn-on devices are back, and the VISO
+capacitors alone hold VISO, which leaves 4.91 V on MNWI at tt as the worst
+gate-source of the macro.
 
 4. sequencer
 ============
@@ -104,3 +112,18 @@ A reset pulse that spanned no clock edge cleared the enables, parks and ready
 but never started the walk, so the sequencer sat with ready low until the mode
 changed. The reset is now held in a flip-flop with an asynchronous set until
 the walk has started.
+
+5. Verification
+===============
+
+5.1 Stress replay without the sequencer
+---------------------------------------
+
+The stress bench replays the function and startup decks. Its first version
+passed the bench deck to ngspice with its includes as file names, so the
+$ROOT in the d_cosim model of the included control subcircuit was never
+replaced. The sequencer did not load, ngspice went on with the logic stuck
+at reset, and the first stress figures came from a run with no mode change
+(once the run hung instead). The replay now inlines every project include with
+$ROOT replaced, and fails on any "unable to open", "could not find" or error
+line in the ngspice log.

@@ -48,3 +48,21 @@ def test_unterminated_subcircuit_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(netlist.NetlistError):
         netlist.read(str(tmp_path / "absent.sp"))
+
+
+def test_expand_inlines_includes_and_replaces_root():
+    lines = netlist.expand(os.path.join(CASES, "include", "top.sp"), root="/project",
+                           skip_prefixes=("/kit",))
+    text = "\n".join(lines)
+    assert 'sim_args=["/project/build/rtl/model.vvp"]' in text
+    assert "$ROOT" not in text
+    assert ".subckt stage a b" in text
+    assert "/kit/cells.spice" not in text
+    assert not any(line.lower().startswith(".include") for line in lines)
+
+
+def test_expand_missing_include_fails(tmp_path):
+    deck = tmp_path / "top.sp"
+    deck.write_text("title\n.include absent.sp\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.expand(str(deck))

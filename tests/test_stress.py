@@ -122,3 +122,29 @@ def test_raw_with_nan_fails(tmp_path):
     write_raw(tmp_path / "a.raw", ["time", "v(g)"], table)
     with pytest.raises(rawfile.RawError):
         rawfile.read(str(tmp_path / "a.raw"))
+
+
+def test_replay_deck_is_self_contained(tmp_path):
+    import os
+    cases = os.path.join(os.path.dirname(__file__), "cases", "include")
+    lines = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
+                               "/h/cells.spice", "/project", "/kit")
+    text = "\n".join(lines)
+    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
+    assert "/project/build/rtl/model.vvp" in text
+    assert ".control" not in text
+    assert ".end" not in [line.strip().lower() for line in lines]
+
+
+@pytest.mark.parametrize("log", [
+    "$root/build/rtl/sequencer.vvp: Unable to open input file.",
+    "Error: could not find a valid modelname",
+    "doAnalyses: TRAN:  Timestep too small\nsimulation interrupted due to error!",
+])
+def test_ngspice_failures_are_seen(log):
+    assert stress.FAILURE.search("Circuit: replay\n" + log + "\nNo. of Data Rows : 10")
+
+
+def test_clean_log_passes():
+    assert not stress.FAILURE.search("Circuit: replay\nInitial Transient Solution\n"
+                                     "No. of Data Rows : 10\n")

@@ -122,6 +122,41 @@ def parse_instance(line, path):
     return Instance(tokens[0].lower(), [t.lower() for t in tokens[1:-1]], tokens[-1].lower())
 
 
+def expand(path, root=None, skip_prefixes=(), _depth=0):
+    """The text of a deck with its includes inlined and $ROOT replaced.
+
+    A deck given to ngspice by file name never has $ROOT replaced in the files
+    that it includes, so a replay must inline them. Includes under a skipped
+    prefix (the kit) are dropped, because their cells come from elsewhere.
+    """
+    if _depth > 20:
+        raise NetlistError(f"{path}: includes nest deeper than 20")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    if root is not None:
+        text = text.replace("$ROOT", root)
+    lines = []
+    for line in text.splitlines():
+        words = line.split(None, 1)
+        if words and words[0].lower() in (".include", ".inc"):
+            if len(words) < 2:
+                raise NetlistError(f"{path}: .include without a file")
+            target = words[1].strip().strip("'\"")
+            if not os.path.isabs(target):
+                target = os.path.join(os.path.dirname(os.path.abspath(path)), target)
+            if any(target.startswith(prefix) for prefix in skip_prefixes if prefix):
+                continue
+            lines.append(f"* begin {os.path.basename(target)}")
+            lines.extend(expand(target, root, skip_prefixes, _depth + 1))
+            lines.append(f"* end {os.path.basename(target)}")
+        else:
+            lines.append(line)
+    return lines
+
+
 # ---------------------------------------------------------------- flattening
 
 def flatten(subcircuits, top):

@@ -21,6 +21,12 @@ FIGURES = (
 )
 
 
+# ngspice goes on after some failures, such as a d_cosim model whose file is
+# missing, so the log is read for them as well as the exit status.
+FAILURE = re.compile(r"^\s*error|unable to open|could not find|simulation interrupted",
+                     re.MULTILINE | re.IGNORECASE)
+
+
 class StressError(Exception):
     pass
 
@@ -87,22 +93,15 @@ def worst_of(devices, waves, run, worst=None):
 # ---------------------------------------------------------------- replay decks
 
 def replay_deck(bench_deck, header, cells, root, pdk_root):
-    """A bench deck with the sign-off header and cells, and no control block."""
-    with open(bench_deck) as handle:
-        lines = handle.read().replace("$ROOT", root).splitlines()
+    """A bench deck with the sign-off header and cells, its includes inlined
+    and no control block."""
+    lines = netlist.expand(bench_deck, root, (pdk_root,))
     body, in_control = [], False
     for line in lines[1:]:
         word = line.strip().split()[0].lower() if line.strip() else ""
         if word == ".control":
             in_control = True
-        if not in_control and word not in (".end",):
-            if word in (".include", ".inc"):
-                target = line.split(None, 1)[1].strip().strip("'\"")
-                if pdk_root and target.startswith(pdk_root):
-                    continue
-                if not os.path.isabs(target):
-                    target = os.path.normpath(os.path.join(os.path.dirname(bench_deck), target))
-                line = f".include {target}"
+        if not in_control and word != ".end":
             body.append(line)
         if word == ".endc":
             in_control = False
@@ -134,7 +133,7 @@ def run_replay(bench_deck, header, cells, folder, root, pdk_root):
                                 stderr=subprocess.STDOUT)
     with open(log_path) as log:
         text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*Error", text, re.MULTILINE | re.IGNORECASE):
+    if result.returncode != 0 or FAILURE.search(text):
         raise StressError(f"ngspice failed on {deck_path}; see {log_path}")
     waves = rawfile.read(raw_path)
     os.remove(raw_path)
