@@ -60,6 +60,27 @@ def logical_lines(text):
     return lines
 
 
+def read_text(path, root=None):
+    """A file's text with $ROOT replaced."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from error
+    return text.replace("$ROOT", root) if root is not None else text
+
+
+def include_target(line, path):
+    """The absolute file that an .include line of path names."""
+    words = line.split(None, 1)
+    if len(words) < 2:
+        raise NetlistError(f"{path}: .include without a file")
+    target = words[1].strip().strip("'\"")
+    if not os.path.isabs(target):
+        target = os.path.join(os.path.dirname(os.path.abspath(path)), target)
+    return target
+
+
 def read(path, skip_prefixes=(), root=None, _seen=None):
     """Read a deck and its includes. Returns (subcircuits, top instances)."""
     seen = _seen if _seen is not None else set()
@@ -67,13 +88,7 @@ def read(path, skip_prefixes=(), root=None, _seen=None):
     if path in seen:
         return {}, []
     seen.add(path)
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}") from error
-    if root is not None:
-        text = text.replace("$ROOT", root)
+    text = read_text(path, root)
 
     subcircuits, top = {}, []
     current = None
@@ -86,10 +101,8 @@ def read(path, skip_prefixes=(), root=None, _seen=None):
         if word == ".control":
             in_control = True
         elif word == ".include" or word == ".inc":
-            target = line.split(None, 1)[1].strip().strip("'\"")
-            if not os.path.isabs(target):
-                target = os.path.join(os.path.dirname(path), target)
-            if any(target.startswith(prefix) for prefix in skip_prefixes):
+            target = include_target(line, path)
+            if any(target.startswith(prefix) for prefix in skip_prefixes if prefix):
                 continue
             more, extra = read(target, skip_prefixes, root, seen)
             subcircuits.update(more)
@@ -131,22 +144,11 @@ def expand(path, root=None, skip_prefixes=(), _depth=0):
     """
     if _depth > 20:
         raise NetlistError(f"{path}: includes nest deeper than 20")
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise NetlistError(f"cannot read {path}: {error}") from error
-    if root is not None:
-        text = text.replace("$ROOT", root)
     lines = []
-    for line in text.splitlines():
+    for line in read_text(path, root).splitlines():
         words = line.split(None, 1)
         if words and words[0].lower() in (".include", ".inc"):
-            if len(words) < 2:
-                raise NetlistError(f"{path}: .include without a file")
-            target = words[1].strip().strip("'\"")
-            if not os.path.isabs(target):
-                target = os.path.join(os.path.dirname(os.path.abspath(path)), target)
+            target = include_target(line, path)
             if any(target.startswith(prefix) for prefix in skip_prefixes if prefix):
                 continue
             lines.append(f"* begin {os.path.basename(target)}")
