@@ -24,11 +24,6 @@ def test_flatten_names_and_nets():
         ("p", "output", "xtop.mid", "supply", "supply")
 
 
-def test_unknown_model_is_listed():
-    subcircuits, top = netlist.read(os.path.join(CASES, "hierarchy.sp"))
-    assert netlist.unknown_models(subcircuits, top) == ["sky130_fd_sc_hd__buf_2"]
-
-
 def test_port_count_mismatch_fails(tmp_path):
     deck = tmp_path / "bad.sp"
     deck.write_text("* bad\n.subckt two a b\nxn a b b b sky130_fd_pr__nfet_01v8\n.ends\n"

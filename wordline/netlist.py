@@ -186,12 +186,3 @@ def flatten(subcircuits, top):
 
     walk(top, "", {})
     return devices
-
-
-def unknown_models(subcircuits, top):
-    """Instance models that are neither a kit MOS device nor a known subcircuit."""
-    missing = set()
-    for instance in top + [i for s in subcircuits.values() for i in s.instances]:
-        if not MOS_MODEL.match(instance.model) and instance.model not in subcircuits:
-            missing.add(instance.model)
-    return sorted(missing)
