@@ -3,7 +3,10 @@ Word-Line Driver Macro: Design Notes
 =========================================
 
 Each note records a failure met while the blocks were designed, with its cause
-and the fix now in the netlist.
+and the fix now in the netlist. The figures in these notes come from
+`signoff sim` runs of the block's own bench, or of the named macro bench, at
+the corner given, made while the block was designed. The sign-off figures are
+in the README.
 
 1. shifter_pos
 ==============

@@ -29,14 +29,47 @@ are g5v0d10v5 (5.5 V gate-source, 10.5 V drain-source).
 
 ## 1. Results
 
-The table below is taken from one whole `signoff run signoff/wordline.toml`
-(run R1, described in the closing section). Every figure is from transistor
-schematics with estimated wire loads, since no block is drawn yet. A row that
-misses stands in `signoff/pending` with its reason.
+The table below is taken from one whole `signoff run signoff/wordline.toml`,
+made by `.ci/run` in a clean clone of commit b3fd0c1 (verdict SIGNOFF OPEN,
+13 minutes on 8 cores). Every figure comes from transistor schematics with
+estimated wire loads, because no block is drawn yet, and each is the worst of
+the corners tt, ss_cold, ss_hot and ff_hot unless the row names one corner. A
+row that misses, and every part not built yet, stands in `signoff/pending`.
 
-| Row | Limit | Worst figure (corner) | Status |
-|---|---|---|---|
-| see `doc/results.md` | | | |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typ, function | 0 errors | 0 errors | every corner | met |
+| delay_write | 40 ns | 12.35 ns | ss_hot | met |
+| delay_read | 40 ns | 14.18 ns | ss_hot | met |
+| delay_erase | 40 ns | 12.55 ns | ss_hot | met |
+| edge_write | 25 ns | 9.64 ns | ss_hot | met |
+| edge_read | 25 ns | 11.07 ns | ss_hot | met |
+| edge_erase | 25 ns | 9.72 ns | ss_hot | met |
+| read_level | 10 mV | 0.001 mV | ff_hot | met |
+| delay_mismatch | 40 ns | 11.75 ns | tt, 30 samples | met |
+| delay_3sigma (stretch) | 50 ns | 11.76 ns | tt, 30 samples | met |
+| gate_stress | 5.5 V | 5.19 V (MNWI) | ff_hot | met |
+| drain_stress | 10.5 V | 7.95 V (VISO NMOS stack) | ff_hot | met |
+| static_power | 50 nW | 6.72 nW | tt, 27 C | met |
+| static_power_hot (stretch) | 200 nW | 14.48 nW | tt, 85 C | met |
+| bias_current | 2 uA | 1.00 uA | tt | met |
+| write_power | 100 uW | 47.43 uW | tt | met |
+| startup | 0.5 V | 0.038 V | ss_hot | met |
+| vrd_first (project row) | 0.5 V | 0.089 V | tt | met |
+| sequencer_bench | 0 failures | 0 | Icarus | met |
+| sequencer_reset | 0 unknown outputs | 0 | Icarus | met |
+| flow_setup | 0 ns minimum | 10.95 ns | slow and fast, 5 % derate | met |
+| flow_hold | 0 ns minimum | 0.140 ns | slow and fast, 5 % derate | met |
+| flow_violations | 0 | 0 | routed | met |
+| model_delay | 15 % | not measured | | pending, the model is not built |
+
+Both planted faults (sequencer_early_park in the logic, vtop_gates_on_vpp in
+the bank circuit) were caught in that run. The stress figures are taken over
+the function and startup transients, and gate-source is measured to the
+physical source of each device. `doc/function_tt.png` shows WL at the far end of the
+row with the bank rails through every mode change, plotted by
+scripts/plot_function.py from the function bench at tt of that run (`make sim`
+writes it again).
 
 ## 2. Operation
 
@@ -70,8 +103,8 @@ is outside its supported sequence.
 The project needs these tools on the machine: `signoff`, the project's
 sign-off command (only a last line of SIGNOFF PASS is signed off, and SIGNOFF
 OPEN means every failure stands on the pending list), ngspice 45 with its
-d_cosim model for Icarus, Icarus Verilog, Yosys, Python 3, and the sky130A PDK
-under `$PDK_ROOT`. Two commands set up and use a fresh machine:
+d_cosim model for Icarus, Icarus Verilog, Yosys with read_slang, OpenROAD with
+ORFS in `$FLOW_HOME`, Python 3, and the sky130A PDK under `$PDK_ROOT`. Two commands set up and use a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -88,7 +121,9 @@ Debian packages, then calls `make test`.
 | `circuit/` | one SPICE subcircuit a file: the leaves shifter_pos, shifter_neg, output_stage, rail_switch, protect_bias, and the parents driver, rail_select, wordline |
 | `rtl/sequencer.sv` | mode sequencer, run in ngspice through d_cosim on Icarus |
 | `bench/` | ngspice testbenches, the bench row load and the 63-row bank aggregate |
-| `wordline/` | Python measurement code: device stress, the function bench judge, raw and netlist readers |
+| `wordline/` | Python measurement code: device stress, pin power, the function bench judge, raw and netlist readers |
 | `signoff/` | sign-off configuration, the copied locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | design review record, design notes |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tb/` | self-checking testbench and reset test of the sequencer |
+| `flow/` | OpenROAD (ORFS) settings and constraints of the sequencer |
+| `doc/` | design review record, design notes, the function plot |
