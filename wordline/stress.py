@@ -117,7 +117,7 @@ def run_replay(bench_deck, header, cells, folder, root, pdk_root):
 
     with open(deck_path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    subcircuits, top = netlist.read(deck_path, skip_prefixes=(pdk_root,) if pdk_root else ())
+    subcircuits, top = netlist.read(deck_path, skip_prefixes=(pdk_root,))
     devices = netlist.flatten(subcircuits, top)
     nets = sorted({n for d in devices for n in (d.drain, d.gate, d.source, d.body)}
                   - netlist.GLOBAL_NETS)
