@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl sim test unit signoff clean
+.PHONY: all deps rtl layout sim test unit signoff crossings clean
 
 all: rtl
 
@@ -23,6 +23,17 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# ---------------------------------------------------------------- layout
+# Always redrawn, because the script takes seconds and a planted layout fault
+# must reach the GDS. Magic reads no console input here and reports a failed
+# script only by the missing GDS.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/layout/driver.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl < /dev/null
+	test -s build/layout/driver.gds
+
 # ---------------------------------------------------------------- main job
 # Whole macro through every mode at typical, WL at each step and a PNG
 FUNCTION_RUN := build/signoff/wordline.sim.function/spec/function/tt
@@ -36,12 +47,35 @@ sim: deps rtl
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 test: unit signoff
+
+# ---------------------------------------------------------------- crossings
+# Block benches at the crossings of the specification's ranges, outside CI.
+# Each bench runs all its crossings in one folder, so the benches take turns
+# and share CROSSING_JOBS cores. A failed run is recorded, and the table
+# marks it, so the other benches still run.
+CROSSINGS        := crossings/crossings.toml
+CROSSING_BENCHES := shifter_pos shifter_neg rail_switch bias edges
+CROSSING_CORNERS := ff_hot_vmin,ss_cold_rclow,ff_hot_rchigh,sf_cold_vmin,sf_hot_vmin,fs_cold_vmin,fs_hot_vmin
+CROSSING_JOBS    ?= 3
+
+crossings: rtl layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > build/crossings/run.txt
+	git rev-parse --short HEAD >> build/crossings/run.txt
+	git status --porcelain | wc -l >> build/crossings/run.txt
+	for bench in $(CROSSING_BENCHES); do \
+	    $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(CROSSING_JOBS) \
+	        > build/crossings/$$bench.log 2>&1; \
+	    echo $$? > build/crossings/$$bench.status; \
+	done
+	$(PYTHON) scripts/crossings.py $(CROSSINGS) build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -6,6 +6,7 @@
 
 .include ../circuit/driver.sp
 .include ../circuit/rail_select.sp
+.include wells.sp
 
 .subckt sensed strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd
 + sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN
@@ -25,4 +26,5 @@ vs_viso VISO row_viso 0
 
 xrow strobe en_pos park_pos en_neg park_neg row_vdd row_vpp row_vnn row_vmid HVGND
 + row_vtop row_vbot row_viso WL driver
+xwells row_vbot row_vnn row_vpp HVGND wells
 .ends sensed

@@ -47,6 +47,10 @@ cmidn1   vmid1   vnnsup  10p
 
 xdut1 strobe en park vdd1 vpp1 vnn1 vmidpin1 hvgnd1 qnpin1 shifter_neg
 
+* VNN p-well junction as estimated in wells.sp, inside the sense sources so
+* that its leakage counts. Its capacitance sits between two held rails here.
+xdpw1    vnn1    vpp1    sky130_fd_pr__model__parasitic__diode_pw2dn area=746p perim=133u
+
 * wire estimate, shifter to output stage
 cwire1   qn1     0       10f
 
@@ -217,6 +221,7 @@ bgd2 gd2 0 v=
 .meas tran edge_rise_ns  param='e_rise*1e9'
 .meas tran edge_fall_ns  param='e_fall*1e9'
 .meas tran edge_ns       param='max(e_rise, e_fall)*1e9'
+.meas tran delay_ns      param='max(t_rise, t_fall)*1e9'
 
 * settled levels
 .meas tran q_work  AVG v(qn1)  FROM=9.2u  TO=10.2u
@@ -240,6 +245,7 @@ bgd2 gd2 0 v=
 .meas tran ivpp_static_na   param='max(abs(ipp_work), abs(ipp_stop))*1e9'
 .meas tran static_work_nw   param='(idd_work*vdd + ipp_work*vpp + inn_work*vnn)*1e9'
 .meas tran static_stop_nw   param='(idd_stop*vdd + ipp_stop*vpp + inn_stop*vnn)*1e9'
+.meas tran static_nw        param='max(static_work_nw, static_stop_nw)'
 
 * park alone forces work, en low blocks the strobe
 .meas tran q_park    FIND v(qn1) AT=20.7u

@@ -14,6 +14,7 @@ shifter_pos testbench
 Vdd       vdd        0          {vdd}
 Vpp       vpp        0          PWL(0 0 1u {vpp})
 Vlow      vlow       0          {vlow}
+Vrd       vrd        0          {vrd}
 
 * sense sources
 Vsdd      vdd        vdd_dut    0
@@ -42,6 +43,11 @@ XMPW      wl   qp   vpp  vpp  sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=8.7  as
 XMNW      wl   qp   0    0    sky130_fd_pr__nfet_g5v0d10v5 W=20 L=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58  $ MNW as in output_stage
 Cwl       wl   0    2p
 
+* MPW turn-on level in read, taken at 0.1 uA a square with VTOP at VRD
+XMPWr     vrd_on  vrd_on  vrd  vrd  sky130_fd_pr__pfet_g5v0d10v5 W=30 L=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ MPW as in output_stage
+Ion       vrd_on  0    6u
+Bread     qp_read 0    V=v(qp)-v(vrd_on)
+
 * -----------------------------------------------------------------------------
 * Parked copy, at work through the ramp
 * -----------------------------------------------------------------------------
@@ -65,11 +71,15 @@ XMNL      inv_low  qp_low  0     0     sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad
 
 .tran 0.1n 15u 0 10n
 
-* delay, QP falling to 1.4 V and rising to VPP/2
-.meas tran tfall      TRIG v(strobe) VAL={vdd/2} RISE=1 TD=4u  TARG v(qp) VAL=1.4     FALL=1 TD=4u
-.meas tran trise      TRIG v(strobe) VAL={vdd/2} FALL=1 TD=9u  TARG v(qp) VAL={vpp/2} RISE=1 TD=9u
+* Delay. The work edge counts until QP is one MPW threshold below VRD, where
+* the read pull-up starts to conduct; write reaches its own level earlier.
+* The stop edge counts to VPP/2.
+.meas tran vrd_on_v   AVG v(vrd_on) FROM=4u TO=5u
+.meas tran tfall      TRIG v(strobe) VAL={vdd/2} RISE=1 TD=4u  TARG v(qp_read) VAL=0       FALL=1 TD=4u
+.meas tran trise      TRIG v(strobe) VAL={vdd/2} FALL=1 TD=9u  TARG v(qp)      VAL={vpp/2} RISE=1 TD=9u
 .meas tran delay_fall_ns  param='tfall*1e9'
 .meas tran delay_rise_ns  param='trise*1e9'
+.meas tran delay_ns       param='max(tfall,trise)*1e9'
 
 * QP 10-90 %
 .meas tran efall      TRIG v(qp) VAL={0.9*vpp} FALL=1 TD=4u  TARG v(qp) VAL={0.1*vpp} FALL=1 TD=4u
@@ -85,11 +95,15 @@ XMNL      inv_low  qp_low  0     0     sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad
 .meas tran idd_stop2  AVG i(Vsdd) FROM=13u TO=15u
 .meas tran ivpp_static_na  param='max(max(abs(ipp_stop1),abs(ipp_work)),abs(ipp_stop2))*1e9'
 .meas tran ivdd_static_na  param='max(max(abs(idd_stop1),abs(idd_work)),abs(idd_stop2))*1e9'
+.meas tran p_stop1    param='idd_stop1*vdd + ipp_stop1*vpp'
+.meas tran p_work     param='idd_work*vdd  + ipp_work*vpp'
+.meas tran p_stop2    param='idd_stop2*vdd + ipp_stop2*vpp'
+.meas tran static_nw  param='max(max(p_stop1,p_work),p_stop2)*1e9'
 
 * QP during the ramp, stop copy against VPP, parked copy against HVGND
-.meas tran ramp_stop    MAX par('abs(v(vpp)-v(qp))')   FROM=0 TO=2u
-.meas tran ramp_parked  MAX par('abs(v(qp_parked))')   FROM=0 TO=2u
-.meas tran ramp_error_v param='max(ramp_stop,ramp_parked)'
+.meas tran ramp_stop_v    MAX par('abs(v(vpp)-v(qp))')   FROM=0 TO=2u
+.meas tran ramp_parked_v  MAX par('abs(v(qp_parked))')   FROM=0 TO=2u
+.meas tran ramp_error_v   param='max(ramp_stop_v,ramp_parked_v)'
 
 * low-supply copy, both edges to half supply
 .meas tran lfall      TRIG v(strobe_low) VAL={vdd/2} RISE=1 TD=4u  TARG v(qp_low) VAL={vlow/2} FALL=1 TD=4u

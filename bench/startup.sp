@@ -59,6 +59,7 @@ xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
 xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
 + sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
 + VMID WL wordline
+xwells VBOT VNN VPP 0 wells
 xrow  WL WL_FAR 0 row_load
 xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
 

@@ -18,6 +18,13 @@ xbot_vnn VDD sel_bot_vnn HVGND VDD VPP VNN VMID HVGND gate_bot_vnn shifter_neg
 xbot_gnd VDD sel_bot_gnd HVGND VDD VPP VNN VMID HVGND gate_bot_gnd shifter_neg
 xiso_vnn VDD sel_iso_vnn HVGND VDD VPP VNN VMID HVGND gate_iso_vnn shifter_neg
 
+* ---------------------------------------------------------------- p-wells of the VNN shifters
+* Three VNN p-wells of about 16 x 16 um in the bank's deep n-well at VPP. Area
+* is in m2, with the junction capacitance beside the diode, because the kit's
+* well diode given in um2 has a series resistance near 1e-12 Ohm.
+xdpw     VNN VPP sky130_fd_pr__model__parasitic__diode_pw2dn area=768p perim=192u
+cdpw     VNN VPP 153f
+
 * ---------------------------------------------------------------- switches
 xswitch gate_top_vpp gate_top_vrd gate_top_gnd gate_iso_vpp gate_bot_vnn
 + gate_bot_gnd gate_iso_vnn VPP VRD VNN VMID HVGND VHI VTOP VBOT VISO rail_switch

@@ -31,15 +31,33 @@ xchi11 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchi12 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- VTOP from VPP
-* Two stages, 2/4 then 16/32 um, taper about 8 and 12 into the 560 um gate
+* Two stages into the 560 um gate. The turn-on device is weak on purpose, so
+* VTOP rises in about 10 ns: a step of under a nanosecond couples through the
+* 64 rows' MPEI gates and lifts VISO above VPP. Once the gate is below VHI/2 a
+* strong keeper holds it, because 64 strobed rows pull VTOP down by 2 V in
+* 0.3 ns and would kick a weakly held gate below HVGND.
 xtvpp_n1   top_vpp_mid  sel_top_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xtvpp_p1   top_vpp_mid  sel_top_vpp  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
-xtvpp_n2   top_vpp_gate top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5
-+ ad=4.64  as=4.64  pd=32.58  ps=32.58
+* 1/4 um sets the gate's Miller plateau, and with it the VTOP slew
+xtvpp_n2   top_vpp_gate top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=1  l=4
++ ad=0.29  as=0.29  pd=2.58   ps=2.58
+* 32 um turns the switch off within the dead time
 xtvpp_p2   top_vpp_gate top_vpp_mid  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=32 l=0.5
 + ad=9.28  as=9.28  pd=64.58  ps=64.58
+
+* Keeper sense, 2/4 um
+xtvpp_ns   top_vpp_low  top_vpp_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
++ ad=0.58  as=0.58  pd=4.58   ps=4.58
+xtvpp_ps   top_vpp_low  top_vpp_gate VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
++ ad=1.16  as=1.16  pd=8.58   ps=8.58
+
+* Keeper, 120 um each, holds the gate within 0.3 V of HVGND through the kick
+xtvpp_ka   top_vpp_gate top_vpp_mid  top_vpp_keep HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
++ ad=34.8  as=34.8  pd=123.48 ps=123.48
+xtvpp_kb   top_vpp_keep top_vpp_low  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
++ ad=34.8  as=34.8  pd=123.48 ps=123.48
 
 * 560 um keeps the leg near 12 Ohm at ss_hot with |Vgs| = VPP
 xtop_vpp   VTOP top_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 nf=28
@@ -64,23 +82,26 @@ xtop_vrd_b VTOP top_vrd_gate VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=700 l=0.5 nf
 + ad=203   as=203   pd=720.3  ps=720.3
 
 * ---------------------------------------------------------------- VTOP to HVGND
-* Three stages, so an asserted (HVGND) select drives the NMOS gate to VHI
+* Three stages, so an asserted (HVGND) select drives the NMOS gate to VHI.
+* 2/4, 8/16 and 40/80 um, taper 4 to 5 and 10 into the 800 um gate.
 xtgnd_n1   top_gnd_mid1 sel_top_gnd  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xtgnd_p1   top_gnd_mid1 sel_top_gnd  VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
-xtgnd_n2   top_gnd_mid2 top_gnd_mid1 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
-+ ad=1.16  as=1.16  pd=8.58   ps=8.58
-xtgnd_p2   top_gnd_mid2 top_gnd_mid1 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
+xtgnd_n2   top_gnd_mid2 top_gnd_mid1 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=8  l=0.5
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
-xtgnd_n3   top_gnd_gate top_gnd_mid2 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
-+ ad=2.9   as=2.9   pd=20.58  ps=20.58
-xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5
-+ ad=5.8   as=5.8   pd=40.58  ps=40.58
+xtgnd_p2   top_gnd_mid2 top_gnd_mid1 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5
++ ad=4.64  as=4.64  pd=32.58  ps=32.58
+xtgnd_n3   top_gnd_gate top_gnd_mid2 HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2
++ ad=11.6  as=11.6  pd=41.16  ps=41.16
+xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4
++ ad=23.2  as=23.2  pd=82.32  ps=82.32
 
-* 200 um keeps the leg near 12 Ohm at ss_hot with Vgs = VHI
-xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10
-+ ad=58    as=58    pd=205.8  ps=205.8
+* 800 um, four times what the 15 Ohm leg needs: when the 64 rows park QP on
+* the way into erase, their MPW gates pull about 45 mA out of VTOP in 0.3 ns,
+* and the leg must hold VTOP within 0.2 V of HVGND.
+xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40
++ ad=232   as=232   pd=823.2  ps=823.2
 
 * ---------------------------------------------------------------- VISO from VPP
 * Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate
@@ -153,9 +174,9 @@ xiso_vmidn VISO  VMID         iso_n VNN sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 
 + ad=17.4  as=17.4  pd=61.74  ps=61.74
 
 * ---------------------------------------------------------------- VISO decoupling
-* Twelve 30 x 30 um plates (about 22 pF) hold VISO while VTOP, VBOT and the
-* rows' word lines move under the 64 rows' isolation gates. Without them VISO
-* reached 5.7 V and -5.0 V.
+* Twenty-four 30 x 30 um plates (about 44 pF) hold VISO within 0.2 V of its
+* rail while VTOP, VBOT and the rows' word lines move under the 64 rows'
+* isolation gates.
 xciso1   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xciso2   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xciso3   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -168,14 +189,54 @@ xciso9   VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xciso10  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xciso11  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xciso12  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso13  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso14  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso15  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso16  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso17  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso18  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso19  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso20  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso21  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso22  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso23  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xciso24  VISO HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* ---------------------------------------------------------------- VBOT hold
+* The VBOT switch to HVGND has no gate drive until VNN is up, and the rows'
+* deep n-well junctions lift VBOT as VPP ramps. This NMOS, gated by VISO in
+* its own VBOT p-well, holds VBOT at HVGND in idle, write and read once VPP
+* passes about 2 V, and is off in erase, where VISO and VBOT both sit at VNN.
+* VISO reaches VNN before VBOT leaves HVGND and leaves it after VBOT is back,
+* so the hold never fights the VNN switch. 40 um carries the ramp current.
+xbot_hold  HVGND VISO VBOT VBOT sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=2
++ ad=11.6  as=11.6  pd=41.16  ps=41.16
+
+* Twelve 30 x 30 um plates (about 22 pF) hold VBOT below 0.15 V until then
+xcbot1    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot2    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot3    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot4    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot5    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot6    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot7    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot8    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot9    VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot10   VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot11   VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcbot12   VBOT HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- wells
-* VNN p-well (VBOT and VISO NMOS, negative buffers) estimated at 40 x 30 um,
-* inside a deep n-well at VPP of about 46 x 36 um. Areas are in m2 and the
-* junction capacitance sits beside each diode, as in output_stage.
+* VNN p-well (VBOT and VISO NMOS, negative buffers) estimated at 40 x 30 um
+* and the VBOT hold's p-well at 20 x 10 um, inside a deep n-well at VPP of
+* about 46 x 48 um. Areas are in m2 and the junction capacitance sits beside
+* each diode, because in um2 the kit's well diodes have a series resistance
+* near 1e-12 Ohm.
 xdpw  VNN   VPP sky130_fd_pr__model__parasitic__diode_pw2dn area=1200p perim=140u
 cdpw  VNN   VPP 240f
-xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area=1660p perim=164u
-cdsub HVGND VPP 330f
+xdpwb VBOT  VPP sky130_fd_pr__model__parasitic__diode_pw2dn area=200p perim=60u
+cdpwb VBOT  VPP 40f
+xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area=2210p perim=188u
+cdsub HVGND VPP 440f
 
 .ends rail_switch

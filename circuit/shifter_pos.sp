@@ -9,42 +9,47 @@
 * -----------------------------------------------------------------------------
 
 * work_b = not (park or (strobe and en))
-XMPP  pmid   park   VDD    VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ L=0.5, at 0.15 the gate leaks 0.1 uA at ff_hot
-XMPS  work_b strobe pmid   VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ drives two HV gates only
-XMPE  work_b en     pmid   VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ as XMPS
-XMNP  work_b park   HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.19 as=0.19 pd=1.88  ps=1.88   $ near minimum, leakage first
-XMNS  work_b strobe nmid   HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.19 as=0.19 pd=1.88  ps=1.88   $ as XMNP
-XMNE  nmid   en     HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.19 as=0.19 pd=1.88  ps=1.88   $ as XMNP
+XMPP  pmid   park   VDD    VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.145 as=0.145 pd=1.29  ps=1.29   $ L=0.5, at 0.15 the gate leaks 0.1 uA at ff_hot
+XMPS  work_b strobe pmid   VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.145 as=0.145 pd=1.29  ps=1.29   $ drives two HV gates only
+XMPE  work_b en     pmid   VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.145 as=0.29  pd=1.29  ps=2.58   $ as XMPS
+XMNP  work_b park   HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.094 as=0.094 pd=0.94  ps=0.94   $ near minimum, leakage first
+XMNS  work_b strobe nmid   HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.094 as=0.094 pd=0.94  ps=0.94   $ as XMNP
+XMNE  nmid   en     HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.094 as=0.189 pd=0.94  ps=1.88   $ as XMNP
 
 * work
-XMPI  work   work_b VDD    VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ one HV gate, leakage first
-XMNI  work   work_b HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.19 as=0.19 pd=1.88  ps=1.88   $ as XMNP
+XMPI  work   work_b VDD    VDD    sky130_fd_pr__pfet_01v8      W=1    L=0.5 ad=0.29  as=0.145 pd=2.58  ps=1.29   $ one HV gate, leakage first
+XMNI  work   work_b HVGND  HVGND  sky130_fd_pr__nfet_01v8      W=0.65 L=0.5 ad=0.189 as=0.094 pd=1.88  ps=0.94   $ as XMNP
 
 * -----------------------------------------------------------------------------
 * Wilson mirror, n-well at VPP
 * -----------------------------------------------------------------------------
 
-* input pair
-XMN1  q3     work   HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ sets mirror current at VDD 1.62 V
-XMN2  q2     work_b HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ overrides XMP4 at VDD 1.62 V
+* input pair, 2 um fingers in ABBA order with XMN3 outside
+XMN1  q3     work   HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sets mirror current at VDD 1.62 V
+XMN2  q2     work_b HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ overrides XMP4 at VDD 1.62 V
 
-* mirror
-XMP1  q1     q1     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ diode, matched to XMN1 current
-XMP2  q2     q1     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=8    L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gain of 2 into q2
+* mirror, 2 um unit fingers in pairs of XMP2, XMP1, XMP2 between dummies
+XMP1  q1     q1     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=4    L=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, matched to XMN1 current
+XMP2  q2     q1     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=8    L=0.5 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ gain of 2 into q2
 
 * The cut device is an NMOS gated by QP, so the input branch stacks one PMOS
 * threshold and still conducts with the supply pin at 2.375 V.
-XMN3  q1     QP     q3     HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ matched to XMN1, no extra drop
+XMN3  q1     QP     q3     HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58   $ matched to XMN1, no extra drop
 
 * keeper and mirror reset
 * XMP5 pulls q1 to VPP at stop. Left to itself the diode node settles in
 * subthreshold, and the mirror gain turns that tail into nanoamperes of VPP current.
-XMP4  q2     QP     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=0.5  L=2   ad=0.15 as=0.15 pd=1.58  ps=1.58   $ weak, only holds q2 at VPP
-XMP5  q1     q2     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=0.5  L=2   ad=0.15 as=0.15 pd=1.58  ps=1.58   $ weak against the input branch
+XMP4  q2     QP     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=0.5  L=2   ad=0.145 as=0.073 pd=1.58  ps=0.79   $ weak, only holds q2 at VPP
+XMP5  q1     q2     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=0.5  L=2   ad=0.145 as=0.073 pd=1.58  ps=0.79   $ weak against the input branch
 
 * -----------------------------------------------------------------------------
 * Output inverter
 * -----------------------------------------------------------------------------
+
+* While VPP ramps below the thresholds no device conducts, so q2 and QP
+* follow VPP only by coupling. 4 x 4 um each keeps QP at stop within 0.5 V.
+XCQ2  q2     VPP    sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ q2 follows VPP, XMN2 holds it low at stop
+XCQP  QP     VPP    sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ QP follows VPP at stop
 
 XMPO  QP     q2     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=6    L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ MPW and MNW gates, edges under 0.5 ns
 XMNO  QP     q2     HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=6    L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ low trip point for the mirror edge

@@ -8,8 +8,8 @@ and the fix now in the netlist. The figures in these notes come from
 the corner given, made while the block was designed. The sign-off figures are
 in the README.
 
-1. shifter_pos
-==============
+1. Level shifters
+=================
 
 1.1 Slow work edge at low supply
 --------------------------------
@@ -34,6 +34,40 @@ mirror output now pulls the diode node to VPP at stop, and the current fell to
 
 At L = 0.15 um the 1.8 V input gate leaked 104 nA from VDD at ff_hot. Every
 input gate device is now 0.5 um long, which gives 17 pA at ff_hot.
+
+1.4 QP during a VPP ramp
+------------------------
+
+The block row on the ramp error missed at ss_cold, where QP of the copy at
+stop lagged VPP by 0.54 V, and the parked copy's QP rose to 0.54 V at
+fs_cold. Below the device thresholds nothing in the shifter conducts, so QP
+is set by capacitive division alone. A 4 x 4 um MIM from QP to VPP now makes
+QP follow VPP at stop, and a second one from q2 to VPP makes q2 follow VPP,
+so the output NMOS holds a parked QP at HVGND as soon as it can conduct. In
+the stop state XMN2 holds q2 low against its capacitor. The stop copy now
+stays within 0.33 V of VPP at ss_cold. The parked copy still rises to
+0.55 V at ss_cold, because the two states share about one threshold of VPP
+between them and no capacitor ratio serves both. A parked shifter during a
+ramp is outside the supported power sequence (reset clears the parks before
+any high rail moves), so the stop case holds the row shifter_pos_ramp, and the
+parked case keeps its own row, shifter_pos_ramp_parked, which stays listed as
+a miss. These figures come from `signoff sim` runs of the shifter_pos bench at
+tt, ss_cold, ss_hot and ff_hot and at three crossings.
+
+1.5 Restoring latch of shifter_neg powering up at work
+------------------------------------------------------
+
+Once the schematic followed the drawn fingers, the restoring latch of
+shifter_neg powered up with QN at work when VNN ramped with VPP at 0 V, and the
+ramp error rose from 0.35 V to between 3.15 and 4.28 V at the four corners.
+The ABBA fingers give the latch node two outer drain strips and latchb one
+shared strip, so the latch node couples about twice as strongly to the VNN
+p-well and follows VNN down first. With VPP at 0 V, VMID sits at VNN/2 and
+the cascoded input cannot overpower the latch. In the row the wrong state is
+harmless, but the bank's three shifter_neg drive the VBOT and VISO switches to
+VNN. A 5 x 5 um MIM from latchb to VNN now sets the power-up state to stop,
+and the ramp error is 0.25 V at worst over the four corners with the delay
+unchanged (4.50 ns at ss_hot).
 
 2. rail_switch and protect_bias
 ===============================
@@ -65,16 +99,6 @@ The kit's model set has no diode for an n-well in the substrate. The bench
 models the 64 rows' n-wells on VTOP with the substrate to deep n-well junction,
 the nearest model.
 
-3. output_stage
-===============
-
-3.1 Aggregate rows out of the model's range
--------------------------------------------
-
-The aggregate of 63 rows scales every width by 63, and a single 1.89 mm finger
-has no bin in the kit's model, so ngspice stopped with "could not find a valid
-modelname". Each device now has as many fingers as rows.
-
 2.4 VISO over- and undershoot
 -----------------------------
 
@@ -94,6 +118,16 @@ VBOT switch from VNN above HVGND through its Miller capacitance, and the switch
 saw 5.43 V gate-source at tt. The strong turn-on devices are back, and the VISO
 capacitors alone hold VISO, which leaves 4.91 V on MNWI at tt as the worst
 gate-source of the macro.
+
+3. output_stage
+===============
+
+3.1 Aggregate rows out of the model's range
+-------------------------------------------
+
+The aggregate of 63 rows scales every width by 63, and a single 1.89 mm finger
+has no bin in the kit's model, so ngspice stopped with "could not find a valid
+modelname". Each device now has as many fingers as rows.
 
 4. sequencer
 ============
@@ -130,3 +164,52 @@ at reset, and the first stress figures came from a run with no mode change
 (once the run hung instead). The replay now inlines every project include with
 $ROOT replaced, and fails on any "unable to open", "could not find" or error
 line in the ngspice log.
+
+6. Driver layout
+================
+
+6.1 Metal 3 minimum area
+------------------------
+
+The first DRC run of the drawn driver found 3 errors in the kit's KLayout deck
+and 9 in Magic's rules, all minimum area on metal 3. Each was the channel track
+of a net with one pin, where the diffusion strip is shared only by the two
+fingers that it joins. The script now draws no track for such a net.
+
+6.2 Static and write power after extraction
+-------------------------------------------
+
+With the extracted driver in the macro, static power at tt rose from 6.72 nW
+to 11.91 nW (22.42 nW at 85 C), because the drawn VNN p-well of 746 um2 is
+almost three times the 256 um2 that the schematic assumed, and its junction to
+the deep n-well leaks in proportion. Write power rose from 47.43 uW to
+59.64 uW with the extracted wiring, against the 5 fF estimates on QP and QN
+that it replaces. Both stay within the architecture's budgets (20 nW and
+65 uW), so nothing was changed. These figures come from `signoff sim` runs of
+the static and dynamic benches at tt.
+
+6.3 Well junction capacitance counted once
+------------------------------------------
+
+Magic extracts the p-well to deep n-well and substrate to deep n-well
+junctions of the drawn driver as area capacitance (VNN to VPP 102 fF, VBOT to
+VPP 23 fF, HVGND to VPP 180 fF), but not as diodes. The bench-side estimate
+beside the drawn driver (bench/wells.sp) therefore holds only the three
+diodes, for their leakage and forward conduction, and no capacitor. The
+63-row aggregate stays a schematic and keeps its capacitance beside each
+diode.
+
+6.4 MIM top-plate via too close
+-------------------------------
+
+The first wiring of the shifters' power-up capacitors broke Magic's rule
+capm.11 (other metal 3 within 1.34 um of a MIM), because the via that drops
+each top plate to its metal 3 strip sat 1.7 um from the plate. It now sits
+2.5 um from it.
+
+6.5 Current density not checked
+-------------------------------
+
+Every diffusion strip of the drawn driver reaches its channel track through
+one via. Current density is checked by no tool in the flow. The average
+current of the output devices is about 9 uA when writing at 1 MHz into 2 pF.

@@ -34,7 +34,8 @@ that covers it.
      - serious
      - Two isolated p-wells in the deep n-well at VPP, one at VBOT (MNE,
        MNWI) and one at VNN (shifter_neg mirror and cascodes).
-     - stress bench, body-source figure. The layout is not drawn yet.
+     - stress bench, body-source and junction figures (row junction_bias),
+       layout/driver.tcl draws both p-wells, planted fault pwells_merged
    * - R3
      - The stacked VISO devices had no gate bias because VMID was missing
        from the rail switch ports.
@@ -134,11 +135,12 @@ below. The table gives the outcome of each.
    * - 1
      - Leaves are checked one by one, so a drawn driver with QP and QN
        swapped, or with its p-wells too close, would still pass.
-     - not built yet
-     - The complete drawn driver gets its own layout key and analog
-       configuration, with DRC, LVS and extraction, and its extracted
-       netlist is used in the driver benches.
-     - pending list (driver layout)
+     - fixed
+     - The whole driver (shifter_pos, shifter_neg and output_stage) is drawn
+       as one cell, with its own layout key and analog configuration, and its
+       extracted netlist is simulated in every bench that holds it.
+     - signoff/driver.toml (drc, lvs, pex, row driver_delay), planted fault
+       pwells_merged, every macro bench of signoff/wordline.toml
    * - 2
      - VRD before VPP: shifters at VPP = 0 V turn the VRD switch on and
        the HVGND switch off, so WL follows VRD.
@@ -169,3 +171,63 @@ below. The table gives the outcome of each.
      - Each delay_*_ns figure is the worse of the two strobe edges, each to
        90 % of its own transition, and delay_max_ns takes both.
      - edges bench
+
+3. Findings on the first whole circuit
+======================================
+
+The first whole circuit was read as netlists and benches and its sign-off run
+was repeated, together with one extra run through all twelve ordered mode
+changes. The table below gives each finding with the fix now in the design and
+what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The function bench never runs write to erase, erase to read, idle to
+       read or read to idle, in the function rows or in the stress replay.
+     - moderate
+     - FIXME
+     - FIXME
+   * - L2
+     - Entering erase, VISO couples through the 64 rows' MPEI gates and pulls
+       VTOP to -0.43 V at tt. While VPP ramps, VBOT rises to +0.47 V. Both
+       forward-bias junctions in every row, and no figure covered junction
+       bias.
+     - serious
+     - FIXME
+     - FIXME
+   * - L3
+     - VISO overshoots to 5.19 V at ff_hot when VTOP steps, so MNWI keeps
+       only 0.31 V of gate-source margin.
+     - moderate
+     - FIXME
+     - FIXME
+   * - L4
+     - The shifter benches print figures that no row holds, so a block can
+       drift unseen.
+     - minor
+     - FIXME
+     - FIXME
+   * - L5
+     - The bank's own leakage is read once, in idle, 100 ns after the start,
+       without the bank shifters and the VHI selector.
+     - minor
+     - Not yet fixed. The bank's leakage in each settled mode at 27 and
+       85 C, with its share per row, belongs to the datasheet.
+     - pending list (datasheet)
+   * - L6
+     - A 64-row strobe draws about 140 mA from ideal rail sources, and
+       nothing states the rail current, source impedance or decoupling that
+       the delay figures assume.
+     - moderate
+     - Not yet fixed. The datasheet will state each rail's peak and average
+       current and the source impedance, with one bench that shows the delay
+       at that impedance.
+     - pending list (datasheet)

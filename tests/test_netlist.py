@@ -61,3 +61,31 @@ def test_expand_missing_include_fails(tmp_path):
     deck.write_text("title\n.include absent.sp\n.end\n")
     with pytest.raises(netlist.NetlistError):
         netlist.expand(str(deck))
+
+
+def test_well_diodes_found_by_model_at_any_depth():
+    subcircuits, top = netlist.read(os.path.join(CASES, "junctions.sp"))
+    diodes = {d.name: d for d in netlist.well_diodes(subcircuits, top)}
+
+    assert sorted(diodes) == ["x1", "xstage.xdpw", "xwells.xdsub"]
+    assert (diodes["xstage.xdpw"].kind, diodes["xstage.xdpw"].anode,
+            diodes["xstage.xdpw"].cathode) == ("pw2dn", "pwell", "supply")
+    assert (diodes["xwells.xdsub"].kind, diodes["xwells.xdsub"].anode,
+            diodes["xwells.xdsub"].cathode) == ("ps2dn", "0", "supply")
+    assert (diodes["x1"].anode, diodes["x1"].cathode) == ("pwell", "supply")
+
+
+def test_flat_devices_beside_subcircuits():
+    subcircuits, top = netlist.read(os.path.join(CASES, "junctions.sp"))
+    devices = {d.name: d for d in netlist.flatten(subcircuits, top)}
+
+    assert sorted(devices) == ["x0", "xstage.xn", "xstage.xp"]
+    assert (devices["x0"].drain, devices["x0"].source, devices["x0"].body) == ("b", "0", "0")
+
+
+def test_diode_with_wrong_node_count_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\nx1 a b c sky130_fd_pr__model__parasitic__diode_pw2dn area=1p\n.end\n")
+    subcircuits, top = netlist.read(str(deck))
+    with pytest.raises(netlist.NetlistError):
+        netlist.well_diodes(subcircuits, top)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wordline import rawfile, stress
-from wordline.netlist import Device
+from wordline.netlist import Device, Diode
 
 TIME = np.linspace(0.0, 1e-6, 11)
 RAMP = np.linspace(0.0, 3.0, 11)
@@ -85,6 +85,124 @@ def test_unknown_kind_fails():
         stress.device_stress("q", flat(0.0), flat(0.0), flat(0.0), flat(0.0))
 
 
+# ---------------------------------------------------------------- junctions
+
+def bias_waves(**nets):
+    waves = {"time": TIME}
+    for name, value in nets.items():
+        waves[f"v({name})"] = value if isinstance(value, np.ndarray) else flat(value)
+    return waves
+
+
+def forward_of(device, waves):
+    return stress.worst_junction(stress.junctions([device], []), waves, "run")
+
+
+def test_nmos_body_above_source_is_forward():
+    # source at -4.5 V, body 0.4 V above it, drain reverse
+    waves = bias_waves(d=0.0, g=0.0, s=-4.5, b=-4.1)
+    worst = forward_of(Device("xn", "n", "m", "d", "g", "s", "b"), waves)
+    assert worst.value == pytest.approx(0.4)
+    assert worst.device == "xn source to p-body"
+
+
+def test_pmos_drain_above_well_is_forward():
+    waves = bias_waves(d=RAMP * 4.9 / 3.0, g=0.0, s=2.5, w=4.5)
+    worst = forward_of(Device("xp", "p", "m", "d", "g", "s", "w"), waves)
+    assert worst.value == pytest.approx(0.4)
+    assert worst.device == "xp drain to n-well"
+    assert worst.time == pytest.approx(1e-6)
+
+
+def test_reversed_junctions_read_as_not_forward():
+    # NMOS in a p-well at VNN with both diffusions above it, and a PMOS n-well
+    # at 4.5 V above the substrate: the least reverse bias is 1 V.
+    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    pmos = Device("xp", "p", "m", "d", "g", "d", "w")
+    waves = bias_waves(d=0.0, g=0.0, s=-3.5, b=-4.5, w=4.5)
+    worst = stress.worst_junction(stress.junctions([nmos, pmos], []), waves, "run")
+    assert worst.value == pytest.approx(-1.0)
+    assert worst.value < 0
+
+
+def test_pmos_well_below_substrate_is_forward():
+    # VTOP well dipping to -0.43 V with the device's diffusions on it
+    pmos = Device("xp", "p", "m", "w", "g", "w", "w")
+    worst = forward_of(pmos, bias_waves(g=0.0, w=-RAMP * 0.43 / 3.0))
+    assert worst.value == pytest.approx(0.43)
+    assert worst.device == "n-well w of xp to substrate"
+
+
+def test_well_diodes():
+    pwell = Diode("xdpw", "pw2dn", "pw", "dnw")
+    deep = Diode("xdsub", "ps2dn", "0", "dnw")
+    waves = bias_waves(pw=0.47, dnw=0.0)
+    worst = stress.worst_junction(stress.junctions([], [pwell, deep]), waves, "run")
+    assert worst.value == pytest.approx(0.47)
+    assert worst.device == "xdpw p-well to deep n-well"
+
+    waves = bias_waves(pw=-4.5, dnw=-0.3)
+    worst = stress.worst_junction(stress.junctions([], [pwell, deep]), waves, "run")
+    assert worst.value == pytest.approx(0.3)
+    assert worst.device == "n-well dnw of xdsub to substrate"
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_junction_in_both_orders(order):
+    devices = {"a": Device("xa", "n", "m", "d", "g", "sa", "b"),
+               "b": Device("xb", "n", "m", "d", "g", "sb", "b")}
+    waves = bias_waves(d=1.0, g=0.0, b=0.0, sa=-0.2, sb=-RAMP * 0.35 / 3.0)
+    items = stress.junctions([devices[key] for key in order], [])
+    worst = stress.worst_junction(items, waves, "run")
+    assert worst.device == "xb source to p-body"
+    assert worst.value == pytest.approx(0.35)
+
+
+def test_worst_junction_kept_over_runs():
+    device = [Device("xn", "n", "m", "d", "g", "s", "b")]
+    first = stress.worst_junction(stress.junctions(device, []),
+                                  bias_waves(d=1.0, g=0.0, s=0.0, b=0.25), "one")
+    both = stress.worst_junction(stress.junctions(device, []),
+                                 bias_waves(d=1.0, g=0.0, s=0.0, b=0.1), "two", first)
+    assert (both.run, both.value) == ("one", pytest.approx(0.25))
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_junction_peaks_ranked_in_both_orders(order):
+    devices = {"a": Device("xa", "p", "m", "da", "g", "w", "w"),
+               "b": Device("xb", "p", "m", "db", "g", "w", "w")}
+    waves = bias_waves(g=0.0, w=4.5, da=4.6, db=RAMP * 4.9 / 3.0)
+    peaks = stress.junction_peaks(stress.junctions([devices[k] for k in order], []),
+                                  waves, "run")
+    best = stress.ranked(peaks)
+    assert [item.device for item in best[:2]] == ["xb drain to n-well", "xa drain to n-well"]
+    assert [item.value for item in best[:2]] == [pytest.approx(0.4), pytest.approx(0.1)]
+
+
+def test_junction_on_a_missing_net_fails():
+    device = Device("xn", "n", "m", "d", "g", "nowhere", "b")
+    with pytest.raises(stress.StressError):
+        forward_of(device, bias_waves(d=0.0, g=0.0, b=0.0))
+
+
+def test_no_junction_fails():
+    with pytest.raises(stress.StressError):
+        stress.worst_junction([], bias_waves(d=0.0), "run")
+
+
+def test_unknown_diode_kind_fails():
+    with pytest.raises(stress.StressError):
+        stress.junctions([], [Diode("xd", "nwell", "a", "c")])
+
+
+def test_net_extremes():
+    waves = bias_waves(viso=np.concatenate([RAMP[:6] * 1.73, -RAMP[:5] * 1.6]))
+    peaks = stress.extremes(waves, "viso", "run")
+    assert peaks["max"].value == pytest.approx(5.19 * 0.5)
+    assert peaks["min"].value == pytest.approx(-1.2 * 1.6)
+    assert peaks["max"].time < peaks["min"].time
+
+
 def write_raw(path, names, table, points=None, binary=True):
     header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points or len(table)}",
@@ -136,6 +254,32 @@ def test_replay_deck_is_self_contained(tmp_path):
     assert ".end" not in [line.strip().lower() for line in lines]
 
 
+def test_replay_deck_drops_its_own_copies_of_the_cells():
+    import os
+    cases = os.path.join(os.path.dirname(__file__), "cases", "include")
+    kept = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
+                              "/h/cells.spice", "/project", "/kit")
+    dropped = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
+                                 "/h/cells.spice", "/project", "/kit", {"stage"})
+    assert ".subckt stage a b" in kept
+    assert not any(line.lower().startswith((".subckt stage", ".ends stage", "xn "))
+                   for line in dropped)
+    assert "x1 a b stage" in dropped
+    assert "/project/build/rtl/model.vvp" in "\n".join(dropped)
+
+
+def test_subcircuit_names():
+    import os
+    path = os.path.join(os.path.dirname(__file__), "cases", "hierarchy.sp")
+    assert stress.subcircuit_names(path) == {"inner", "outer"}
+
+
+def test_subcircuit_names_of_a_missing_file_fail(tmp_path):
+    from wordline import netlist
+    with pytest.raises(netlist.NetlistError):
+        stress.subcircuit_names(str(tmp_path / "absent.spice"))
+
+
 @pytest.mark.parametrize("log", [
     "$root/build/rtl/sequencer.vvp: Unable to open input file.",
     "Error: could not find a valid modelname",
@@ -148,3 +292,38 @@ def test_ngspice_failures_are_seen(log):
 def test_clean_log_passes():
     assert not stress.FAILURE.search("Circuit: replay\nInitial Transient Solution\n"
                                      "No. of Data Rows : 10\n")
+
+
+# ---------------------------------------------------------------- command
+
+def fake_replays(monkeypatch, tmp_path, runs):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    replies = iter(runs)
+    monkeypatch.setattr(stress, "run_replay", lambda *args: next(replies))
+
+
+def test_command_prints_every_figure(monkeypatch, tmp_path, capsys):
+    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    well = Diode("xdpw", "pw2dn", "b", "dnw")
+    first = ("one", [nmos], [well], bias_waves(d=4.5, g=3.0, s=0.0, b=0.0, dnw=4.5,
+                                               viso=RAMP * 5.19 / 3.0))
+    second = ("two", [nmos], [well], bias_waves(d=4.5, g=1.0, s=-0.25, b=0.0, dnw=0.0,
+                                                viso=-RAMP * 4.8 / 3.0))
+    fake_replays(monkeypatch, tmp_path, [first, second])
+    assert stress.main(["--peak", "VISO", "one.sp", "two.sp"]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["vgs_max_v"]) == pytest.approx(3.0)
+    assert float(figures["junction_forward_v"]) == pytest.approx(0.25)
+    assert float(figures["viso_max_v"]) == pytest.approx(5.19)
+    assert float(figures["viso_min_v"]) == pytest.approx(-4.8)
+    assert "junction: xn source to p-body 0.250 V forward at 0.000 us of two" in out
+
+
+def test_command_fails_on_a_missing_probe(monkeypatch, tmp_path, capsys):
+    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    run = ("one", [nmos], [], bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
+    fake_replays(monkeypatch, tmp_path, [run])
+    assert stress.main(["--peak", "viso", "one.sp"]) == 1
+    assert "junction_forward_v" not in capsys.readouterr().out

@@ -7,6 +7,10 @@ import re
 from dataclasses import dataclass, field
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np])fet_\w+$")
+WELL_DIODES = {
+    "sky130_fd_pr__model__parasitic__diode_pw2dn": "pw2dn",
+    "sky130_fd_pr__model__parasitic__diode_ps2dn": "ps2dn",
+}
 GLOBAL_NETS = {"0", "gnd"}
 
 
@@ -37,6 +41,14 @@ class Device:
     gate: str
     source: str
     body: str
+
+
+@dataclass
+class Diode:
+    name: str       # flattened instance name
+    kind: str       # "pw2dn" or "ps2dn"
+    anode: str
+    cathode: str
 
 
 # ---------------------------------------------------------------- reading
@@ -161,23 +173,19 @@ def expand(path, root=None, skip_prefixes=(), _depth=0):
 
 # ---------------------------------------------------------------- flattening
 
-def flatten(subcircuits, top):
-    """Every kit MOS device under the top instances, with flattened nets."""
-    devices = []
+def leaves(subcircuits, top):
+    """(flattened name, flattened nets, model) of every kit device and every
+    instance whose model is not a subcircuit of the deck, in hierarchy order."""
+    found = []
 
     def walk(instances, prefix, netmap):
         for instance in instances:
             full = prefix + instance.name
             nets = [netmap.get(n, n if n in GLOBAL_NETS or not prefix else prefix + n)
                     for n in instance.nodes]
-            kind = MOS_MODEL.match(instance.model)
-            if kind:
-                if len(nets) != 4:
-                    raise NetlistError(f"{full}: a MOS device needs 4 nodes, has {len(nets)}")
-                devices.append(Device(full, kind.group(1), instance.model, *nets))
-                continue
             child = subcircuits.get(instance.model)
-            if child is None:
+            if child is None or MOS_MODEL.match(instance.model) or instance.model in WELL_DIODES:
+                found.append((full, nets, instance.model))
                 continue
             if len(child.ports) != len(nets):
                 raise NetlistError(
@@ -185,4 +193,28 @@ def flatten(subcircuits, top):
             walk(child.instances, full + ".", dict(zip(child.ports, nets)))
 
     walk(top, "", {})
+    return found
+
+
+def flatten(subcircuits, top):
+    """Every kit MOS device under the top instances, with flattened nets."""
+    devices = []
+    for full, nets, model in leaves(subcircuits, top):
+        kind = MOS_MODEL.match(model)
+        if kind:
+            if len(nets) != 4:
+                raise NetlistError(f"{full}: a MOS device needs 4 nodes, has {len(nets)}")
+            devices.append(Device(full, kind.group(1), model, *nets))
     return devices
+
+
+def well_diodes(subcircuits, top):
+    """Every deep n-well diode of the kit under the top instances, found by
+    model name wherever it sits."""
+    diodes = []
+    for full, nets, model in leaves(subcircuits, top):
+        if model in WELL_DIODES:
+            if len(nets) != 2:
+                raise NetlistError(f"{full}: a diode needs 2 nodes, has {len(nets)}")
+            diodes.append(Diode(full, WELL_DIODES[model], *nets))
+    return diodes

@@ -109,21 +109,30 @@ ORFS in `$FLOW_HOME`, Python 3, and the sky130A PDK under `$PDK_ROOT`. Two comma
 | Command | What it does |
 |---|---|
 | `make sim` | the whole macro through every mode change at typical, prints WL at each step and writes `doc/function_tt.png` |
-| `make test` | the product's own tests (pytest), then `signoff run` on every configuration in `signoff/` |
+| `make test` | the product's own tests (pytest), then draws the driver and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and any missing
-Debian packages, then calls `make test`.
+Debian packages, then calls `make test`. Two more targets are run by hand and
+are not part of CI, as given in the table below.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the driver with Magic into `build/layout/driver.gds` |
+| `make crossings` | the block benches and the edges bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst` |
 
 ## 4. Contents
 
 | Path | Contents |
 |---|---|
 | `circuit/` | one SPICE subcircuit a file: the leaves shifter_pos, shifter_neg, output_stage, rail_switch, protect_bias, and the parents driver, rail_select, wordline |
+| `layout/driver.tcl` | Magic script that draws the driver from the kit's device generators |
 | `rtl/sequencer.sv` | mode sequencer, run in ngspice through d_cosim on Icarus |
 | `bench/` | ngspice testbenches, the bench row load and the 63-row bank aggregate |
 | `wordline/` | Python measurement code: device stress, pin power, the function bench judge, raw and netlist readers |
-| `signoff/` | sign-off configuration, the copied locked limits and the pending list |
+| `signoff/` | sign-off configurations of the macro (`wordline.toml`) and of the drawn driver (`driver.toml`), the copied locked limits and the pending list |
+| `crossings/` | configuration of the crossing runs, which CI does not run |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tb/` | self-checking testbench and reset test of the sequencer |
 | `flow/` | OpenROAD (ORFS) settings and constraints of the sequencer |
-| `doc/` | design review record, design notes, the function plot |
+| `scripts/` | sequencer bench and flow scripts, the crossing table and the plots of the function run and the layout |
+| `doc/` | design review record, design notes, the crossing table, the function plot and the layout picture |
