@@ -119,6 +119,60 @@ saw 5.43 V gate-source at tt. The strong turn-on devices are back, and the VISO
 capacitors alone hold VISO, which leaves 4.91 V on MNWI at tt as the worst
 gate-source of the macro.
 
+2.6 VTOP below HVGND at the QP park step
+----------------------------------------
+
+Entering erase, VTOP dipped to -0.43 V at tt and -0.46 V at ff_hot, which
+forward-biases the n-wells of every row's MPW, MPE and MPEI to the substrate.
+The dip was first put down to the VISO swing, but a 0 V sense source in the
+VTOP pin of the bank showed 44 mA leaving VTOP for 0.3 ns at the step that
+parks QP, about 1 us after VISO had settled. The 64 rows' QP falls from VPP to
+HVGND, and their MPW gates, in accumulation, couple the step into VTOP, which
+the 200 um HVGND leg (about 10 Ohm) could not hold. The leg is now 800 um with
+its buffer scaled to 2/4, 8/16 and 40/80 um, and VTOP stays above -0.18 V at
+ff_hot in the function bench.
+
+2.7 VBOT lifted while VPP ramps
+-------------------------------
+
+At power-up the VBOT switch to HVGND has no gate drive until VNN is up, and
+the rows' p-well to deep n-well junctions lift VBOT with VPP (0.47 V at tt
+with the first well estimate, 0.29 V with the drawn one). A 40 um NMOS gated
+by VISO, in a VBOT p-well of its own, now holds VBOT at HVGND in idle, write
+and read once VPP passes about 2 V, and 22 pF from VBOT to HVGND hold it
+until then. In erase VISO and VBOT both sit at VNN, so the hold is off, and
+VISO reaches VNN before VBOT leaves HVGND and leaves it after VBOT is back,
+so the hold never fights the VNN switch. VBOT now peaks at 0.11 V at ff_hot.
+
+2.8 VISO above VPP on the VTOP step into write
+----------------------------------------------
+
+At ff_hot the VPP switch raised VTOP by 4.7 V in 0.7 ns, and the 64 rows'
+MPEI gates lifted VISO to 5.01 V, leaving MNWI 0.49 V of gate-source margin.
+The switch now turns on through a weak 1/4 um device, so VTOP rises in about
+10 ns, a 120 um keeper holds the gate once it is below VHI/2, and the VISO
+capacitance is doubled to 44 pF. VISO now peaks at 4.90 V at ff_hot, about
+0.6 V below the gate rating of MNWI.
+
+2.9 VPP switch gate kicked by a write strobe
+--------------------------------------------
+
+With the weak turn-on alone, 64 strobed rows pulled VTOP down by 2 V in 0.3 ns
+and kicked the VPP switch gate to -0.43 V, which put 5.15 V across its gate at
+ff_hot. The keeper of 2.8 holds the gate through the kick.
+
+2.10 Junctions still forward-biased
+-----------------------------------
+
+The junction figure of the stress replay still reads 0.81 to 0.99 V forward,
+against the project's 0.3 V, at every corner. The largest is the source of
+the VHI selector's PMOS (xhi_vpp), whose n-well can only be charged through
+that junction until the selector turns on while VPP ramps. Next come the
+p+ drains of the VISO PMOS stack, which VISO holds about 0.9 V above a VPP
+that ramps down, and devices of both shifters and the floating nodes x and y
+of output_stage at mode and power steps (0.37 to 0.76 V). None of these is
+mended yet, and the row junction_bias stands in the pending list.
+
 3. output_stage
 ===============
 
@@ -165,6 +219,31 @@ at reset, and the first stress figures came from a run with no mode change
 $ROOT replaced, and fails on any "unable to open", "could not find" or error
 line in the ngspice log.
 
+5.2 Replay with the schematic beside the extracted driver
+---------------------------------------------------------
+
+Once the driver was listed with its layout, the stress replay inlined the
+bench's own copy of the driver subcircuit beside the extracted one from the
+sign-off netlist. ngspice simulated the extracted cell while the netlist
+reader walked the schematic, so the replay stopped on a net of the schematic
+(xwl.xrow.xpos.pmid) that the simulation did not have. The replay now drops
+the deck's copy of every cell that the sign-off netlist defines, as sign-off
+does for a plain deck.
+
+5.3 Planted VTOP fault no longer seen on the word line
+------------------------------------------------------
+
+The planted fault vtop_gates_on_vpp supplies the bank's three VTOP gate
+shifters from VPP. While VRD leads VPP it turns on the VRD switch together
+with the switches to HVGND and to VPP. With the 200 um leg to HVGND, VTOP rose
+near 1 V and the row startup caught the fault on the word line. With the
+800 um leg of 2.6, that leg wins, VTOP stays near 0.5 V and WL moves only
+0.07 V, so in the sign-off run of 7ac724b the fault was not caught. The slip
+still draws 90 to 134 mA from VRD (1.1 to 1.4 mA without it), so the row
+startup_current now holds the peak rail current at power-up to 10 mA, and a
+second fault entry, vtop_gates_on_vpp_current, is aimed at it. The first entry
+stays in and stands in the pending list.
+
 6. Driver layout
 ================
 
@@ -207,7 +286,20 @@ capm.11 (other metal 3 within 1.34 um of a MIM), because the via that drops
 each top plate to its metal 3 strip sat 1.7 um from the plate. It now sits
 2.5 um from it.
 
-6.5 Current density not checked
+6.5 Delay after extraction
+--------------------------
+
+With the extracted driver in the macro, the slowest delay at ss_hot rose from
+14.18 ns (schematic, sign-off run of b3fd0c1) to 24.69 ns (erase, sign-off run
+of 7ac724b), still within the specification's 40 ns. The first-cut layout
+joins every net over metal 3 channel tracks and metal 4 spines across the
+whole cell, so the shifters' internal nodes (the mirror nodes q1 and q2, set
+and reset, the latch nodes) each carry 40 to 75 fF of wiring, against a few
+femtofarads on the schematic, and are charged by currents of tens of
+microamperes. Nothing has been changed for it. Shorter local wiring of these
+nodes is the first place to win the delay back.
+
+6.6 Current density not checked
 -------------------------------
 
 Every diffusion strip of the drawn driver reaches its channel track through

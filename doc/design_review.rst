@@ -193,28 +193,46 @@ what covers it.
      - The function bench never runs write to erase, erase to read, idle to
        read or read to idle, in the function rows or in the stress replay.
      - moderate
-     - FIXME
-     - FIXME
+     - The function bench walks idle, write, read, write, erase, read, erase,
+       idle, read, idle, erase, write and idle, each mode with a strobe pulse,
+       so all twelve ordered changes occur, beside the reset cases.
+     - function bench (rows function_typ, function) and the stress replay
+       of the same deck (rows gate_stress, drain_stress, junction_bias), at
+       every corner
    * - L2
      - Entering erase, VISO couples through the 64 rows' MPEI gates and pulls
        VTOP to -0.43 V at tt. While VPP ramps, VBOT rises to +0.47 V. Both
        forward-bias junctions in every row, and no figure covered junction
        bias.
      - serious
-     - FIXME
-     - FIXME
+     - The VTOP dip comes from the 64 rows' QP park step coupling through
+       the MPW gates, so the VTOP leg to HVGND is four times wider. VBOT is
+       held by an NMOS gated by VISO and by 22 pF. The stress replay prints
+       the worst forward bias of every MOS junction, n-well and isolated
+       p-well. Other junctions still reach 0.99 V.
+     - row junction_bias (0.3 V), in the pending list with its figure;
+       tests/test_stress.py for the measurement
    * - L3
      - VISO overshoots to 5.19 V at ff_hot when VTOP steps, so MNWI keeps
        only 0.31 V of gate-source margin.
      - moderate
-     - FIXME
-     - FIXME
+     - VTOP now rises in about 10 ns through a weak turn-on device with a
+       keeper, and VISO has 44 pF. The stress replay prints the VISO peaks
+       beside gate_stress.
+     - row gate_stress and the VISO peaks of the stress bench at every
+       corner. The aim of 0.5 V margin is met on MNWI but not by the whole
+       driver (see the README)
    * - L4
      - The shifter benches print figures that no row holds, so a block can
        drift unseen.
      - minor
-     - FIXME
-     - FIXME
+     - Project rows on both shifter benches: delay against the 8 ns budget,
+       with 30 mismatch samples, static power against a quarter of the
+       driver's 20 nW, and the output while a rail ramps.
+     - rows shifter_pos_delay, shifter_pos_delay_mismatch,
+       shifter_pos_static, shifter_pos_ramp, shifter_pos_ramp_parked (in the
+       pending list), shifter_neg_delay, shifter_neg_delay_mismatch,
+       shifter_neg_static and shifter_neg_ramp, and the crossing table
    * - L5
      - The bank's own leakage is read once, in idle, 100 ns after the start,
        without the bank shifters and the VHI selector.

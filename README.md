@@ -71,7 +71,22 @@ row with the bank rails through every mode change, plotted by
 scripts/plot_function.py from the function bench at tt of that run (`make sim`
 writes it again).
 
-## 2. Operation
+## 2. Layout
+
+One driver row (shifter_pos, shifter_neg and output_stage) is drawn by
+`layout/driver.tcl` from the kit's device generators and measures 142.50 by
+109.67 um (15,628 um2). The negative domain sits in one deep n-well at VPP,
+which holds the VNN p-well of shifter_neg and the VBOT p-well of MNE and MNWI,
+each with its own tap ring. Both mirrors are drawn as unit fingers between
+dummies, and the input and latch pairs as common-centroid fingers. Every
+bench that holds the driver simulates it from its extracted netlist. The
+bank parts (rail_select, rail_switch and protect_bias) are not drawn and stay
+schematics. `doc/driver_layout.png` shows the layout, plotted by
+`scripts/plot_layout.py` from the GDS that `make layout` writes.
+
+![Driver layout](doc/driver_layout.png)
+
+## 3. Operation
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
@@ -98,7 +113,7 @@ rail starts to ramp, and until every rail is up. The high rails may then arrive
 and leave in any order. Without VDD the shifters have no input and the macro
 is outside its supported sequence.
 
-## 3. Building and testing
+## 4. Building and testing
 
 The project needs these tools on the machine: `signoff`, the project's
 sign-off command (only a last line of SIGNOFF PASS is signed off, and SIGNOFF
@@ -120,7 +135,7 @@ are not part of CI, as given in the table below.
 | `make layout` | draws the driver with Magic into `build/layout/driver.gds` |
 | `make crossings` | the block benches and the edges bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst` |
 
-## 4. Contents
+## 5. Contents
 
 | Path | Contents |
 |---|---|
