@@ -94,8 +94,12 @@ def bias_waves(**nets):
     return waves
 
 
+def most_forward(items, waves, run="run", peaks=None):
+    return stress.ranked(stress.junction_peaks(items, waves, run, peaks))[0]
+
+
 def forward_of(device, waves):
-    return stress.worst_junction(stress.junctions([device], []), waves, "run")
+    return most_forward(stress.junctions([device], []), waves)
 
 
 def test_nmos_body_above_source_is_forward():
@@ -120,7 +124,7 @@ def test_reversed_junctions_read_as_not_forward():
     nmos = Device("xn", "n", "m", "d", "g", "s", "b")
     pmos = Device("xp", "p", "m", "d", "g", "d", "w")
     waves = bias_waves(d=0.0, g=0.0, s=-3.5, b=-4.5, w=4.5)
-    worst = stress.worst_junction(stress.junctions([nmos, pmos], []), waves, "run")
+    worst = most_forward(stress.junctions([nmos, pmos], []), waves)
     assert worst.value == pytest.approx(-1.0)
     assert worst.value < 0
 
@@ -137,12 +141,12 @@ def test_well_diodes():
     pwell = Diode("xdpw", "pw2dn", "pw", "dnw")
     deep = Diode("xdsub", "ps2dn", "0", "dnw")
     waves = bias_waves(pw=0.47, dnw=0.0)
-    worst = stress.worst_junction(stress.junctions([], [pwell, deep]), waves, "run")
+    worst = most_forward(stress.junctions([], [pwell, deep]), waves)
     assert worst.value == pytest.approx(0.47)
     assert worst.device == "xdpw p-well to deep n-well"
 
     waves = bias_waves(pw=-4.5, dnw=-0.3)
-    worst = stress.worst_junction(stress.junctions([], [pwell, deep]), waves, "run")
+    worst = most_forward(stress.junctions([], [pwell, deep]), waves)
     assert worst.value == pytest.approx(0.3)
     assert worst.device == "n-well dnw of xdsub to substrate"
 
@@ -153,17 +157,17 @@ def test_worst_junction_in_both_orders(order):
                "b": Device("xb", "n", "m", "d", "g", "sb", "b")}
     waves = bias_waves(d=1.0, g=0.0, b=0.0, sa=-0.2, sb=-RAMP * 0.35 / 3.0)
     items = stress.junctions([devices[key] for key in order], [])
-    worst = stress.worst_junction(items, waves, "run")
+    worst = most_forward(items, waves)
     assert worst.device == "xb source to p-body"
     assert worst.value == pytest.approx(0.35)
 
 
 def test_worst_junction_kept_over_runs():
     device = [Device("xn", "n", "m", "d", "g", "s", "b")]
-    first = stress.worst_junction(stress.junctions(device, []),
+    first = stress.junction_peaks(stress.junctions(device, []),
                                   bias_waves(d=1.0, g=0.0, s=0.0, b=0.25), "one")
-    both = stress.worst_junction(stress.junctions(device, []),
-                                 bias_waves(d=1.0, g=0.0, s=0.0, b=0.1), "two", first)
+    both = most_forward(stress.junctions(device, []),
+                        bias_waves(d=1.0, g=0.0, s=0.0, b=0.1), "two", first)
     assert (both.run, both.value) == ("one", pytest.approx(0.25))
 
 
@@ -187,7 +191,7 @@ def test_junction_on_a_missing_net_fails():
 
 def test_no_junction_fails():
     with pytest.raises(stress.StressError):
-        stress.worst_junction([], bias_waves(d=0.0), "run")
+        stress.junction_peaks([], bias_waves(d=0.0), "run")
 
 
 def test_unknown_diode_kind_fails():

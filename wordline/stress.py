@@ -161,13 +161,6 @@ def ranked(peaks):
     return sorted(peaks.values(), key=lambda item: item.value, reverse=True)
 
 
-def worst_junction(items, waves, run, worst=None):
-    """The junction with the largest forward bias over time, or the least
-    reverse bias if none is forward."""
-    best = ranked(junction_peaks(items, waves, run))[0]
-    return best if worst is None or best.value > worst.value else worst
-
-
 def extremes(waves, net, run, peaks=None):
     """Highest and lowest value of a net, each with its time and run."""
     trace = voltage(waves, net)
