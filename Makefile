@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout sim test unit signoff crossings clean
+.PHONY: all deps rtl layout sim test unit signoff crossings sequence sweeps clean
 
 all: rtl
 
@@ -76,6 +76,23 @@ crossings: rtl layout
 	    echo $$? > build/crossings/$$bench.status; \
 	done
 	$(PYTHON) scripts/crossings.py $(CROSSINGS) build/crossings doc/crossings.rst
+
+# ---------------------------------------------------------------- model records
+# Outside CI. Each runs the model bench's block runs at typical and names its
+# run by commit, changed files and date.
+RUN_NAME   = $$(git rev-parse --short HEAD) with $$(git status --porcelain | wc -l) files changed, $$(date -u '+%Y-%m-%d')
+MODEL_RUN  := build/signoff/wordline.sim.model/spec/model/tt
+SWEEPS_RUN := build/signoff/sweeps.sim.sweeps/spec/sweeps/tt
+
+sequence: rtl layout
+	$(SIGNOFF) sim signoff/wordline.toml model --corner tt
+	PYTHONPATH=. $(PYTHON) -m model.sequence $(MODEL_RUN)/model.json doc/sequence.rst \
+	    doc/sequence.png --run "model bench at tt on $(RUN_NAME)"
+
+sweeps: rtl layout
+	$(SIGNOFF) sim sweeps/sweeps.toml sweeps --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_sweeps.py $(SWEEPS_RUN)/sweeps.json \
+	    doc/delay_load.png doc/delay_rows.png --run "sweeps at tt on $(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -1,10 +1,12 @@
 * =============================================================================
 * row_load.sp  Bench model of one floating-gate row
 * =============================================================================
-* rows scales the row into the aggregate of the other rows of the bank.
+* rows scales the row into the aggregate of the other rows of the bank, and
+* scale sets its capacitance for the datasheet's sweep.
 
-.subckt row_load near far HVGND rows=1
-.param rsection={400/rows} cwire={80f*rows} ccontrol={250f*rows} cfloat={166.7f*rows}
+.subckt row_load near far HVGND rows=1 scale=1
+.param rsection={400/rows} cwire={80f*rows*scale} ccontrol={250f*rows*scale}
++ cfloat={166.7f*rows*scale}
 * Control gate to floating gate (0.25 pF) in series with floating gate to
 * channel (0.167 pF) is 0.1 pF a cell at a coupling ratio of 0.6. Sixteen
 * cells and 0.4 pF of wire make the 2 pF of the row.

@@ -185,9 +185,9 @@ def subcircuit_names(path):
     return names
 
 
-def replay_deck(bench_deck, header, cells, root, pdk_root, cell_names=()):
+def replay_deck(bench_deck, header, cells, root, pdk_root, cell_names=(), control=False):
     """A bench deck with the sign-off header and cells, its includes inlined
-    and no control block.
+    and its control block only if asked for.
 
     The deck's own copies of the cells are dropped, as sign-off drops them
     from a plain deck, because a drawn cell's extracted netlist replaces its
@@ -204,13 +204,13 @@ def replay_deck(bench_deck, header, cells, root, pdk_root, cell_names=()):
         if word == ".subckt" and len(words) > 1 and words[1].lower() in cell_names:
             dropping = True
             continue
-        if word == ".control":
+        if word == ".control" and not control:
             in_control = True
         if not in_control and word != ".end":
             body.append(line)
         if word == ".endc":
             in_control = False
-    return [f"* replay of {os.path.basename(bench_deck)} for device stress",
+    return [f"* replay of {os.path.basename(bench_deck)}",
             f".include {header}", f".include {cells}"] + body
 
 
