@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout sim test unit signoff crossings clean
+.PHONY: all deps rtl layout sim curves test unit signoff crossings clean
 
 all: rtl
 
@@ -42,6 +42,26 @@ sim: deps rtl
 	$(SIGNOFF) sim signoff/wordline.toml function --corner tt
 	cat $(FUNCTION_RUN)/post.log
 	PYTHONPATH=. $(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.dat doc/function_tt.png
+
+# ---------------------------------------------------------------- datasheet curves
+# Static power, stress margin and edges at typical. Each PNG names the commit
+# it was run on, marked dirty when the tree held changes.
+COMMIT     = $(shell git describe --always --dirty --abbrev=7)
+STATIC_RUN := build/signoff/wordline.sim.static/spec/static
+EDGES_RUN  := build/signoff/wordline.sim.edges/spec/edges/tt
+STRESS_LOG := build/signoff/wordline.sim.stress/spec/stress/tt/command.log
+
+curves: deps rtl layout
+	$(SIGNOFF) sim signoff/wordline.toml static --corner tt
+	$(SIGNOFF) sim signoff/wordline.toml edges --corner tt --samples 0
+	$(SIGNOFF) sim signoff/wordline.toml stress --corner tt
+	PYTHONPATH=. $(PYTHON) scripts/plot_static.py $(STATIC_RUN)/tt/post.log \
+	    $(STATIC_RUN)/tt_temp_85/post.log doc/static_power.png \
+	    --run "commit $(COMMIT), bench static, tt at 27 and 85 C, extracted driver"
+	PYTHONPATH=. $(PYTHON) scripts/plot_edges.py $(EDGES_RUN)/edges.dat doc/edges_tt.png \
+	    --run "commit $(COMMIT), bench edges, tt, no mismatch, extracted driver"
+	PYTHONPATH=. $(PYTHON) scripts/plot_stress.py $(STRESS_LOG) doc/stress_margin.png \
+	    --run "commit $(COMMIT), bench stress (function and startup), tt, extracted driver"
 
 # ---------------------------------------------------------------- tests
 unit: deps

@@ -111,5 +111,10 @@ echo "read_work_ns = $&read_work_ns"
 echo "read_return_ns = $&read_back_ns"
 echo "erase_work_ns = $&erase_work_ns"
 echo "erase_return_ns = $&erase_back_ns"
+
+* waveforms for the datasheet plot
+set wr_singlescale
+set wr_vecnames
+wrdata edges.dat v(strobe) v(WL_FAR)
 .endc
 .end

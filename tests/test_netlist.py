@@ -89,3 +89,40 @@ def test_diode_with_wrong_node_count_fails(tmp_path):
     subcircuits, top = netlist.read(str(deck))
     with pytest.raises(netlist.NetlistError):
         netlist.well_diodes(subcircuits, top)
+
+
+def test_passives_of_the_kit_and_plain_spice():
+    subcircuits, top = netlist.read(os.path.join(CASES, "passives.sp"))
+    kept, left_out = netlist.passives(subcircuits, top, ("row_load",))
+    found = {p.name: (p.kind, p.plus, p.minus) for p in kept}
+
+    assert found == {
+        "xbias.xru": ("res_xhigh_po", "vpp", "vmid"),
+        "xbias.xcu": ("cap_mim_m3_1", "vpp", "vmid"),
+        "xbias.cdpw": ("capacitor", "vpp", "0"),
+        "xbias.rtie": ("resistor", "vmid", "xbias.tap"),
+    }
+    assert left_out == {"top level": 2, "row_load": 2}
+
+
+def test_passives_leave_nothing_out_without_bench_models():
+    subcircuits, top = netlist.read(os.path.join(CASES, "passives.sp"))
+    kept, left_out = netlist.passives(subcircuits, top)
+    assert len(kept) == 6
+    assert left_out == {"top level": 2}
+
+
+def test_element_line_without_a_value_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\n.subckt two a b\ncload a b\n.ends\n.end\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.read(str(deck))
+
+
+def test_kit_capacitor_with_one_node_fails(tmp_path):
+    deck = tmp_path / "bad.sp"
+    deck.write_text("* bad\n.subckt one a\nxc a sky130_fd_pr__cap_mim_m3_1 w=30 l=30\n.ends\n"
+                    "x1 n1 one\n.end\n")
+    subcircuits, top = netlist.read(str(deck))
+    with pytest.raises(netlist.NetlistError):
+        netlist.passives(subcircuits, top)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from wordline import rawfile, stress
-from wordline.netlist import Device, Diode
+from wordline.netlist import Device, Diode, Passive
 
 TIME = np.linspace(0.0, 1e-6, 11)
 RAMP = np.linspace(0.0, 3.0, 11)
@@ -207,6 +207,145 @@ def test_net_extremes():
     assert peaks["max"].time < peaks["min"].time
 
 
+# ---------------------------------------------------------------- passives
+
+def test_passive_known_answer():
+    # 2 V on one plate, the other ramping to -3 V: 5 V across, at the end
+    cap = Passive("xc", "cap_mim_m3_1", "a", "b")
+    peaks = stress.passive_peaks([cap], bias_waves(a=2.0, b=-RAMP), "run")
+    assert peaks["xc"].value == pytest.approx(5.0)
+    assert peaks["xc"].time == pytest.approx(1e-6)
+
+
+def test_passive_below_its_other_terminal_reads_as_magnitude():
+    straight = Passive("xr", "res_xhigh_po", "a", "b")
+    swapped = Passive("xr", "res_xhigh_po", "b", "a")
+    waves = bias_waves(a=0.0, b=RAMP * 1.5)
+    assert stress.passive_peaks([straight], waves, "run")["xr"].value == pytest.approx(4.5)
+    assert stress.passive_peaks([swapped], waves, "run")["xr"].value == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_passive_in_both_orders(order):
+    items = {"a": Passive("xm.xcu", "cap_mim_m3_1", "vpp", "vmid"),
+             "b": Passive("xm.cw", "capacitor", "vpp", "vnn")}
+    waves = bias_waves(vpp=4.5, vmid=0.1, vnn=-RAMP * 1.5)
+    peaks = stress.passive_peaks([items[key] for key in order], waves, "run")
+    best = stress.ranked(peaks)
+    assert [item.device for item in best] == ["xm.cw", "xm.xcu"]
+    assert [item.value for item in best] == [pytest.approx(9.0), pytest.approx(4.4)]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_of_each_passive_type_in_both_orders(order):
+    items = {"a": Passive("xm.xc1", "cap_mim_m3_1", "vpp", "vmid"),
+             "b": Passive("xm.xc2", "cap_mim_m3_1", "viso", "0")}
+    waves = bias_waves(vpp=4.5, vmid=0.0, viso=RAMP * 4.8 / 3.0)
+    chosen = [items[key] for key in order]
+    peaks = stress.passive_peaks(chosen, waves, "run")
+    worst = stress.by_kind(peaks, {item.name: item.kind for item in chosen})
+    assert worst["cap_mim_m3_1"].device == "xm.xc2"
+    assert worst["cap_mim_m3_1"].value == pytest.approx(4.8)
+
+
+def test_worst_passive_kept_over_runs():
+    cap = [Passive("xc", "capacitor", "a", "0")]
+    first = stress.passive_peaks(cap, bias_waves(a=3.5), "one")
+    both = stress.passive_peaks(cap, bias_waves(a=-2.0), "two", first)
+    assert (both["xc"].run, both["xc"].value) == ("one", pytest.approx(3.5))
+    both = stress.passive_peaks(cap, bias_waves(a=-4.0), "two", first)
+    assert (both["xc"].run, both["xc"].value) == ("two", pytest.approx(4.0))
+
+
+def test_passive_on_a_missing_net_fails():
+    with pytest.raises(stress.StressError):
+        stress.passive_peaks([Passive("xc", "capacitor", "a", "nowhere")], bias_waves(a=1.0),
+                             "run")
+
+
+def test_no_passive_fails():
+    with pytest.raises(stress.StressError):
+        stress.passive_peaks([], bias_waves(a=1.0), "run")
+
+
+def test_passives_without_a_time_axis_fail():
+    with pytest.raises(stress.StressError):
+        stress.passive_peaks([Passive("xc", "capacitor", "a", "0")], {"v(a)": flat(1.0)}, "run")
+
+
+@pytest.mark.parametrize("kind, expected", [
+    ("cap_mim_m3_1", 5.0),
+    ("res_xhigh_po", 5.0),
+    ("res_xhigh_po_0p35", 5.0),
+    ("res_high_po", None),
+    ("capacitor", None),
+])
+def test_passive_ratings(kind, expected):
+    assert stress.rating(stress.PASSIVE_RATINGS, kind) == expected
+
+
+def test_passive_report_ranks_and_rates():
+    items = [Passive("xm.xcu", "cap_mim_m3_1", "vpp", "vmid"),
+             Passive("xm.cw", "capacitor", "vpp", "vnn")]
+    waves = bias_waves(vpp=4.5, vmid=0.1, vnn=-RAMP * 1.5)
+    peaks = stress.passive_peaks(items, waves, "run")
+    lines = stress.passive_report(peaks, {item.name: item.kind for item in items})
+    assert lines[0] == "passive: xm.cw capacitor 9.000 V at 1.000 us of run, no rating found"
+    assert lines[1] == ("passive: xm.xcu cap_mim_m3_1 4.400 V at 0.000 us of run, "
+                        "rating 5 V")
+    assert "worst cap_mim_m3_1: xm.xcu 4.400 V, rating 5 V, margin 0.600 V" in lines
+    assert "passive_max_v = 9.0000" in lines
+    assert "capacitor_max_v = 9.0000" in lines
+    assert "cap_mim_m3_1_max_v = 4.4000" in lines
+
+
+# ---------------------------------------------------------------- device classes
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a")])
+def test_worst_of_each_class_in_both_orders(order):
+    waves = waves_for({"ga": flat(3.0), "gb": RAMP * 5.2 / 3.0, "gc": flat(1.8)})
+    devices = {"a": Device("xa", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "ga", "s", "0"),
+               "b": Device("xb", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "gb", "s", "0"),
+               "c": Device("xc", "n", "sky130_fd_pr__nfet_01v8", "s", "gc", "s", "0")}
+    classes = stress.class_worst([devices[key] for key in order], waves, "run")
+    assert sorted(classes) == ["nfet_01v8", "nfet_g5v0d10v5"]
+    assert classes["nfet_g5v0d10v5"]["vgs"].device == "xb"
+    assert classes["nfet_g5v0d10v5"]["vgs"].value == pytest.approx(5.2)
+    assert classes["nfet_01v8"]["vgs"].value == pytest.approx(1.8)
+    assert classes["nfet_01v8"]["vds"].value == pytest.approx(0.0)
+
+
+def test_class_kept_over_runs():
+    device = [Device("xa", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "ga", "s", "0")]
+    first = stress.class_worst(device, waves_for({"ga": flat(3.0)}), "one")
+    both = stress.class_worst(device, waves_for({"ga": flat(1.0)}), "two", first)
+    assert both["nfet_g5v0d10v5"]["vgs"].run == "one"
+    assert both["nfet_g5v0d10v5"]["vgs"].value == pytest.approx(3.0)
+
+
+def test_class_report_margins():
+    waves = waves_for({"ga": RAMP * 5.2 / 3.0, "gb": flat(1.8)})
+    devices = [Device("xa", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "ga", "s", "0"),
+               Device("xb", "p", "sky130_fd_pr__pfet_01v8_hvt", "s", "gb", "s", "s"),
+               Device("xq", "n", "sky130_fd_pr__nfet_03v3_nvt", "s", "gb", "s", "0")]
+    lines = stress.class_report(stress.class_worst(devices, waves, "run"))
+    assert ("class nfet_g5v0d10v5 gate-source: xa 5.200 V at 1.000 us of run, "
+            "rating 5.5 V, margin 0.300 V") in lines
+    assert ("class nfet_g5v0d10v5 drain-source: xa 4.500 V at 0.000 us of run, "
+            "rating 10.5 V, margin 6.000 V") in lines
+    assert ("class pfet_01v8_hvt gate-source: xb 1.800 V at 0.000 us of run, "
+            "rating 1.95 V, margin 0.150 V") in lines
+    assert ("class nfet_03v3_nvt gate-source: xq 1.800 V at 0.000 us of run, "
+            "no rating found") in lines
+    assert "nfet_g5v0d10v5_vgs_max_v = 5.2000" in lines
+    assert "nfet_g5v0d10v5_vds_max_v = 4.5000" in lines
+
+
+def test_no_device_class_fails():
+    with pytest.raises(stress.StressError):
+        stress.class_worst([], waves_for({}), "run")
+
+
 def write_raw(path, names, table, points=None, binary=True):
     header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
               f"No. Variables: {len(names)}", f"No. Points: {points or len(table)}",
@@ -308,12 +447,14 @@ def fake_replays(monkeypatch, tmp_path, runs):
 
 
 def test_command_prints_every_figure(monkeypatch, tmp_path, capsys):
-    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    nmos = Device("xn", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "g", "s", "b")
     well = Diode("xdpw", "pw2dn", "b", "dnw")
-    first = ("one", [nmos], [well], bias_waves(d=4.5, g=3.0, s=0.0, b=0.0, dnw=4.5,
-                                               viso=RAMP * 5.19 / 3.0))
-    second = ("two", [nmos], [well], bias_waves(d=4.5, g=1.0, s=-0.25, b=0.0, dnw=0.0,
-                                                viso=-RAMP * 4.8 / 3.0))
+    cap = Passive("xm.xc", "cap_mim_m3_1", "d", "s")
+    wire = Passive("xm.cw", "capacitor", "d", "dnw")
+    first = ("one", [nmos], [well], [cap, wire], {"top level": 2},
+             bias_waves(d=4.5, g=3.0, s=0.0, b=0.0, dnw=4.5, viso=RAMP * 5.19 / 3.0))
+    second = ("two", [nmos], [well], [cap, wire], {"top level": 2},
+              bias_waves(d=4.5, g=1.0, s=-0.25, b=0.0, dnw=0.0, viso=-RAMP * 4.8 / 3.0))
     fake_replays(monkeypatch, tmp_path, [first, second])
     assert stress.main(["--peak", "VISO", "one.sp", "two.sp"]) == 0
     out = capsys.readouterr().out
@@ -324,10 +465,51 @@ def test_command_prints_every_figure(monkeypatch, tmp_path, capsys):
     assert float(figures["viso_min_v"]) == pytest.approx(-4.8)
     assert "junction: xn source to p-body 0.250 V forward at 0.000 us of two" in out
 
+    assert float(figures["passive_max_v"]) == pytest.approx(4.75)
+    assert float(figures["cap_mim_m3_1_max_v"]) == pytest.approx(4.75)
+    assert float(figures["capacitor_max_v"]) == pytest.approx(4.5)
+    assert float(figures["nfet_g5v0d10v5_vgs_max_v"]) == pytest.approx(3.0)
+    assert float(figures["nfet_g5v0d10v5_vds_max_v"]) == pytest.approx(4.75)
+    assert "one: 2 capacitors and resistors of the macro, left out 2 at the top level" in out
+    assert "worst cap_mim_m3_1: xm.xc 4.750 V, rating 5 V, margin 0.250 V" in out
+    assert "worst capacitor: xm.cw 4.500 V, no rating found" in out
+
+
+def test_command_keeps_the_existing_lines_first(monkeypatch, tmp_path, capsys):
+    nmos = Device("xn", "n", "sky130_fd_pr__nfet_g5v0d10v5", "d", "g", "s", "b")
+    run = ("one", [nmos], [], [Passive("xm.cw", "capacitor", "d", "s")], {},
+           bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
+    fake_replays(monkeypatch, tmp_path, [run])
+    assert stress.main(["one.sp"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "one: 1 devices, 0 well diodes, 2 junctions over 1.0 us"
+    assert lines[1] == "one: 1 capacitors and resistors of the macro, left out none of the bench"
+    assert lines[2] == "worst gate-source: xn 3.000 V at 0.000 us of one"
+    junction = next(n for n, line in enumerate(lines) if line.startswith("junction_forward_v"))
+    assert junction < lines.index("passive_max_v = 4.5000")
+
 
 def test_command_fails_on_a_missing_probe(monkeypatch, tmp_path, capsys):
     nmos = Device("xn", "n", "m", "d", "g", "s", "b")
-    run = ("one", [nmos], [], bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
+    run = ("one", [nmos], [], [Passive("xm.cw", "capacitor", "d", "s")], {},
+           bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
     fake_replays(monkeypatch, tmp_path, [run])
     assert stress.main(["--peak", "viso", "one.sp"]) == 1
     assert "junction_forward_v" not in capsys.readouterr().out
+
+
+def test_command_fails_on_a_passive_off_the_output(monkeypatch, tmp_path, capsys):
+    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    run = ("one", [nmos], [], [Passive("xm.cw", "capacitor", "d", "nowhere")], {},
+           bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
+    fake_replays(monkeypatch, tmp_path, [run])
+    assert stress.main(["one.sp"]) == 1
+    assert "passive_max_v" not in capsys.readouterr().out
+
+
+def test_command_fails_without_passives(monkeypatch, tmp_path, capsys):
+    nmos = Device("xn", "n", "m", "d", "g", "s", "b")
+    run = ("one", [nmos], [], [], {"top level": 3}, bias_waves(d=4.5, g=3.0, s=0.0, b=0.0))
+    fake_replays(monkeypatch, tmp_path, [run])
+    assert stress.main(["one.sp"]) == 1
+    assert "vgs_max_v" not in capsys.readouterr().out

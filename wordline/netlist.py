@@ -11,6 +11,8 @@ WELL_DIODES = {
     "sky130_fd_pr__model__parasitic__diode_pw2dn": "pw2dn",
     "sky130_fd_pr__model__parasitic__diode_ps2dn": "ps2dn",
 }
+KIT_PASSIVE = re.compile(r"^sky130_fd_pr__((?:cap|res)_\w+)$")
+PLAIN_PASSIVES = {"c": "capacitor", "r": "resistor"}
 GLOBAL_NETS = {"0", "gnd"}
 
 
@@ -22,7 +24,7 @@ class NetlistError(Exception):
 class Instance:
     name: str
     nodes: list
-    model: str
+    model: str      # empty for a plain C or R element
 
 
 @dataclass
@@ -49,6 +51,14 @@ class Diode:
     kind: str       # "pw2dn" or "ps2dn"
     anode: str
     cathode: str
+
+
+@dataclass
+class Passive:
+    name: str       # flattened instance name
+    kind: str       # kit device type, or "capacitor" or "resistor"
+    plus: str
+    minus: str
 
 
 # ---------------------------------------------------------------- reading
@@ -133,6 +143,9 @@ def read(path, skip_prefixes=(), root=None, _seen=None):
         elif word.startswith("x"):
             instance = parse_instance(line, path)
             (current.instances if current else top).append(instance)
+        elif word[0] in PLAIN_PASSIVES:
+            instance = parse_element(line, path)
+            (current.instances if current else top).append(instance)
     if current is not None:
         raise NetlistError(f"{path}: .subckt {current.name} has no .ends")
     return subcircuits, top
@@ -145,6 +158,14 @@ def parse_instance(line, path):
     if len(tokens) < 3:
         raise NetlistError(f"{path}: instance line too short: {line}")
     return Instance(tokens[0].lower(), [t.lower() for t in tokens[1:-1]], tokens[-1].lower())
+
+
+def parse_element(line, path):
+    """A plain C or R line: its name and two nodes, value and options dropped."""
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    if len(tokens) < 4 or "=" in tokens[1] or "=" in tokens[2]:
+        raise NetlistError(f"{path}: element line too short: {line}")
+    return Instance(tokens[0].lower(), [t.lower() for t in tokens[1:3]], "")
 
 
 def expand(path, root=None, skip_prefixes=(), _depth=0):
@@ -174,32 +195,34 @@ def expand(path, root=None, skip_prefixes=(), _depth=0):
 # ---------------------------------------------------------------- flattening
 
 def leaves(subcircuits, top):
-    """(flattened name, flattened nets, model) of every kit device and every
-    instance whose model is not a subcircuit of the deck, in hierarchy order."""
+    """(flattened name, flattened nets, model, models above) of every kit
+    device, plain element and instance whose model is not a subcircuit of the
+    deck, in hierarchy order."""
     found = []
 
-    def walk(instances, prefix, netmap):
+    def walk(instances, prefix, netmap, owners):
         for instance in instances:
             full = prefix + instance.name
             nets = [netmap.get(n, n if n in GLOBAL_NETS or not prefix else prefix + n)
                     for n in instance.nodes]
             child = subcircuits.get(instance.model)
             if child is None or MOS_MODEL.match(instance.model) or instance.model in WELL_DIODES:
-                found.append((full, nets, instance.model))
+                found.append((full, nets, instance.model, owners))
                 continue
             if len(child.ports) != len(nets):
                 raise NetlistError(
                     f"{full}: {instance.model} has {len(child.ports)} ports, given {len(nets)}")
-            walk(child.instances, full + ".", dict(zip(child.ports, nets)))
+            walk(child.instances, full + ".", dict(zip(child.ports, nets)),
+                 owners + (instance.model,))
 
-    walk(top, "", {})
+    walk(top, "", {}, ())
     return found
 
 
 def flatten(subcircuits, top):
     """Every kit MOS device under the top instances, with flattened nets."""
     devices = []
-    for full, nets, model in leaves(subcircuits, top):
+    for full, nets, model, _ in leaves(subcircuits, top):
         kind = MOS_MODEL.match(model)
         if kind:
             if len(nets) != 4:
@@ -212,9 +235,42 @@ def well_diodes(subcircuits, top):
     """Every deep n-well diode of the kit under the top instances, found by
     model name wherever it sits."""
     diodes = []
-    for full, nets, model in leaves(subcircuits, top):
+    for full, nets, model, _ in leaves(subcircuits, top):
         if model in WELL_DIODES:
             if len(nets) != 2:
                 raise NetlistError(f"{full}: a diode needs 2 nodes, has {len(nets)}")
             diodes.append(Diode(full, WELL_DIODES[model], *nets))
     return diodes
+
+
+def passive_kind(name, model):
+    """Device type of a capacitor or resistor leaf, or None for anything else."""
+    if not model:
+        return PLAIN_PASSIVES[name.rsplit(".", 1)[-1][0]]
+    kit = KIT_PASSIVE.match(model)
+    return kit.group(1) if kit else None
+
+
+def passives(subcircuits, top, bench_models=()):
+    """Every capacitor and resistor of the kit or of plain SPICE under the top
+    instances, and by reason the count of those left out.
+
+    Elements at the top level and under an instance of a bench model belong to
+    the bench. A kit resistor's third node is its body, so the first two nodes
+    are the terminals that the element stands across.
+    """
+    kept, left_out = [], {}
+    for full, nets, model, owners in leaves(subcircuits, top):
+        kind = passive_kind(full, model)
+        if kind is None:
+            continue
+        if len(nets) < 2:
+            raise NetlistError(f"{full}: a {kind} needs 2 nodes, has {len(nets)}")
+        bench = next((owner for owner in owners if owner in bench_models), None)
+        if not owners:
+            left_out["top level"] = left_out.get("top level", 0) + 1
+        elif bench:
+            left_out[bench] = left_out.get(bench, 0) + 1
+        else:
+            kept.append(Passive(full, kind, nets[0], nets[1]))
+    return kept, left_out

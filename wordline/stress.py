@@ -29,6 +29,33 @@ FAILURE = re.compile(r"^\s*error|unable to open|could not find|simulation interr
 
 SUBSTRATE = "0"
 
+# Bench models, whose capacitors and resistors are not the macro's
+BENCH_MODELS = ("row_load", "bank")
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+# Passive ratings, by device type or its prefix. The kit states each as the
+# range of |V| across the terminals where its SPICE model is valid:
+# SkyWater SKY130 PDK documentation, Device Details, "MiM Capacitor" and
+# "P- poly precision resistors", section Spice Model Information.
+PASSIVE_RATINGS = {
+    "cap_mim_m3_1": 5.0,
+    "cap_mim_m3_2": 5.0,
+    "res_xhigh_po": 5.0,
+}
+
+# Gate-source and drain-source ratings by device class. The g5v0d10v5 pair is
+# the specification's. The 1.8 V classes take the range where the kit's model
+# is valid: SkyWater SKY130 PDK documentation, Device Details, "1.8V NMOS FET",
+# "1.8V PMOS FET" and "1.8V high-VT PMOS FET", section Spice Model Information.
+CLASS_RATINGS = {
+    "nfet_g5v0d10v5": (5.5, 10.5),
+    "pfet_g5v0d10v5": (5.5, 10.5),
+    "nfet_01v8":      (1.95, 1.95),
+    "pfet_01v8":      (1.95, 1.95),
+    "pfet_01v8_hvt":  (1.95, 1.95),
+}
+
 
 class StressError(Exception):
     pass
@@ -157,7 +184,7 @@ def junction_peaks(items, waves, run, peaks=None):
 
 
 def ranked(peaks):
-    """Junction peaks, most forward first."""
+    """Peaks, highest first."""
     return sorted(peaks.values(), key=lambda item: item.value, reverse=True)
 
 
@@ -171,6 +198,59 @@ def extremes(waves, net, run, peaks=None):
     if "min" not in peaks or trace[low] < peaks["min"].value:
         peaks["min"] = Worst(float(trace[low]), net, float(waves["time"][low]), run)
     return peaks
+
+
+# ---------------------------------------------------------------- device classes
+
+def device_class(model):
+    return model[len(KIT_PREFIX):] if model.startswith(KIT_PREFIX) else model
+
+
+def class_worst(devices, waves, run, worst=None):
+    """The worst figures of each device class, kept over runs by class."""
+    if not devices:
+        raise StressError("no MOS device to judge")
+    groups = {}
+    for device in devices:
+        groups.setdefault(device_class(device.model), []).append(device)
+    worst = dict(worst or {})
+    for name, members in groups.items():
+        worst[name] = worst_of(members, waves, run, worst.get(name))
+    return worst
+
+
+# ---------------------------------------------------------------- passives
+
+def rating(table, kind):
+    """The rating of a device type, by its name or the longest prefix listed."""
+    matches = [key for key in table if kind == key or kind.startswith(key + "_")]
+    return table[max(matches, key=len)] if matches else None
+
+
+def passive_peaks(items, waves, run, peaks=None):
+    """Largest |V| across each passive over time, kept over runs by name."""
+    if not items:
+        raise StressError("no capacitor or resistor to judge")
+    if "time" not in waves or len(waves["time"]) < 2:
+        raise StressError("the simulation output has no time axis")
+    peaks = dict(peaks or {})
+    for item in items:
+        across = np.abs(voltage(waves, item.plus) - voltage(waves, item.minus))
+        index = int(across.argmax())
+        value = float(across[index])
+        if item.name not in peaks or value > peaks[item.name].value:
+            peaks[item.name] = Worst(value, item.name, float(waves["time"][index]), run)
+    return peaks
+
+
+def by_kind(peaks, kinds):
+    """The worst peak of each passive type."""
+    worst = {}
+    for item in peaks.values():
+        kind = kinds[item.device]
+        if kind not in worst or item.value > worst[kind].value:
+            worst[kind] = item
+    return worst
 
 
 # ---------------------------------------------------------------- replay decks
@@ -225,8 +305,10 @@ def run_replay(bench_deck, header, cells, folder, root, pdk_root, probes=()):
     subcircuits, top = netlist.read(deck_path, skip_prefixes=(pdk_root,))
     devices = netlist.flatten(subcircuits, top)
     diodes = netlist.well_diodes(subcircuits, top)
+    passives, left_out = netlist.passives(subcircuits, top, BENCH_MODELS)
     nets = sorted(({n for d in devices for n in (d.drain, d.gate, d.source, d.body)}
-                   | {n for d in diodes for n in (d.anode, d.cathode)} | set(probes))
+                   | {n for d in diodes for n in (d.anode, d.cathode)}
+                   | {n for p in passives for n in (p.plus, p.minus)} | set(probes))
                   - netlist.GLOBAL_NETS)
 
     control = [".control", "set filetype=binary", "save " + " ".join(f"v({n})" for n in nets),
@@ -244,7 +326,7 @@ def run_replay(bench_deck, header, cells, folder, root, pdk_root, probes=()):
         raise StressError(f"ngspice failed on {deck_path}; see {log_path}")
     waves = rawfile.read(raw_path)
     os.remove(raw_path)
-    return name, devices, diodes, waves
+    return name, devices, diodes, passives, left_out, waves
 
 
 # ---------------------------------------------------------------- command
@@ -268,23 +350,41 @@ def main(argv=None):
 
     probes = [net.lower() for net in args.peak]
     worst, forward, peaks = {}, {}, {net: None for net in probes}
+    classes, across, kinds = {}, {}, {}
     try:
         for deck in args.decks:
-            run, devices, diodes, waves = run_replay(os.path.abspath(deck), header, cells,
-                                                     folder, root, pdk_root, probes)
+            run, devices, diodes, passives, left_out, waves = run_replay(
+                os.path.abspath(deck), header, cells, folder, root, pdk_root, probes)
             items = junctions(devices, diodes)
             print(f"{run}: {len(devices)} devices, {len(diodes)} well diodes, "
                   f"{len(items)} junctions over {waves['time'][-1] * 1e6:.1f} us")
+            print(f"{run}: {len(passives)} capacitors and resistors of the macro, "
+                  f"left out {left_out_words(left_out)}")
             worst = worst_of(devices, waves, run, worst)
             forward = junction_peaks(items, waves, run, forward)
             for net in probes:
                 peaks[net] = extremes(waves, net, run, peaks[net])
+            classes = class_worst(devices, waves, run, classes)
+            across = passive_peaks(passives, waves, run, across)
+            kinds.update({item.name: item.kind for item in passives})
     except (StressError, netlist.NetlistError, rawfile.RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
     print("\n".join(report(worst, ranked(forward), peaks)))
+    print("\n".join(passive_report(across, kinds)))
+    print("\n".join(class_report(classes)))
     return 0
+
+
+def left_out_words(left_out):
+    if not left_out:
+        return "none of the bench"
+    words = []
+    for reason, count in sorted(left_out.items()):
+        where = "at the top level of the bench" if reason == "top level" else f"in {reason}"
+        words.append(f"{count} {where}")
+    return ", ".join(words)
 
 
 def report(worst, junctions_ranked, peaks, listed=8):
@@ -310,6 +410,52 @@ def report(worst, junctions_ranked, peaks, listed=8):
     for net, ends in peaks.items():
         for end in ("max", "min"):
             lines.append(f"{net}_{end}_v = {ends[end].value:.4f}")
+    return lines
+
+
+def rating_words(value):
+    return f"rating {value:g} V" if value is not None else "no rating found"
+
+
+def margin_words(value, limit):
+    return f", margin {limit - value:.3f} V" if limit is not None else ""
+
+
+def passive_report(peaks, kinds):
+    """Every passive, highest |V| first, then the worst of each type and the
+    figures."""
+    lines = []
+    for item in ranked(peaks):
+        kind = kinds[item.device]
+        limit = rating(PASSIVE_RATINGS, kind)
+        lines.append(f"passive: {item.device} {kind} {item.value:.3f} V at "
+                     f"{item.time * 1e6:.3f} us of {item.run}, {rating_words(limit)}")
+    worst = by_kind(peaks, kinds)
+    for kind, item in sorted(worst.items()):
+        limit = rating(PASSIVE_RATINGS, kind)
+        lines.append(f"worst {kind}: {item.device} {item.value:.3f} V, "
+                     f"{rating_words(limit)}{margin_words(item.value, limit)}")
+    lines.append(f"passive_max_v = {ranked(peaks)[0].value:.4f}")
+    for kind, item in sorted(worst.items()):
+        lines.append(f"{kind}_max_v = {item.value:.4f}")
+    return lines
+
+
+def class_report(classes):
+    """The worst gate-source and drain-source of each device class against its
+    rating, then the figures."""
+    lines = []
+    for name in sorted(classes):
+        for figure, words, limit in (("vgs", "gate-source", 0), ("vds", "drain-source", 1)):
+            item = classes[name][figure]
+            ratings = CLASS_RATINGS.get(name)
+            value = ratings[limit] if ratings else None
+            lines.append(f"class {name} {words}: {item.device} {item.value:.3f} V at "
+                         f"{item.time * 1e6:.3f} us of {item.run}, "
+                         f"{rating_words(value)}{margin_words(item.value, value)}")
+    for name in sorted(classes):
+        for figure in ("vgs", "vds"):
+            lines.append(f"{name}_{figure}_max_v = {classes[name][figure].value:.4f}")
     return lines
 
 
