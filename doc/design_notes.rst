@@ -305,3 +305,44 @@ nodes is the first place to win the delay back.
 Every diffusion strip of the drawn driver reaches its channel track through
 one via. Current density is checked by no tool in the flow. The average
 current of the output devices is about 9 uA when writing at 1 MHz into 2 pF.
+
+7. Model
+========
+
+7.1 Single-row output stage rejected by the kit's model check
+-------------------------------------------------------------
+
+The first noise run of the read path used the output_stage schematic with
+rows = 1. ngspice stopped at the kit's parameter check, which found Pclm
+negative for MNE (20 um in four fingers) in its bin. The same schematic with
+rows of 2 or more passes the check, so the 63-row aggregate never met it. The
+noise run now holds the drawn row, whose extraction gives each finger as its
+own 5 um device (model bench at tt).
+
+7.2 A comparison read as a file name
+------------------------------------
+
+In the bank run's control block, `let ready_low = (ready_1 < 0.9) + ...` made
+ngspice take the `<` as an input redirection, and the run stopped with
+"no such variable". The comparison is written with `lt`.
+
+7.3 Read noise set by the far section
+-------------------------------------
+
+The .noise run of the read path gives 92.3 uV rms at the far end of the row,
+twice the kT/C of the whole 2 pF row (45.5 uV). The wire's resistors carry
+almost all of it (8.15e-9 of 8.51e-9 V2 at tt), and the figure equals the
+kT/C of the far section alone (480 fF, 92.9 uV), because 1.6 kOhm of wire
+separates that node from the rest of the row's capacitance. MPW gives
+3.6e-10 V2 and the VRD leg 1.0e-11 V2 (model bench at tt). The model
+therefore states the far section's kT/C beside the figure from .noise.
+
+7.4 Erase work edge slower than the model
+-----------------------------------------
+
+The model places the erase work edge 8.1 % early at tt (10.89 ns against
+11.85 ns on the transistors), the largest gap of the six edges. The pull
+path is fitted with VBOT held through 1 Ohm, while in the bank 64 rows pull
+VBOT through one leg and its 22 pF hold capacitor, so VBOT sags further than
+64 times the leg's resistance predicts during the edge. The gap is within the
+specification's 15 %, so the model keeps one resistance per path.
