@@ -92,3 +92,78 @@ def test_bad_window_is_refused():
         power.parse_window("idle:2u:1u")
     with pytest.raises(power.PowerError):
         power.parse_window("idle:1u")
+
+
+# ---------------------------------------------------------------- settling and share
+
+def run_with(path, capsys, windows, settles=(), shares=()):
+    argv = [path, "--unit", "nW", "--figure", "bank"]
+    for term in TERMS:
+        argv += ["--term", term]
+    for window in windows:
+        argv += ["--window", window]
+    for settle in settles:
+        argv += ["--settle", settle]
+    for share in shares:
+        argv += ["--share", share]
+    status = power.main(argv)
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    return status, {name: float(value) for name, value in figures.items()}
+
+
+def decaying(tmp_path):
+    # 1 V pin, 12 nA from 0 to 1 us, 10 nA from 1 to 2 us, then 20 nA from
+    # 2 to 3 us and 16 nA from 3 to 4 us
+    steps = [(0, 12e-9), (1e-6, 10e-9), (2e-6, 20e-9), (3e-6, 16e-9)]
+    rows = []
+    for start, current in steps:
+        rows.append((start + 1e-12, 1.0, current, 0, 0))
+        rows.append((start + 1e-6 - 1e-12, 1.0, current, 0, 0))
+    return write(tmp_path, rows)
+
+
+def test_drift_is_taken_against_the_worst(tmp_path, capsys):
+    # changes of 2 and 4 nW against a worst of 16 nW: 25 %, not 12.5 or 20 %
+    status, figures = run_with(decaying(tmp_path), capsys,
+                               ["low:1.1u:1.9u", "high:3.1u:3.9u"],
+                               ["low:0.1u:0.9u", "high:2.1u:2.9u"])
+    assert status == 0
+    assert figures["bank_nw"] == pytest.approx(16.0, rel=1e-3)
+    assert figures["high_early_nw"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["bank_drift_pct"] == pytest.approx(25.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_drift_in_both_orders(tmp_path, capsys, order):
+    settles = ["low:0.1u:0.9u", "high:2.1u:2.9u"]
+    if order:
+        settles.reverse()
+    status, figures = run_with(decaying(tmp_path), capsys,
+                               ["low:1.1u:1.9u", "high:3.1u:3.9u"], settles)
+    assert figures["bank_drift_pct"] == pytest.approx(25.0, rel=1e-3)
+
+
+def test_settle_window_needs_its_partner(tmp_path, capsys):
+    status, _ = run_with(decaying(tmp_path), capsys, ["low:1.1u:1.9u"], ["high:2.1u:2.9u"])
+    assert status == 1
+
+
+def test_drift_of_a_run_with_no_power_fails(tmp_path, capsys):
+    rows = [(t, 1.0, 0.0, 0, 0) for t in (0, 1e-6, 2e-6)]
+    status, _ = run_with(write(tmp_path, rows), capsys, ["late:1.1u:1.9u"], ["late:0.1u:0.9u"])
+    assert status == 1
+
+
+def test_share_divides_the_worst(tmp_path, capsys):
+    status, figures = run_with(decaying(tmp_path), capsys,
+                               ["low:1.1u:1.9u", "high:3.1u:3.9u"], shares=["row:64"])
+    assert status == 0
+    assert figures["row_nw"] == pytest.approx(0.25, rel=1e-3)
+    assert "bank_drift_pct" not in figures
+
+
+def test_bad_share_is_refused():
+    for text in ("row", "row:0", "row:sixty", ":64"):
+        with pytest.raises(power.PowerError):
+            power.parse_share(text)

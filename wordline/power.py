@@ -38,6 +38,20 @@ def parse_window(text):
     return parts[0], start, stop
 
 
+def parse_share(text):
+    """NAME:COUNT, the worst window divided among COUNT users."""
+    parts = text.split(":")
+    if len(parts) != 2 or not parts[0]:
+        raise PowerError(f"bad share {text!r}, expected NAME:COUNT")
+    try:
+        count = int(parts[1])
+    except ValueError as error:
+        raise PowerError(f"bad count in share {text!r}") from error
+    if count < 1:
+        raise PowerError(f"share {parts[0]} needs a count of at least 1")
+    return parts[0], count
+
+
 def parse_term(text):
     """VOLTAGE*CURRENT, two column names whose product is a pin's power."""
     parts = text.lower().split("*")
@@ -69,6 +83,20 @@ def window_average(time, power, start, stop):
     return float(area / (stop - start))
 
 
+def drift(results, earlier):
+    """Largest change from an earlier window to its judged one, in % of the worst."""
+    judged = dict(results)
+    worst = max(judged.values())
+    if worst <= 0:
+        raise PowerError(f"the worst window holds {worst:g} W, so no drift can be taken")
+    largest = 0.0
+    for name, value in earlier:
+        if name not in judged:
+            raise PowerError(f"settle window {name} has no window of that name")
+        largest = max(largest, abs(judged[name] - value))
+    return 100 * largest / worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="average pin power over windows")
     parser.add_argument("table", help="wrdata table, one scale column, vector names")
@@ -76,6 +104,10 @@ def main(argv=None):
                         help="VOLTAGE*CURRENT, repeated for every pin")
     parser.add_argument("--window", action="append", required=True, type=parse_window,
                         help="NAME:FROM:TO, repeated")
+    parser.add_argument("--settle", action="append", default=[], type=parse_window,
+                        help="NAME:FROM:TO, an earlier window of the window NAME")
+    parser.add_argument("--share", action="append", default=[], type=parse_share,
+                        help="NAME:COUNT, the worst window over COUNT")
     parser.add_argument("--unit", choices=sorted(SCALE), required=True)
     parser.add_argument("--figure", required=True, help="name of the worst-window figure")
     args = parser.parse_args(argv)
@@ -88,6 +120,9 @@ def main(argv=None):
         power = instant_power(columns, args.term)
         results = [(name, window_average(columns["time"], power, start, stop))
                    for name, start, stop in args.window]
+        earlier = [(name, window_average(columns["time"], power, start, stop))
+                   for name, start, stop in args.settle]
+        change = drift(results, earlier) if earlier else None
     except (CheckError, PowerError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
@@ -96,8 +131,14 @@ def main(argv=None):
     unit = args.unit.lower()
     for name, value in results:
         print(f"{name}_{unit} = {value * scale:.6g}")
+    for name, value in earlier:
+        print(f"{name}_early_{unit} = {value * scale:.6g}")
     worst = max(value for _, value in results)
     print(f"{args.figure}_{unit} = {worst * scale:.6g}")
+    for name, count in args.share:
+        print(f"{name}_{unit} = {worst * scale / count:.6g}")
+    if change is not None:
+        print(f"{args.figure}_drift_pct = {change:.4g}")
     return 0
 
 
