@@ -9,6 +9,8 @@ Word-line macro delay and edge bench
 .include bank.sp
 
 * ---------------------------------------------------------------- supplies
+* Ideal rail sources with no decoupling. The rails bench repeats the delay
+* through a stated supply impedance.
 vdd   VDD   0 {vdd}
 vpp   VPP   0 pwl(0 0 2.5u 0 3.5u {vpp})
 vrd   VRD   0 pwl(0 0 2.5u 0 3.5u {vrd})
