@@ -79,7 +79,7 @@ xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
 .tran 2n 11.7u
 .control
 save v(strobe) v(WL_FAR) v(VDD) v(VPP) v(VRD) v(VNN)
-+ i(vs_vpp) i(vs_vrd) i(vs_vnn)
++ i(vs_vpp) i(vs_vrd) i(vs_vnn) e.xbank.eqp#branch e.xbank.eqn#branch
 run
 
 let half    = v(VDD)[length(v(VDD)) - 1] / 2
@@ -166,6 +166,18 @@ meas tran vrd_erase_work_ua avg vrd_ua from=$&erase_edge to=$&erase_half
 meas tran vnn_erase_peak_ma max vnn_ma from=$&erase_edge to=$&erase_end
 meas tran vnn_erase_avg_ua  avg vnn_ua from=$&erase_edge to=$&erase_end
 meas tran vnn_erase_work_ua avg vnn_ua from=$&erase_edge to=$&erase_half
+
+* ---------------------------------------------------------------- aggregate gates
+* The 63 rows' QP and QN follow the live row through bench sources, so the
+* gate charge that their shifters would draw from VPP, or return to VNN, is
+* not in the pin currents. It is read from those sources and printed apart.
+let qp_out     = -e.xbank.eqp#branch
+let qn_out     = -e.xbank.eqn#branch
+let qp_up_ua   = 1e6 * (qp_out + abs(qp_out)) / 2
+let qn_down_ua = 1e6 * (abs(qn_out) - qn_out) / 2
+meas tran gate_vpp_write_ua avg qp_up_ua   from=$&write_edge to=$&write_end
+meas tran gate_vpp_read_ua  avg qp_up_ua   from=$&read_edge  to=$&read_end
+meas tran gate_vnn_erase_ua avg qn_down_ua from=$&erase_edge to=$&erase_end
 
 * ---------------------------------------------------------------- pin droop
 meas tran vpp_write_min  min v(VPP) from=$&write_edge to=$&write_end
