@@ -346,3 +346,49 @@ path is fitted with VBOT held through 1 Ohm, while in the bank 64 rows pull
 VBOT through one leg and its 22 pF hold capacitor, so VBOT sags further than
 64 times the leg's resistance predicts during the edge. The gap is within the
 specification's 15 %, so the model keeps one resistance per path.
+
+8. Bank leakage and rails
+=========================
+
+8.1 Trapezoidal ringing in the leakage average
+----------------------------------------------
+
+With the trapezoidal rule and 20 ns steps, the bank's pin currents rang by
+about 0.6 mA from step to step, and the v i average read -59.6 nW in read.
+The bank leakage bench uses Gear integration, which gives 10.4 nW (tt).
+
+8.2 Leakage read before it settled
+----------------------------------
+
+Windows 7 to 9 us into a mode drifted by up to 25 %, because floating nodes of
+the switch stacks and of the rows settle slowly. Each mode is now held 100 us
+and compared with a window at its middle, which leaves 4.1 % at 27 C (row
+bank_settled).
+
+8.3 Capacitor inductance doubled the rails run
+----------------------------------------------
+
+A 0.5 nH mounting inductance on the 100 nF decoupling rang with the rails' own
+capacitance, and the rails bench took 4 min 18 s at tt instead of 2 min 5 s.
+The delay moved by under 0.04 ns while the VPP peak rose to 170.5 mA. The
+inductance is left out of the deck and this result is stated in the
+datasheet.
+
+9. Stress of the 1.8 V devices and the passives
+===============================================
+
+9.1 1.8 V input devices past the kit's model range
+--------------------------------------------------
+
+In the stress replay at tt (stress bench on c3f954d), the drawn driver's
+1.8 V input-gate devices reach 2.06 V gate-source, 2.16 V drain-source and
+2.13 V on a PMOS, against the 1.95 V to which the kit's models are valid. The
+peaks fall at strobe and mode edges of the function run. No change has been
+made. The specification allows VDD up to 1.98 V, itself above that range.
+
+9.2 MIM margin on the QP node
+-----------------------------
+
+The MIM capacitor between VPP and the shifter_pos output node q2 peaks at
+4.769 V at tt against the 5.0 V range of the kit's model, a margin of
+0.231 V. At ff_hot VPP is 5 % higher.

@@ -107,8 +107,12 @@ that covers it.
        read.
      - serious
      - The model adds the pull device's turn-on time and twice the wire's
-       Elmore delay.
-     - not built yet. The model and its row model_delay are pending.
+       Elmore delay, with the turn-on time and the pull resistance fitted per
+       mode, edge and corner from the drawn row into lumped loads of 1 and
+       3 pF, and 64 times the bank leg added to each work edge.
+     - model bench at every corner (row model_delay, each edge's pair
+       printed), unit tests of the row load's known answers (1 kOhm, 2.5 kOhm
+       and an ideal step), row pull_path and planted fault mpw_third
    * - R13
      - Shifter_neg input PMOS in an n-well at VPP cannot turn on with 1.62 V
        of gate drive.
@@ -237,15 +241,17 @@ what covers it.
      - The bank's own leakage is read once, in idle, 100 ns after the start,
        without the bank shifters and the VHI selector.
      - minor
-     - Not yet fixed. The bank's leakage in each settled mode at 27 and
-       85 C, with its share per row, belongs to the datasheet.
-     - pending list (datasheet)
+     - The bank_leakage bench reads rail_select with its shifters and the
+       VHI selector, loaded by the 64 rows, in each settled mode 100 us after
+       entry, at 27 and 85 C, and prints its share per row.
+     - rows bank_share (30 nW per row) and bank_settled, datasheet
+       Section 8
    * - L6
      - A 64-row strobe draws about 140 mA from ideal rail sources, and
        nothing states the rail current, source impedance or decoupling that
        the delay figures assume.
      - moderate
-     - Not yet fixed. The datasheet will state each rail's peak and average
-       current and the source impedance, with one bench that shows the delay
-       at that impedance.
-     - pending list (datasheet)
+     - The rails bench feeds VPP, VRD and VNN through 1 Ohm and 5 nH with
+       100 nF at the pins, and prints each rail's peak and 1 MHz average
+       current and the delay. The datasheet states them.
+     - row rail_delay at every corner, datasheet Section 7

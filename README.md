@@ -167,6 +167,9 @@ are not part of CI, as given in the table below.
 |---|---|
 | `make layout` | draws the driver with Magic into `build/layout/driver.gds` |
 | `make crossings` | the block benches and the edges bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst` |
+| `make sequence` | the model bench at tt, then the thousand-operation bit-sliced sequence on the model, and writes `doc/sequence.rst` and `doc/sequence.png` |
+| `make sweeps` | delay against row capacitance and rows switching at tt, model beside transistors, and writes `doc/delay_load.png` and `doc/delay_rows.png` |
+| `make curves` | the static, edges and stress benches at tt, and writes the datasheet's `doc/static_power.png`, `doc/edges_tt.png` and `doc/stress_margin.png` |
 
 ## 5. Contents
 
@@ -176,11 +179,13 @@ are not part of CI, as given in the table below.
 | `layout/driver.tcl` | Magic script that draws the driver from the kit's device generators |
 | `rtl/sequencer.sv` | mode sequencer, run in ngspice through d_cosim on Icarus |
 | `bench/` | ngspice testbenches, the bench row load and the 63-row bank aggregate |
-| `wordline/` | Python measurement code: device stress, pin power, the function bench judge, raw and netlist readers |
+| `wordline/` | Python measurement code: device and passive stress, pin power, the function bench judge, raw and netlist readers |
+| `model/` | Python model of delay, edges, energy, read-level error and read noise, its command bench, the datasheet sweeps and the bit-sliced sequence |
 | `signoff/` | sign-off configurations of the macro (`wordline.toml`) and of the drawn driver (`driver.toml`), the copied locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, which CI does not run |
+| `sweeps/` | configuration of the datasheet's delay sweeps, which CI does not run |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tb/` | self-checking testbench and reset test of the sequencer |
 | `flow/` | OpenROAD (ORFS) settings and constraints of the sequencer |
-| `scripts/` | sequencer bench and flow scripts, the crossing table and the plots of the function run and the layout |
-| `doc/` | design review record, design notes, the crossing table, the function plot and the layout picture |
+| `scripts/` | sequencer bench and flow scripts, the crossing and datasheet tables and the plots |
+| `doc/` | the datasheet, design review record, design notes, the crossing and sequence tables, and the plots |
