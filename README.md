@@ -10,7 +10,9 @@ negative one, and a six-device output stage. The mode is set slowly, by a
 bank-level rail selector that pre-processes the shared rails VTOP, VBOT and
 VISO while every row is held at HVGND. The state is fast, because within a
 mode a row only toggles between HVGND and one rail. All high-voltage devices
-are g5v0d10v5 (5.5 V gate-source, 10.5 V drain-source).
+are g5v0d10v5 (5.5 V gate-source, 10.5 V drain-source). The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the pins, modes, timing,
+electrical table, curves, rails and design choices.
 
 ```
   mode[1:0] clk rst_n                          strobe
