@@ -203,7 +203,8 @@ nothing. The project's own rows follow the specification's.
 
 The figure below shows WL at the far end of the row in write, read and erase
 at tt, each aligned on its strobe edge, with the drawn driver extracted and
-all 64 rows of the bank on the strobe.
+all 64 rows of the bank on the strobe (edges bench by ``make curves`` on
+c3f954d).
 
 .. image:: edges_tt.png
 
@@ -230,7 +231,8 @@ with the number of rows on the strobe. Every case meets the specification's
 ----------------
 
 The figure below shows the static power of one driver in each of the seven
-states of the static bench at 27 and 85 C (tt, extracted driver).
+states of the static bench at 27 and 85 C (tt, extracted driver, static
+bench by ``make curves`` on c3f954d).
 
 .. image:: static_power.png
 
@@ -239,14 +241,16 @@ states of the static bench at 27 and 85 C (tt, extracted driver).
 
 The figure below shows the largest gate-source and drain-source voltage of
 each device class over every mode change and power-up order, against the
-class's rating (tt, extracted driver).
+class's rating (tt, extracted driver, stress bench by ``make curves`` on
+c3f954d). Section 10 gives the same margins at every corner.
 
 .. image:: stress_margin.png
 
 6.5 Layout
 ----------
 
-The figure below shows the drawn driver (142.50 by 109.67 um).
+The figure below shows the drawn driver (142.50 by 109.67 um), plotted by
+scripts/plot_layout.py from the GDS that ``make layout`` writes.
 
 .. image:: driver_layout.png
 

@@ -201,10 +201,8 @@ def rails(folder, run):
          "Delay"], rows)
 
 
-def bank(folder, run):
-    rows = []
-    modes = ("idle", "write", "read", "erase")
-    runs = os.path.join(folder, "spec", "bank_leakage")
+def typical_runs(runs):
+    """The bench's typical runs at 27 and 85 C, by temperature."""
     try:
         names = sorted(os.listdir(runs))
     except OSError as error:
@@ -213,19 +211,28 @@ def bank(folder, run):
     for name in names:
         match = re.fullmatch(r"tt(?:_temp_(\d+)(?:\.0)?)?", name)
         if match:
-            temperatures[int(match.group(1) or 27)] = name
-    if set(temperatures) != {27, 85}:
-        raise TableError(f"{runs} holds {names}, not one run at 27 and one at 85 C")
+            temperatures[int(match.group(1) or 27)] = os.path.join(runs, name)
+    if not {27, 85} <= set(temperatures):
+        raise TableError(f"{runs} holds {names}, not a run at 27 and one at 85 C")
+    return temperatures
+
+
+def bank(folder, run):
+    rows = []
+    modes = ("idle", "write", "read", "erase")
+    leakage = typical_runs(os.path.join(folder, "spec", "bank_leakage"))
+    static = typical_runs(os.path.join(folder, "spec", "static"))
     for temperature in (27, 85):
-        label = f"{temperature} C"
-        path = os.path.join(runs, temperatures[temperature], "post.log")
-        values = figures(path, [f"bank_{mode}_nw" for mode in modes] + ["bank_share_nw"])
-        rows.append([label] + [f"{values[f'bank_{mode}_nw']:.2f}" for mode in modes]
-                    + [f"{values['bank_share_nw']:.3f}"])
+        values = figures(os.path.join(leakage[temperature], "post.log"),
+                         [f"bank_{mode}_nw" for mode in modes] + ["bank_share_nw"])
+        driver = figures(os.path.join(static[temperature], "post.log"), ["power_nw"])
+        rows.append([f"{temperature} C"] + [f"{values[f'bank_{mode}_nw']:.2f}" for mode in modes]
+                    + [f"{values['bank_share_nw']:.3f}", f"{driver['power_nw']:.2f}"])
     return list_table(
         f"The bank's own leakage in each settled mode and its share per row (a 64th of the "
-        f"worst mode) are given in the table below, in nW, at tt, from {run}.",
-        ["Temperature", "Idle", "Write", "Read", "Erase", "Share per row"], rows)
+        f"worst mode) are given in the table below beside the driver's own static power (its "
+        f"worst state), in nW, at tt, from {run}.",
+        ["Temperature", "Idle", "Write", "Read", "Erase", "Share per row", "Driver"], rows)
 
 
 # ---------------------------------------------------------------- passives and classes
