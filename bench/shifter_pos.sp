@@ -123,4 +123,7 @@ XMNL      inv_low  qp_low  0     0     sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad
 .meas tran vgs_max_v  param='max(max(max(gs_mp1,gs_mn3),max(gs_mp4,gs_mp5)),gs_mno)'
 .meas tran vds_max_v  param='max(max(max(ds_mn1,ds_mn3),max(ds_q2,ds_qp)),gs_mp1)'
 
+* park hold, gate to drain
+.meas tran gd_mnh     MAX par('max(v(qp)-v(low),v(qp_parked)-v(high))')
+
 .end

@@ -51,6 +51,11 @@ XMP5  q1     q2     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=0.5  L=2   ad=0
 XCQ2  q2     VPP    sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ q2 follows VPP, XMN2 holds it low at stop
 XCQP  QP     VPP    sky130_fd_pr__cap_mim_m3_1 w=4 l=4  $ QP follows VPP at stop
 
+* park hold
+* The park input is up with VDD before any high rail, so XMNH holds a parked
+* QP at HVGND while VPP ramps below the thresholds and the mirror cannot.
+XMNH  QP     park   HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ off at stop, no fight at park
+
 XMPO  QP     q2     VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=6    L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ MPW and MNW gates, edges under 0.5 ns
 XMNO  QP     q2     HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=6    L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ low trip point for the mirror edge
 

@@ -32,6 +32,9 @@ set devices {
     pos_input      nfet_g5v0d10v5 logic  2    0.5  HVGND
         {QP pos_work pos_work_b pos_work_b pos_work QP}
         {pos_q1 pos_q3 HVGND pos_q2 HVGND pos_q3 pos_q1}
+    pos_park_n     nfet_g5v0d10v5 logic  0.5  0.5  HVGND
+        {park_pos}
+        {QP HVGND}
     neg_logic_p    pfet_01v8      logic  2    0.5  VDD
         {neg_workb park_neg strobe en_neg}
         {neg_work VDD neg_pa neg_workb neg_pa}
