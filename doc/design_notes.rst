@@ -47,12 +47,10 @@ so the output NMOS holds a parked QP at HVGND as soon as it can conduct. In
 the stop state XMN2 holds q2 low against its capacitor. The stop copy now
 stays within 0.33 V of VPP at ss_cold. The parked copy still rises to
 0.55 V at ss_cold, because the two states share about one threshold of VPP
-between them and no capacitor ratio serves both. A parked shifter during a
-ramp is outside the supported power sequence (reset clears the parks before
-any high rail moves), so the stop case holds the row shifter_pos_ramp, and the
-parked case keeps its own row, shifter_pos_ramp_parked, which stays listed as
-a miss. These figures come from `signoff sim` runs of the shifter_pos bench at
-tt, ss_cold, ss_hot and ff_hot and at three crossings.
+between them and no capacitor ratio serves both. These figures come from
+`signoff sim` runs of the shifter_pos bench at tt, ss_cold, ss_hot and ff_hot
+and at three crossings. The parked case is held by a device of its own
+(1.6).
 
 1.5 Restoring latch of shifter_neg powering up at work
 ------------------------------------------------------
@@ -68,6 +66,65 @@ harmless, but the bank's three shifter_neg drive the VBOT and VISO switches to
 VNN. A 5 x 5 um MIM from latchb to VNN now sets the power-up state to stop,
 and the ramp error is 0.25 V at worst over the four corners with the delay
 unchanged (4.50 ns at ss_hot).
+
+1.6 Parked QP held from the 1.8 V domain
+----------------------------------------
+
+No capacitor can hold a parked QP, because below the thresholds of the
+g5v0d10v5 devices nothing in the mirror or the output inverter conducts
+while VPP ramps. The park input belongs to the 1.8 V domain, which is up
+before any high rail in the supported order, so it can hold QP while the
+mirror cannot. A 0.5/0.5 um g5v0d10v5 NMOS (XMNH) from QP to HVGND, gated
+by park, now does so. At park the mirror also drives QP to HVGND, so XMNH
+draws no static current. At stop and at work it is off, and its off leakage
+adds 0.045 nW at tt. Its gate-drain voltage is at most VPP, which is 4.725 V
+at ff_hot and below the 5.5 V rating (the bench reads 4.28 V at ss_cold and
+4.50 V at tt). The bank's four shifter_pos copies in rail_select tie park to
+HVGND, so there XMNH is always off. It is drawn in the logic row beside the
+input pair, which adds one metal 3 track and raises the driver cell from
+109.67 to 110.67 um at an unchanged width of 142.50 um. The cell stays DRC
+and LVS clean.
+
+The shifter_pos bench before (90199c3) and after the change (692ea0b) is
+given below, from `signoff sim` runs with mismatch off.
+
+=======================  ======  =======  ==========  ==========
+Row                      Limit   Corner   90199c3     692ea0b
+=======================  ======  =======  ==========  ==========
+shifter_pos_ramp_parked  0.5 V   ss_cold  0.554 V     0.003 V
+shifter_pos_ramp_parked  0.5 V   tt       0.466 V     0.002 V
+shifter_pos_ramp         0.5 V   ss_cold  0.331 V     0.334 V
+shifter_pos_ramp         0.5 V   tt       0.314 V     0.316 V
+shifter_pos_delay        8 ns    ss_cold  2.71 ns     2.72 ns
+shifter_pos_delay        8 ns    tt       1.79 ns     1.79 ns
+shifter_pos_static       5 nW    tt       0.323 nW    0.368 nW
+=======================  ======  =======  ==========  ==========
+
+Two variants of 692ea0b were run on the same bench at ss_cold only. A
+1/0.5 um XMNH gave 0.0016 V for the parked case and 0.336 V for the stop
+case, so the smaller device was kept for the lighter load on QP. Without the
+q2 capacitor of 1.4 the parked case stays at 0.007 V, the stop case at
+0.334 V, and the slower edge falls from 2.72 to 2.21 ns. The capacitor is
+kept all the same, because a rail_select copy at work while VPP ramps has no
+park input, and its QP still depends on that capacitor. That case was not
+simulated.
+
+The extra QP load and the taller cell leave the macro delay where it was.
+The edges bench with the extracted driver at ss_hot is given below.
+
+===========  ======  ==========  ==========
+Row          Limit   90199c3     692ea0b
+===========  ======  ==========  ==========
+delay_write  40 ns   19.92 ns    19.99 ns
+delay_read   40 ns   21.67 ns    21.74 ns
+delay_erase  40 ns   24.69 ns    24.52 ns
+edge_write   25 ns   9.58 ns     9.58 ns
+edge_read    25 ns   11.05 ns    11.05 ns
+edge_erase   25 ns   9.99 ns     10.00 ns
+===========  ======  ==========  ==========
+
+The row shifter_pos_ramp_parked is met at ss_cold and tt. The other corners
+and the crossings of the crossing table were not run with the change.
 
 2. rail_switch and protect_bias
 ===============================
