@@ -249,7 +249,7 @@ c3f954d). Section 10 gives the same margins at every corner.
 6.5 Layout
 ----------
 
-The figure below shows the drawn driver (142.50 by 109.67 um), plotted by
+The figure below shows the drawn driver (142.50 by 110.67 um), plotted by
 scripts/plot_layout.py from the GDS that ``make layout`` writes.
 
 .. image:: driver_layout.png

@@ -123,8 +123,12 @@ edge_read    25 ns   11.05 ns    11.05 ns
 edge_erase   25 ns   9.99 ns     10.00 ns
 ===========  ======  ==========  ==========
 
-The row shifter_pos_ramp_parked is met at ss_cold and tt. The other corners
-and the crossings of the crossing table were not run with the change.
+The row shifter_pos_ramp_parked is met at ss_cold and tt. The shifter_pos
+bench was then run once at the seven crossings of the crossing table on
+38731aa, where the parked QP stays within 2.1 to 6.3 mV of HVGND and the
+stop case within 0.38 V of VPP (sf_cold_vmin), with the slower delay at most
+2.55 ns (ss_cold_rclow). The crossing table itself still gives the figures
+of its own run, from before the change.
 
 2. rail_switch and protect_bias
 ===============================

@@ -232,11 +232,12 @@ what covers it.
      - minor
      - Project rows on both shifter benches: delay against the 8 ns budget,
        with 30 mismatch samples, static power against a quarter of the
-       driver's 20 nW, and the output while a rail ramps.
+       driver's 20 nW, and the output while a rail ramps. A parked
+       shifter_pos holds QP at HVGND from its 1.8 V park input.
      - rows shifter_pos_delay, shifter_pos_delay_mismatch,
-       shifter_pos_static, shifter_pos_ramp, shifter_pos_ramp_parked (in the
-       pending list), shifter_neg_delay, shifter_neg_delay_mismatch,
-       shifter_neg_static and shifter_neg_ramp, and the crossing table
+       shifter_pos_static, shifter_pos_ramp, shifter_pos_ramp_parked,
+       shifter_neg_delay, shifter_neg_delay_mismatch, shifter_neg_static and
+       shifter_neg_ramp, and the crossing table
    * - L5
      - The bank's own leakage is read once, in idle, 100 ns after the start,
        without the bank shifters and the VHI selector.

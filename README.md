@@ -110,7 +110,7 @@ at tt of this run.
 
 One driver row (shifter_pos, shifter_neg and output_stage) is drawn by
 `layout/driver.tcl` from the kit's device generators and measures 142.50 by
-109.67 um (15,628 um2). The negative domain sits in one deep n-well at VPP,
+110.67 um (15,770 um2). The negative domain sits in one deep n-well at VPP,
 which holds the VNN p-well of shifter_neg and the VBOT p-well of MNE and MNWI,
 each with its own tap ring. Both mirrors are drawn as unit fingers between
 dummies, and the input and latch pairs as common-centroid fingers. Every
