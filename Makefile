@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout sim curves test unit signoff crossings sequence sweeps clean
+.PHONY: all deps rtl layout sim curves datasheet test unit signoff crossings sequence sweeps clean
 
 all: rtl
 
@@ -96,6 +96,24 @@ crossings: rtl layout
 	    echo $$? > build/crossings/$$bench.status; \
 	done
 	$(PYTHON) scripts/crossings.py $(CROSSINGS) build/crossings doc/crossings.rst
+
+# ---------------------------------------------------------------- datasheet
+# Tables and curves of the datasheet from the last whole sign-off run (make
+# test), named by RUN, for example RUN="sign-off run of .ci/run on 1a2b3c4".
+SIGNOFF_SPEC := build/signoff/wordline/spec
+
+datasheet:
+	test -n "$(RUN)"
+	$(PYTHON) scripts/datasheet_tables.py build/signoff doc/tables --run "$(RUN)"
+	PYTHONPATH=. $(PYTHON) scripts/plot_static.py $(SIGNOFF_SPEC)/static/tt/post.log \
+	    $(SIGNOFF_SPEC)/static/tt_temp_85/post.log doc/static_power.png \
+	    --run "$(RUN), bench static, tt at 27 and 85 C, extracted driver"
+	PYTHONPATH=. $(PYTHON) scripts/plot_edges.py $(SIGNOFF_SPEC)/edges/tt/edges.dat \
+	    doc/edges_tt.png --run "$(RUN), bench edges, tt, extracted driver"
+	PYTHONPATH=. $(PYTHON) scripts/plot_stress.py $(SIGNOFF_SPEC)/stress/tt/command.log \
+	    doc/stress_margin.png --run "$(RUN), bench stress, tt, extracted driver"
+	PYTHONPATH=. $(PYTHON) scripts/plot_function.py $(SIGNOFF_SPEC)/function/tt/function.dat \
+	    doc/function_tt.png
 
 # ---------------------------------------------------------------- model records
 # Outside CI. Each runs the model bench's block runs at typical and names its

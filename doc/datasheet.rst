@@ -203,8 +203,8 @@ nothing. The project's own rows follow the specification's.
 
 The figure below shows WL at the far end of the row in write, read and erase
 at tt, each aligned on its strobe edge, with the drawn driver extracted and
-all 64 rows of the bank on the strobe (edges bench by ``make curves`` on
-c3f954d).
+all 64 rows of the bank on the strobe (edges bench of the sign-off run of
+Section 5, named in the figure).
 
 .. image:: edges_tt.png
 
@@ -232,7 +232,7 @@ with the number of rows on the strobe. Every case meets the specification's
 
 The figure below shows the static power of one driver in each of the seven
 states of the static bench at 27 and 85 C (tt, extracted driver, static
-bench by ``make curves`` on c3f954d).
+bench of the sign-off run of Section 5).
 
 .. image:: static_power.png
 
@@ -241,8 +241,8 @@ bench by ``make curves`` on c3f954d).
 
 The figure below shows the largest gate-source and drain-source voltage of
 each device class over every mode change and power-up order, against the
-class's rating (tt, extracted driver, stress bench by ``make curves`` on
-c3f954d). Section 10 gives the same margins at every corner.
+class's rating (tt, extracted driver, stress bench of the sign-off run of
+Section 5). Section 10 gives the same margins at every corner.
 
 .. image:: stress_margin.png
 

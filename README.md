@@ -172,6 +172,7 @@ are not part of CI, as given in the table below.
 | `make sequence` | the model bench at tt, then the thousand-operation bit-sliced sequence on the model, and writes `doc/sequence.rst` and `doc/sequence.png` |
 | `make sweeps` | delay against row capacitance and rows switching at tt, model beside transistors, and writes `doc/delay_load.png` and `doc/delay_rows.png` |
 | `make curves` | the static, edges and stress benches at tt, and writes the datasheet's `doc/static_power.png`, `doc/edges_tt.png` and `doc/stress_margin.png` |
+| `make datasheet RUN=...` | after `make test`, writes the datasheet's tables in `doc/tables/` and its curves from that sign-off run, named by RUN |
 
 ## 5. Contents
 
