@@ -15,20 +15,36 @@ xhi_vpp    VHI VRD VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 xhi_vrd    VHI VPP VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1
 + ad=5.8    as=5.8    pd=40.58  ps=40.58
 
-* Twelve 30 x 30 um plates (about 22 pF) hold VHI within a few hundred mV
-* while the VRD switch gate, near 14 pC, is charged from it.
-xchi1  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi2  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi3  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi4  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi5  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi6  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi7  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi8  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi9  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi10 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi11 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi12 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Twelve 30 x 30 um plates to each rail (about 22 pF a side) hold VHI within
+* a few hundred mV while the VRD switch gate, near 14 pC, is charged from it.
+* They are tied to VPP and VRD rather than HVGND, so VHI is carried along by
+* whichever rail moves while the two differ by less than a threshold and
+* neither selector device conducts. Plates to HVGND left VHI behind there, and
+* the source junctions of xhi_vpp and xhi_vrd charged it instead.
+xchi1  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi2  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi3  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi4  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi5  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi6  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi7  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi8  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi9  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi10 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi11 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi12 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr1  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr2  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr3  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr4  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr5  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr6  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr7  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr8  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr9  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr10 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr11 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr12 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- VTOP from VPP
 * Two stages into the 560 um gate. The turn-on device is weak on purpose, so
