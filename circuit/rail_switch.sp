@@ -17,10 +17,10 @@ xhi_vrd    VHI VPP VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1
 
 * Twelve 30 x 30 um plates to each rail (about 22 pF a side) hold VHI within
 * a few hundred mV while the VRD switch gate, near 14 pC, is charged from it.
-* They are tied to VPP and VRD rather than HVGND, so VHI is carried along by
-* whichever rail moves while the two differ by less than a threshold and
-* neither selector device conducts. Plates to HVGND left VHI behind there, and
-* the source junctions of xhi_vpp and xhi_vrd charged it instead.
+* They are tied to the rails rather than HVGND, so whichever rail moves carries
+* VHI along while the two differ by less than a threshold and neither selector
+* device conducts. To HVGND they would be charged through the selector's source
+* junctions there.
 xchi1  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchi2  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xchi3  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30

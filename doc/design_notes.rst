@@ -173,6 +173,78 @@ that ramps down, and devices of both shifters and the floating nodes x and y
 of output_stage at mode and power steps (0.37 to 0.76 V). None of these is
 mended yet, and the row junction_bias stands in the pending list.
 
+2.11 VHI behind both rails in the selector's dead band
+------------------------------------------------------
+
+The VHI selector conducts only while VPP and VRD differ by more than a PMOS
+threshold. In the function bench both rails ramp together from 0 V, so
+xhi_vpp stays off for most of the ramp, and until it turns on VHI can only be
+charged through its source junction. The twelve VHI plates
+went to HVGND, and their charging current held that junction at 0.989 V
+forward (2.10). The plates now go to VPP, and twelve more join VHI to VRD, so
+the rail that moves carries VHI along while neither device conducts. Both
+rails are quiet while the VRD switch gate is charged from VHI, so the plates
+still hold VHI as before. The lowest VHI in the rail_switch bench is 4.32 V
+at tt (commit 756c7e9).
+
+A short power-up run at ss_cold with plates to VPP alone showed two new
+cases. A VPP that falls below a standing VRD pulls VHI under VRD before
+xhi_vrd turns on, and a VRD that rises with VPP at 0 V then finds VHI at
+HVGND, so the forward bias moves to the source of xhi_vrd. The plates to VRD
+hold VHI in both cases.
+
+The stress bench at ss_cold (commit 9f7008a) gives 0.973 V, and xhi_vpp is
+no longer among the eight worst junctions, the last of which is at 0.653 V.
+The worst is now the drain of xiso_vmidp (2.12). The change is kept.
+
+2.12 VISO left above a falling VPP
+----------------------------------
+
+As VPP falls, the VISO pair xiso_vpp and xiso_vmidp stops conducting about a
+threshold above HVGND, and the 44 pF on VISO hold VISO and iso_p near 1 V
+while VPP goes on to 0 V. Both nodes then discharged into the pair's n-well
+on VPP, and the drain of xiso_vmidp reached 0.973 V forward at 50.5 us of the
+startup bench (ss_cold, commit 9f7008a). The n-well of the pair is now on
+VHI. VHI stays at VRD when VRD outlives VPP, and with the plates of 2.11 it
+falls with VPP about as far as VISO does. In every mode VHI equals VPP, so
+the pair's body bias and the reverse bias of its drain in erase are
+unchanged. VISO then floats near 1 V after the rails are down, which
+forward-biases nothing.
+
+The stress bench at ss_cold (commit 756c7e9) gives 0.748 V, and no junction
+of rail_switch is among the eight worst, the last of which is at 0.622 V.
+The change is kept. The figure after each change is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Change
+     - Junction figure at ss_cold
+     - Worst junction
+   * - before (2.10)
+     - none
+     - 0.989 V
+     - xhi_vpp source, function bench
+   * - 9f7008a
+     - VHI plates to VPP and VRD (2.11)
+     - 0.973 V
+     - xiso_vmidp drain, startup bench
+   * - 756c7e9
+     - VISO pair n-well on VHI (2.12)
+     - 0.748 V
+     - driver PMOS on shifter_neg node dreset, function bench
+
+At 756c7e9 the other rows hold. The function bench at tt gives no errors,
+the delays at tt are 15.5, 16.7 and 18.3 ns (write, read, erase), vrd_first
+reads 0.019 V at tt, startup 0.067 V and startup_current 1.45 mA at
+ss_cold, and VPP takes in no current from VRD. The junctions that remain forward-biased all lie in the drawn
+driver or in the bank's shifter_neg copies. They are the set and reset nodes
+of shifter_neg (0.748 and 0.674 V at mode steps of the function bench), the
+diode node of shifter_pos above VPP while VPP is down (0.719 V in the
+startup bench), node y of output_stage above VTOP (0.657 V) and the output
+device of the VBOT gate shifter (0.674 V). No change has been tried on them.
+
 3. output_stage
 ===============
 

@@ -213,7 +213,9 @@ what covers it.
        the MPW gates, so the VTOP leg to HVGND is four times wider. VBOT is
        held by an NMOS gated by VISO and by 22 pF. The stress replay prints
        the worst forward bias of every MOS junction, n-well and isolated
-       p-well. Other junctions still reach 0.99 V.
+       p-well. The VHI plates go to VPP and VRD and the VISO pair's n-well to
+       VHI (Design Notes, 2.11 and 2.12). Junctions of the driver still reach
+       0.75 V.
      - row junction_bias (0.3 V), in the pending list with its figure;
        tests/test_stress.py for the measurement
    * - L3
