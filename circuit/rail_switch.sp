@@ -15,20 +15,36 @@ xhi_vpp    VHI VRD VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 xhi_vrd    VHI VPP VRD VHI sky130_fd_pr__pfet_g5v0d10v5 w=20  l=0.5 nf=1
 + ad=5.8    as=5.8    pd=40.58  ps=40.58
 
-* Twelve 30 x 30 um plates (about 22 pF) hold VHI within a few hundred mV
-* while the VRD switch gate, near 14 pC, is charged from it.
-xchi1  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi2  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi3  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi4  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi5  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi6  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi7  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi8  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi9  VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi10 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi11 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xchi12 VHI HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Twelve 30 x 30 um plates to each rail (about 22 pF a side) hold VHI within
+* a few hundred mV while the VRD switch gate, near 14 pC, is charged from it.
+* They are tied to the rails rather than HVGND, so whichever rail moves carries
+* VHI along while the two differ by less than a threshold and neither selector
+* device conducts. To HVGND they would be charged through the selector's source
+* junctions there.
+xchi1  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi2  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi3  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi4  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi5  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi6  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi7  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi8  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi9  VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi10 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi11 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchi12 VHI VPP sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr1  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr2  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr3  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr4  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr5  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr6  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr7  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr8  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr9  VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr10 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr11 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xchr12 VHI VRD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * ---------------------------------------------------------------- VTOP from VPP
 * Two stages into the 560 um gate. The turn-on device is weak on purpose, so
@@ -117,9 +133,14 @@ xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=
 * 100 um each drives the 64 rows' isolation gates (about 6 pF) in a few ns.
 * The lower device's gate sits on VMID, so neither sees the whole span when
 * VISO is at VNN.
-xiso_vpp   iso_p iso_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
+*
+* The pair stops conducting about a threshold above HVGND, so a falling VPP
+* leaves VISO and iso_p near 1 V on the 44 pF below. The n-well is therefore
+* on VHI, which stays above them, rather than on VPP, whose junctions with
+* the two p+ nodes would discharge VISO forward-biased.
+xiso_vpp   iso_p iso_vpp_gate VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
-xiso_vmidp VISO  VMID         iso_p VPP sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
+xiso_vmidp VISO  VMID         iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
 
 * ---------------------------------------------------------------- VBOT from VNN
