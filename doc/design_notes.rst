@@ -231,8 +231,9 @@ the VHI selector's PMOS (xhi_vpp), whose n-well can only be charged through
 that junction until the selector turns on while VPP ramps. Next come the
 p+ drains of the VISO PMOS stack, which VISO holds about 0.9 V above a VPP
 that ramps down, and devices of both shifters and the floating nodes x and y
-of output_stage at mode and power steps (0.37 to 0.76 V). None of these is
-mended yet, and the row junction_bias stands in the pending list.
+of output_stage at mode and power steps (0.37 to 0.76 V). The first two are
+mended in 2.11 and 2.12, and the row junction_bias stands in the pending
+list with what remains.
 
 2.11 VHI behind both rails in the selector's dead band
 ------------------------------------------------------
@@ -299,8 +300,9 @@ The change is kept. The figure after each change is given below.
 At 756c7e9 the other rows hold. The function bench at tt gives no errors,
 the delays at tt are 15.5, 16.7 and 18.3 ns (write, read, erase), vrd_first
 reads 0.019 V at tt, startup 0.067 V and startup_current 1.45 mA at
-ss_cold, and VPP takes in no current from VRD. The junctions that remain forward-biased all lie in the drawn
-driver or in the bank's shifter_neg copies. They are the set and reset nodes
+ss_cold, and VPP takes in no current from VRD. The junctions that remain
+forward-biased all lie in the drawn driver or in the bank's shifter_neg
+copies. They are the set and reset nodes
 of shifter_neg (0.748 and 0.674 V at mode steps of the function bench), the
 diode node of shifter_pos above VPP while VPP is down (0.719 V in the
 startup bench), node y of output_stage above VTOP (0.657 V) and the output
