@@ -220,12 +220,12 @@ of rows switching together (1, 8 and 64, at 2 pF each).
 
 .. image:: delay_rows.png
 
-In that run (``make sweeps`` at tt on 5aea9f5) the model stays within 8.3 %
+In that run (``make sweeps`` at tt on d36eb44) the model stays within 8.2 %
 of the transistors on every edge of every case, the largest gap being the
 erase work edge at 0.5 pF. The slower edge of write and erase is the return
 to HVGND, which draws through no bank leg, so only the read work edge grows
 with the number of rows on the strobe. Every case meets the specification's
-40 ns, the slowest being read at 4 pF (26.92 ns).
+40 ns, the slowest being read at 4 pF (26.97 ns).
 
 6.3 Static power
 ----------------
@@ -316,10 +316,10 @@ figure below shows the read error of every read.
 
 .. image:: sequence.png
 
-In that run (``make sequence``, model bench at tt on 5aea9f5) the 1000
-operations took 779.6 us, of which 403.8 us were 267 mode changes, and drew
-1303.9 nJ: 362.6 nJ into the rows, 423.8 nJ into the shifters and gates and
-517.5 nJ over the mode changes. The worst read-level error was 5.9 uV, with
+In that run (``make sequence``, model bench at tt on d36eb44) the 1000
+operations took 780.3 us, of which 404.5 us were 267 mode changes, and drew
+1309.6 nJ: 362.3 nJ into the rows, 429.6 nJ into the shifters and gates and
+517.6 nJ over the mode changes. The worst read-level error was 0.3 uV, with
 44 rows on the strobe. Static leakage is not counted.
 
 10. Passive components
@@ -327,7 +327,10 @@ operations took 779.6 us, of which 403.8 us were 267 mode changes, and drew
 
 .. include:: tables/passives.rst
 
-@PASSIVE_TEXT@
+The MIM capacitors from the shifter_pos nodes to VPP have the least margin to
+the 5 V range of the kit's model (design notes, 9.2), and the 1.8 V input
+devices of the drawn driver pass the 1.95 V range of theirs at strobe and
+mode edges (design notes, 9.1).
 
 11. Model
 =========

@@ -31,80 +31,24 @@ electrical table, curves, rails and design choices.
 
 ## 1. Results
 
-The table below is taken from one whole run of `.ci/run` in a clean clone of
-commit 0a1a45e (verdicts SIGNOFF PASS for `signoff/driver.toml` and SIGNOFF
-OPEN for `signoff/wordline.toml`, 49 minutes on 8 cores, 77 unit tests
-passed). The driver is simulated from its extracted layout in every macro
-bench (source "extracted"). The shifter benches and the bank parts are
-transistor schematics with junction areas (source "schematic"). Each figure is
-the worst of the corners tt, ss_cold, ss_hot and ff_hot unless the row names
-one corner. Only a last line of SIGNOFF PASS is signed off, and every row that
-misses stands in `signoff/pending` with its reason.
+The results come from one whole run of `.ci/run` in a clean clone of commit
+d36eb44 (67 minutes on 8 cores, 164 unit tests passed). `signoff/driver.toml`
+ended SIGNOFF PASS and `signoff/wordline.toml` SIGNOFF OPEN: 37 of 38 rows
+met, and three of four planted faults caught. Only a last line of SIGNOFF
+PASS is signed off. Every row with its limit, worst figure, corner and source
+is in the datasheet's electrical table (doc/tables/electrical.rst, written by
+`make datasheet` from that run). The misses, each in `signoff/pending`, are
+given below.
 
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| function_typ, function | 0 errors | 0 errors | every corner | extracted | met |
-| delay_write | 40 ns | 21.64 ns | ss_cold | extracted | met |
-| delay_read | 40 ns | 21.67 ns | ss_hot | extracted | met |
-| delay_erase | 40 ns | 24.69 ns | ss_hot | extracted | met |
-| edge_write | 25 ns | 9.58 ns | ss_hot | extracted | met |
-| edge_read | 25 ns | 11.05 ns | ss_hot | extracted | met |
-| edge_erase | 25 ns | 9.99 ns | ss_hot | extracted | met |
-| read_level | 10 mV | 0.002 mV | ff_hot | extracted | met |
-| delay_mismatch | 40 ns | 18.65 ns | tt, 30 samples | extracted | met |
-| delay_3sigma (stretch) | 50 ns | 18.77 ns | tt, 30 samples | extracted | met |
-| gate_stress | 5.5 V | 5.078 V (xmlx of shifter_neg) | ff_hot | extracted | met |
-| drain_stress | 10.5 V | 8.065 V (VISO NMOS stack) | ff_hot | extracted | met |
-| static_power | 50 nW | 11.94 nW | tt, 27 C | extracted | met |
-| static_power_hot (stretch) | 200 nW | 22.57 nW | tt, 85 C | extracted | met |
-| bias_current | 2 uA | 1.00 uA | tt | schematic | met |
-| write_power | 100 uW | 61.97 uW | tt | extracted | met |
-| startup | 0.5 V | 0.062 V | ss_cold | extracted | met |
-| model_delay | 15 % | not measured | | | pending, the model is not built |
-| sequencer_bench | 0 failures | 0 | Icarus | RTL | met |
-| sequencer_reset | 0 unknown outputs | 0 | Icarus | RTL | met |
-| flow_setup | 0 ns minimum | 10.95 ns | slow and fast, 5 % derate | routed | met |
-| flow_hold | 0 ns minimum | 0.140 ns | slow and fast, 5 % derate | routed | met |
-| flow_violations | 0 | 0 | routed | routed | met |
-| driver_delay (`driver.toml`) | 40 ns | 24.81 ns | ss_hot | extracted, driver alone | met |
+| Item | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| junction_bias (project row) | 0.3 V | 0.769 V | ss_hot | missed, pending |
+| fault vtop_gates_on_vpp on row startup | caught | not caught | every corner | pending; vtop_gates_on_vpp_current catches the slip |
 
-The project's own rows are given in the table below, from the same run.
-
-| Row | Limit | Figure | Where | Source | Status |
-|---|---|---|---|---|---|
-| vrd_first | 0.5 V | 0.089 V | tt | schematic | met |
-| startup_current | 10 mA | 1.36 mA | ss_cold | extracted | met |
-| junction_bias | 0.3 V | 0.989 V (VHI selector, xhi_vpp) | ss_cold | extracted | missed, pending |
-| shifter_pos_delay | 8 ns | 2.71 ns | ss_cold | schematic | met |
-| shifter_pos_delay_mismatch | 8 ns | 1.88 ns | tt, 30 samples | schematic | met |
-| shifter_pos_static | 5 nW | 0.32 nW | tt | schematic | met |
-| shifter_pos_ramp | 0.5 V | 0.331 V | ss_cold | schematic | met |
-| shifter_pos_ramp_parked | 0.5 V | 0.554 V | ss_cold | schematic | missed, pending |
-| shifter_neg_delay | 8 ns | 4.50 ns | ss_hot | schematic | met |
-| shifter_neg_delay_mismatch | 8 ns | 3.16 ns | tt, 30 samples | schematic | met |
-| shifter_neg_static | 5 nW | 3.01 nW | tt | schematic | met |
-| shifter_neg_ramp | 0.5 V | 0.254 V | ss_cold | schematic | met |
-
-The drawn driver passed DRC in the kit's KLayout deck and in Magic's rules,
-LVS (50 devices and 14 ports) and extraction (1126 fF of wiring). Three of the
-four planted faults were caught: pwells_merged (layout, by lvs),
-sequencer_early_park (logic, by sequencer_bench) and vtop_gates_on_vpp_current
-(bank circuit, by startup_current at 90 to 134 mA). The entry
-vtop_gates_on_vpp, the same slip aimed at the row startup, was not caught and
-stands in the pending list (design notes, 5.3). VISO peaks at 4.896 V and
--4.880 V at ff_hot, so MNWI keeps 0.6 V of gate-source margin, and the rails
-together peak at 136 mA in the function bench at tt. The stress figures are
-taken over the function and startup transients, with gate-source measured to
-the physical source of each device.
-
-The block benches and the edges bench were also run at seven crossings of the
-specification's ranges by `make crossings` on commit 7ac724b, whose circuits
-are those of this run. `doc/crossings.rst` holds the table. Every figure met
-its limit at every crossing except shifter_pos_ramp_parked at ss_cold_rclow
-(0.535 V) and fs_cold_vmin (0.580 V). `doc/function_tt.png` shows WL at the
-far end of the row with the bank rails through all twelve mode changes and
-the reset cases, plotted by scripts/plot_function.py from the function bench
-at tt of this run.
+Among the rows met: slowest delay 24.5 ns (ss_hot, extracted driver), model
+agreement model_delay 9.64 % (ff_hot), pull_path 1430.9 Ohm (ss_hot),
+rail_delay 24.51 ns (ss_hot), bank_share 2.85 nW (tt, 85 C). The planted
+circuit fault mpw_third is caught by pull_path (2742 Ohm at ss_hot).
 
 ## 2. Layout
 
