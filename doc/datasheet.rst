@@ -220,7 +220,8 @@ of rows switching together (1, 8 and 64, at 2 pF each).
 
 .. image:: delay_rows.png
 
-In that run (``make sweeps`` at tt on d36eb44) the model stays within 8.2 %
+In that run (``make sweeps`` at tt on d36eb44, the two files changed being
+the sequence outputs of ``make sequence``) the model stays within 8.2 %
 of the transistors on every edge of every case, the largest gap being the
 erase work edge at 0.5 pF. The slower edge of write and erase is the return
 to HVGND, which draws through no bank leg, so only the read work edge grows
@@ -327,8 +328,9 @@ operations took 780.3 us, of which 404.5 us were 267 mode changes, and drew
 
 .. include:: tables/passives.rst
 
-The MIM capacitors from the shifter_pos nodes to VPP have the least margin to
-the 5 V range of the kit's model (design notes, 9.2), and the 1.8 V input
+The MIM capacitors of the drawn driver's shifter_pos nodes to VPP pass the
+5 V range of the kit's model by 13 mV at ff_hot (design notes, 9.2), and the
+1.8 V input
 devices of the drawn driver pass the 1.95 V range of theirs at strobe and
 mode edges (design notes, 9.1).
 

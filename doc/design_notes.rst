@@ -526,4 +526,6 @@ made. The specification allows VDD up to 1.98 V, itself above that range.
 
 The MIM capacitor between VPP and the shifter_pos output node q2 peaks at
 4.769 V at tt against the 5.0 V range of the kit's model, a margin of
-0.231 V. At ff_hot VPP is 5 % higher.
+0.231 V. At ff_hot, where VPP is 5 % higher, the driver's MIM capacitors
+reach 5.013 V, 13 mV past that range (sign-off run on d36eb44). No change has
+been made.

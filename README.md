@@ -48,7 +48,17 @@ given below.
 Among the rows met: slowest delay 24.5 ns (ss_hot, extracted driver), model
 agreement model_delay 9.64 % (ff_hot), pull_path 1430.9 Ohm (ss_hot),
 rail_delay 24.51 ns (ss_hot), bank_share 2.85 nW (tt, 85 C). The planted
-circuit fault mpw_third is caught by pull_path (2742 Ohm at ss_hot).
+circuit fault mpw_third is caught by pull_path (2742 Ohm at ss_hot). In
+the same run the drawn driver passed DRC, LVS and extraction, and the faults
+pwells_merged, sequencer_early_park and vtop_gates_on_vpp_current were
+caught. `doc/function_tt.png` shows WL at the far end and the bank rails
+through all twelve mode changes, plotted by `make datasheet` from that run's
+function bench at tt.
+
+The crossing table `doc/crossings.rst` comes from `make crossings` on
+7ac724b, before the park hold of shifter_pos and the VHI and VISO changes of
+rail_switch, and was not rerun. After the park hold the shifter_pos bench
+alone was run at the seven crossings on 38731aa (design notes, 1.6).
 
 ## 2. Layout
 
