@@ -35,13 +35,17 @@ layout:
 	test -s build/layout/driver.gds
 
 # ---------------------------------------------------------------- main job
-# Whole macro through every mode at typical, WL at each step and a PNG
+# Whole macro through every mode at typical, WL at each step and a PNG under
+# build/sim. The drawn driver is simulated from its extraction, so the layout
+# is drawn first. The datasheet's own plot comes from `make datasheet`.
 FUNCTION_RUN := build/signoff/wordline.sim.function/spec/function/tt
 
-sim: deps rtl
+sim: deps rtl layout
 	$(SIGNOFF) sim signoff/wordline.toml function --corner tt
 	cat $(FUNCTION_RUN)/post.log
-	PYTHONPATH=. $(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.dat doc/function_tt.png
+	mkdir -p build/sim
+	PYTHONPATH=. $(PYTHON) scripts/plot_function.py $(FUNCTION_RUN)/function.dat \
+	    build/sim/function_tt.png --run "commit $(COMMIT), bench function, tt, extracted driver"
 
 # ---------------------------------------------------------------- datasheet curves
 # Static power, stress margin and edges at typical. Each PNG names the commit
@@ -113,7 +117,7 @@ datasheet:
 	PYTHONPATH=. $(PYTHON) scripts/plot_stress.py $(SIGNOFF_SPEC)/stress/tt/command.log \
 	    doc/stress_margin.png --run "$(RUN), bench stress, tt, extracted driver"
 	PYTHONPATH=. $(PYTHON) scripts/plot_function.py $(SIGNOFF_SPEC)/function/tt/function.dat \
-	    doc/function_tt.png
+	    doc/function_tt.png --run "$(RUN), bench function, tt, extracted driver"
 
 # ---------------------------------------------------------------- model records
 # Outside CI. Each runs the model bench's block runs at typical and names its

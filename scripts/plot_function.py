@@ -3,6 +3,7 @@
 # plot_function.py  Word line and bank rails of the function bench
 # =============================================================================
 
+import argparse
 import sys
 
 import matplotlib
@@ -13,9 +14,15 @@ import matplotlib.pyplot as plt
 from wordline.function_check import CheckError, read_table
 
 
-def main(table_path, image_path):
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="word line and bank rails of the function bench")
+    parser.add_argument("table", help="function.dat of the function bench")
+    parser.add_argument("image", help="PNG to write")
+    parser.add_argument("--run", required=True, help="the run, named in the footer")
+    args = parser.parse_args(argv)
+
     try:
-        columns = read_table(table_path)
+        columns = read_table(args.table)
     except CheckError as error:
         print(f"plot_function: {error}", file=sys.stderr)
         return 1
@@ -31,10 +38,11 @@ def main(table_path, image_path):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="upper right", fontsize=8, ncol=4)
-    figure.tight_layout()
-    figure.savefig(image_path)
+    figure.text(0.99, 0.01, args.run, ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(args.image)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(*sys.argv[1:3]))
+    sys.exit(main())

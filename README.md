@@ -112,7 +112,7 @@ ORFS in `$FLOW_HOME`, Python 3, and the sky130A PDK under `$PDK_ROOT`. Two comma
 
 | Command | What it does |
 |---|---|
-| `make sim` | the whole macro through every mode change at typical, prints WL at each step and writes `doc/function_tt.png` |
+| `make sim` | draws the driver, runs the whole macro through every mode change at typical, prints WL at each step and writes `build/sim/function_tt.png` |
 | `make test` | the product's own tests (pytest), then draws the driver and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and any missing
