@@ -151,7 +151,9 @@ below. The table gives the outcome of each.
      - fixed
      - The three VTOP gate shifters and their buffers are supplied from VHI.
      - startup bench (cycles 5 to 7 bring VRD first), rail_switch bench
-       figure vtop_vrd_first_v, planted fault vtop_gates_on_vpp
+       figure vtop_vrd_first_v, planted fault vtop_gates_on_vpp_current on
+       the row startup_current. The entry vtop_gates_on_vpp, aimed at the
+       row startup, is not caught and stands in the pending list.
    * - 3
      - A mode request that changes during a change gets ready for the mode
        no longer asked for.

@@ -108,7 +108,9 @@ The project needs these tools on the machine: `signoff`, the project's
 sign-off command (only a last line of SIGNOFF PASS is signed off, and SIGNOFF
 OPEN means every failure stands on the pending list), ngspice 45 with its
 d_cosim model for Icarus, Icarus Verilog, Yosys with read_slang, OpenROAD with
-ORFS in `$FLOW_HOME`, Python 3, and the sky130A PDK under `$PDK_ROOT`. Two commands set up and use a fresh machine:
+ORFS in `$FLOW_HOME`, Magic, Netgen and KLayout (which `signoff` runs for DRC,
+LVS and extraction), Python 3, and the sky130A PDK under `$PDK_ROOT`. Two
+commands set up and use a fresh machine:
 
 | Command | What it does |
 |---|---|
@@ -116,8 +118,8 @@ ORFS in `$FLOW_HOME`, Python 3, and the sky130A PDK under `$PDK_ROOT`. Two comma
 | `make test` | the product's own tests (pytest), then draws the driver and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and any missing
-Debian packages, then calls `make test`. Two more targets are run by hand and
-are not part of CI, as given in the table below.
+Debian packages, then calls `make test`. The targets in the table below are
+run by hand and are not part of CI.
 
 | Command | What it does |
 |---|---|
