@@ -379,6 +379,25 @@ startup_current now holds the peak rail current at power-up to 10 mA, and a
 second fault entry, vtop_gates_on_vpp_current, is aimed at it. The first entry
 stays in and stands in the pending list.
 
+5.4 One reader of printed figures
+---------------------------------
+
+Four readers took "name = value" lines apart, each by its own rule. The
+model's block runs skipped a value that was not a number, the crossing table
+took a number followed by other words, the datasheet tables took any leading
+digits, and the plot scripts skipped a line with more words after its value.
+They are now one reader in wordline/figures.py. A figure line holds a name, an equals sign and a value,
+and may carry more words after the value (an ngspice measure line carries
+at=, from= or targ=). A value that is no finite number, a name printed twice
+with two values, and a required name that is missing each fail the read. The
+crossing table adds its own failure pattern, so a failed measure still voids
+a run there.
+
+Every log of the benches run at tt on b6cbbf5 was read with the four old
+readers and with the new one. Every figure that an old reader found, the new
+one gives with the same value. The crossing table's reader now lowercases
+names, as the others did.
+
 6. Driver layout
 ================
 

@@ -2,15 +2,13 @@
 # decks.py  Block runs of the model bench through ngspice
 # =============================================================================
 
-import math
 import os
 import re
 import subprocess
 
-from wordline import netlist
+from wordline.figures import FigureError, parse_figures
 from wordline.stress import FAILURE, replay_deck, subcircuit_names
 
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE)
 
 
@@ -54,23 +52,6 @@ def drop_instances(lines, names):
     return out
 
 
-def parse_figures(text, expected):
-    """The echoed figures of a run as floats, each expected one present."""
-    figures = {}
-    for name, value in FIGURE.findall(text):
-        try:
-            number = float(value)
-        except ValueError:
-            continue
-        if not math.isfinite(number):
-            raise DeckError(f"run printed {name} = {value}")
-        figures[name.lower()] = number
-    missing = [name for name in expected if name not in figures]
-    if missing:
-        raise DeckError(f"run printed no {', '.join(missing)}")
-    return figures
-
-
 class Runner:
     """Writes and runs decks in the bench's folder with the sign-off header
     and netlist, the deck's own copies of the cells dropped."""
@@ -98,6 +79,6 @@ class Runner:
         if result.returncode != 0 or FAILURE.search(text):
             raise DeckError(f"ngspice failed on {deck_path}; see {log_path}")
         try:
-            return parse_figures(text, expected)
-        except DeckError as error:
-            raise DeckError(f"{log_path}: {error}") from error
+            return parse_figures(text, log_path, expected)
+        except FigureError as error:
+            raise DeckError(str(error)) from error

@@ -10,6 +10,12 @@ import textwrap
 import tomllib
 from pathlib import Path
 
+# Run from the Makefile as a plain script, so the project root goes on the
+# path for the shared figure reader.
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from wordline.figures import FigureError, read_figures as read_log
+
 # Budgets of the architecture that no row of the configuration holds
 BUDGETS = {
     "leg":    (15.0, "Ohm", "architecture, Section 5 (VTOP or VBOT leg, stated at ss_hot)"),
@@ -62,8 +68,6 @@ FIGURES = {
     ],
 }
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
 FAILURE_LINE = re.compile(r"\bfailed\b|^\s*error\b", re.IGNORECASE)
 
 
@@ -98,21 +102,9 @@ def load_rows(config_path, root):
 def read_figures(log_path):
     """Figures printed in one run's ngspice log, or an error for a failed run."""
     try:
-        text = log_path.read_text()
-    except OSError as error:
-        raise CrossingError(f"{log_path}: {error}") from error
-    figures = {}
-    for line in text.splitlines():
-        if FAILURE_LINE.search(line):
-            raise CrossingError(f"{log_path}: {line.strip()}")
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        name, value = match.group(1), float(match.group(2))
-        if name in figures and figures[name] != value:
-            raise CrossingError(f"{log_path}: {name} printed as {figures[name]} and {value}")
-        figures[name] = value
-    return figures
+        return read_log(log_path, failure=FAILURE_LINE)
+    except FigureError as error:
+        raise CrossingError(str(error)) from error
 
 
 def read_stamp(path):

@@ -10,8 +10,13 @@ import re
 import sys
 import tomllib
 
+# Run from the Makefile as a plain script, so the project root goes on the
+# path for the shared figure reader.
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from wordline.figures import FigureError, read_figures
+
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
-FIGURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 ITEM = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>at (?:most|least) [^)]+)\) "
                   r"at (?P<where>[^;]+)")
 EDGE = re.compile(r"^(?P<mode>write|read|erase) (?P<edge>work|return): model (?P<model>\S+) ns, "
@@ -49,11 +54,10 @@ def read(path):
 
 
 def figures(path, names):
-    found = {name.lower(): float(value) for name, value in FIGURE.findall(read(path))}
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise TableError(f"{path} prints no {', '.join(missing)}")
-    return found
+    try:
+        return read_figures(path, names)
+    except FigureError as error:
+        raise TableError(str(error)) from error
 
 
 def list_table(intro, header, rows, widths=None):

@@ -4,11 +4,12 @@
 
 import importlib.util
 import os
+import re
 
 import numpy as np
 import pytest
 
-from wordline.figures import FigureError, read_figures
+from wordline.figures import FigureError, parse_figures, read_figures
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
 
@@ -55,6 +56,37 @@ def test_figure_printed_twice_with_two_values_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(FigureError):
         read_figures(str(tmp_path / "absent.log"))
+
+
+def test_run_text_missing_or_garbled_fails():
+    text = "delay_x_ns = 12.5\nother = 3\n"
+    assert parse_figures(text, "run.log", ["delay_x_ns"])["delay_x_ns"] == 12.5
+    with pytest.raises(FigureError):
+        parse_figures(text, "run.log", ["delay_y_ns"])
+    with pytest.raises(FigureError):
+        parse_figures("delay_x_ns = \n", "run.log", ["delay_x_ns"])
+    with pytest.raises(FigureError):
+        parse_figures("delay_x_ns = nan\n", "run.log", ["delay_x_ns"])
+
+
+def test_measure_line_gives_its_value_alone():
+    text = ("vpp_write_peak_ma   =  1.701e+02 at=  5.001e-06\n"
+            "tfall               =  1.195281e-09 targ=  5.001918e-06 trig=  5.000723e-06\n")
+    assert parse_figures(text, "run.log", ["vpp_write_peak_ma"]) == {
+        "vpp_write_peak_ma": pytest.approx(170.1), "tfall": pytest.approx(1.195281e-9)}
+
+
+def test_failed_measure_fails():
+    with pytest.raises(FigureError):
+        parse_figures("delay_ns            =   failed\n", "run.log")
+
+
+def test_failure_pattern_voids_the_log():
+    failure = re.compile(r"\bfailed\b")
+    text = "delay_ns = 2.5\nmeas tran tfall failed!\n"
+    assert parse_figures(text, "run.log") == {"delay_ns": 2.5}
+    with pytest.raises(FigureError):
+        parse_figures(text, "run.log", failure=failure)
 
 
 # ---------------------------------------------------------------- static power

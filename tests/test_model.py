@@ -145,17 +145,6 @@ def test_leakage_error_follows_the_path():
 
 # ---------------------------------------------------------------- bench input
 
-def test_figures_missing_or_garbled_fail():
-    text = "delay_x_ns = 12.5\nother = 3\n"
-    assert decks.parse_figures(text, ["delay_x_ns"])["delay_x_ns"] == 12.5
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures(text, ["delay_y_ns"])
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures("delay_x_ns = \n", ["delay_x_ns"])
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures("delay_x_ns = nan\n", ["delay_x_ns"])
-
-
 def test_params_set_and_unknown_fail():
     lines = [".param top_level = {vpp}", "vtop top 0 {top_level}"]
     assert decks.set_params(lines, {"top_level": "{vrd}"})[0] == ".param top_level = {vrd}"

@@ -5,38 +5,51 @@
 import math
 import re
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# An ngspice measure line carries more after its value (at=, from=, targ=),
+# so only the first word after the '=' is the figure.
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
 
 
 class FigureError(Exception):
     pass
 
 
-def read_figures(path, required=()):
-    """Every "name = number" line of a bench log, as a dict of floats."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise FigureError(f"cannot read {path}: {error}") from error
+def parse_figures(text, source, required=(), failure=None):
+    """Every "name = number" line of a log's text, as a dict of floats.
 
+    A value that is no finite number, a name printed twice with two values,
+    a required name that is missing and a line that matches failure each
+    raise FigureError, with source in the message.
+    """
     figures = {}
-    for number, line in enumerate(lines, start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
+        if failure is not None and failure.search(line):
+            raise FigureError(f"{source}:{number}: {line.strip()}")
         match = FIGURE.match(line)
         if not match:
             continue
-        name, text = match.group(1).lower(), match.group(2)
+        name, word = match.group(1).lower(), match.group(2)
         try:
-            value = float(text)
+            value = float(word)
         except ValueError as error:
-            raise FigureError(f"{path}:{number}: {name} is not a number: {text}") from error
+            raise FigureError(f"{source}:{number}: {name} is not a number: {word}") from error
         if not math.isfinite(value):
-            raise FigureError(f"{path}:{number}: {name} is not finite")
+            raise FigureError(f"{source}:{number}: {name} is not finite")
         if name in figures and figures[name] != value:
-            raise FigureError(f"{path}:{number}: {name} printed twice with two values")
+            raise FigureError(f"{source}:{number}: {name} printed twice with two values")
         figures[name] = value
 
     missing = [name for name in required if name not in figures]
     if missing:
-        raise FigureError(f"{path} lacks {', '.join(missing)}")
+        raise FigureError(f"{source} lacks {', '.join(missing)}")
     return figures
+
+
+def read_figures(path, required=(), failure=None):
+    """The figures of a log file, as parse_figures gives them."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise FigureError(f"cannot read {path}: {error}") from error
+    return parse_figures(text, path, required, failure)
