@@ -7,8 +7,9 @@ import json
 import os
 import sys
 
-from model import decks, delay, energy, read
+from model import delay, energy, read
 from model.row import standard_row
+from wordline import decks
 
 LOAD_SMALL = 1e-12
 LOAD_LARGE = 3e-12
@@ -272,11 +273,9 @@ def main(argv=None):
                         help="only the pull paths with the bank's share")
     args = parser.parse_args(argv)
     try:
-        runner = decks.Runner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              os.environ["SIGNOFF_DIR"], os.getcwd(),
-                              os.environ.get("PDK_ROOT", ""))
-    except KeyError as error:
-        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        runner = decks.environment_runner()
+    except decks.DeckError as error:
+        print(f"model: {error}", file=sys.stderr)
         return 2
     try:
         corner = corner_from_environment()

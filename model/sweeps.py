@@ -8,8 +8,9 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from model import bench, decks, delay
+from model import bench, delay
 from model.row import standard_row
+from wordline import decks
 
 LOADS_PF = (0.5, 1.0, 2.0, 4.0)
 ROWS = (1, 8, 64)
@@ -75,11 +76,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args(argv)
     try:
-        runner = decks.Runner(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              os.environ["SIGNOFF_DIR"], os.getcwd(),
-                              os.environ.get("PDK_ROOT", ""))
-    except KeyError as error:
-        print(f"sweeps: {error.args[0]} is not set", file=sys.stderr)
+        runner = decks.environment_runner()
+    except decks.DeckError as error:
+        print(f"sweeps: {error}", file=sys.stderr)
         return 2
     try:
         corner = bench.corner_from_environment()

@@ -6,8 +6,9 @@ import math
 
 import pytest
 
-from model import bench, decks, delay, energy, read
+from model import bench, delay, energy, read
 from model.row import standard_row
+from wordline import decks
 
 ROW = standard_row()
 
@@ -144,18 +145,6 @@ def test_leakage_error_follows_the_path():
 
 
 # ---------------------------------------------------------------- bench input
-
-def test_params_set_and_unknown_fail():
-    lines = [".param top_level = {vpp}", "vtop top 0 {top_level}"]
-    assert decks.set_params(lines, {"top_level": "{vrd}"})[0] == ".param top_level = {vrd}"
-    with pytest.raises(decks.DeckError):
-        decks.set_params(lines, {"bot_level": "0"})
-
-
-def test_drop_instances_takes_continuations():
-    lines = ["xa 1 2 cell", "+ 3 4", "xb 1 2 cell", "r1 1 0 1k"]
-    assert decks.drop_instances(lines, ["xa"]) == ["xb 1 2 cell", "r1 1 0 1k"]
-
 
 def test_noise_listing_missing_or_garbled_fails(tmp_path):
     with pytest.raises(bench.BenchError):

@@ -385,58 +385,6 @@ def test_raw_with_nan_fails(tmp_path):
         rawfile.read(str(tmp_path / "a.raw"))
 
 
-def test_replay_deck_is_self_contained(tmp_path):
-    import os
-    cases = os.path.join(os.path.dirname(__file__), "cases", "include")
-    lines = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
-                               "/h/cells.spice", "/project", "/kit")
-    text = "\n".join(lines)
-    assert lines[1:3] == [".include /h/header.spice", ".include /h/cells.spice"]
-    assert "/project/build/rtl/model.vvp" in text
-    assert ".control" not in text
-    assert ".end" not in [line.strip().lower() for line in lines]
-
-
-def test_replay_deck_drops_its_own_copies_of_the_cells():
-    import os
-    cases = os.path.join(os.path.dirname(__file__), "cases", "include")
-    kept = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
-                              "/h/cells.spice", "/project", "/kit")
-    dropped = stress.replay_deck(os.path.join(cases, "top.sp"), "/h/header.spice",
-                                 "/h/cells.spice", "/project", "/kit", {"stage"})
-    assert ".subckt stage a b" in kept
-    assert not any(line.lower().startswith((".subckt stage", ".ends stage", "xn "))
-                   for line in dropped)
-    assert "x1 a b stage" in dropped
-    assert "/project/build/rtl/model.vvp" in "\n".join(dropped)
-
-
-def test_subcircuit_names():
-    import os
-    path = os.path.join(os.path.dirname(__file__), "cases", "hierarchy.sp")
-    assert stress.subcircuit_names(path) == {"inner", "outer"}
-
-
-def test_subcircuit_names_of_a_missing_file_fail(tmp_path):
-    from wordline import netlist
-    with pytest.raises(netlist.NetlistError):
-        stress.subcircuit_names(str(tmp_path / "absent.spice"))
-
-
-@pytest.mark.parametrize("log", [
-    "$root/build/rtl/sequencer.vvp: Unable to open input file.",
-    "Error: could not find a valid modelname",
-    "doAnalyses: TRAN:  Timestep too small\nsimulation interrupted due to error!",
-])
-def test_ngspice_failures_are_seen(log):
-    assert stress.FAILURE.search("Circuit: replay\n" + log + "\nNo. of Data Rows : 10")
-
-
-def test_clean_log_passes():
-    assert not stress.FAILURE.search("Circuit: replay\nInitial Transient Solution\n"
-                                     "No. of Data Rows : 10\n")
-
-
 # ---------------------------------------------------------------- command
 
 def fake_replays(monkeypatch, tmp_path, runs):

@@ -4,14 +4,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from wordline import netlist, rawfile
+from wordline import decks, netlist, rawfile
 
 FIGURES = (
     ("vgs", "gate-source"),
@@ -19,12 +17,6 @@ FIGURES = (
     ("vgd", "gate-drain"),
     ("vbs", "body-source"),
 )
-
-
-# ngspice goes on after some failures, such as a d_cosim model whose file is
-# missing, so the log is read for them as well as the exit status.
-FAILURE = re.compile(r"^\s*error|unable to open|could not find|simulation interrupted",
-                     re.MULTILINE | re.IGNORECASE)
 
 
 SUBSTRATE = "0"
@@ -253,56 +245,17 @@ def by_kind(peaks, kinds):
     return worst
 
 
-# ---------------------------------------------------------------- replay decks
+# ---------------------------------------------------------------- replay
 
-def subcircuit_names(path):
-    """Names of the subcircuits that a netlist file defines."""
-    names = set()
-    for line in netlist.logical_lines(netlist.read_text(path)):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1:
-            names.add(words[1].lower())
-    return names
-
-
-def replay_deck(bench_deck, header, cells, root, pdk_root, cell_names=(), control=False):
-    """A bench deck with the sign-off header and cells, its includes inlined
-    and its control block only if asked for.
-
-    The deck's own copies of the cells are dropped, as sign-off drops them
-    from a plain deck, because a drawn cell's extracted netlist replaces its
-    schematic and ngspice would keep only one of two definitions.
-    """
-    lines = netlist.expand(bench_deck, root, (pdk_root,))
-    body, in_control, dropping = [], False, False
-    for line in lines[1:]:
-        words = line.strip().split()
-        word = words[0].lower() if words else ""
-        if dropping:
-            dropping = word != ".ends"
-            continue
-        if word == ".subckt" and len(words) > 1 and words[1].lower() in cell_names:
-            dropping = True
-            continue
-        if word == ".control" and not control:
-            in_control = True
-        if not in_control and word != ".end":
-            body.append(line)
-        if word == ".endc":
-            in_control = False
-    return [f"* replay of {os.path.basename(bench_deck)}",
-            f".include {header}", f".include {cells}"] + body
-
-
-def run_replay(bench_deck, header, cells, folder, root, pdk_root, probes=()):
+def run_replay(runner, bench_deck, probes=()):
+    """Replay a bench deck with every net of its devices, diodes and
+    passives saved, and return what the run holds with its waveforms."""
     name = os.path.splitext(os.path.basename(bench_deck))[0]
-    lines = replay_deck(bench_deck, header, cells, root, pdk_root, subcircuit_names(cells))
-    deck_path = os.path.join(folder, f"stress_{name}.sp")
-    raw_path = os.path.join(folder, f"stress_{name}.raw")
+    lines = runner.lines(bench_deck, control=False)
+    deck_path = runner.write(f"stress_{name}", lines)
+    raw_path = os.path.join(runner.folder, f"stress_{name}.raw")
 
-    with open(deck_path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    subcircuits, top = netlist.read(deck_path, skip_prefixes=(pdk_root,))
+    subcircuits, top = netlist.read(deck_path, skip_prefixes=(runner.pdk_root,))
     devices = netlist.flatten(subcircuits, top)
     diodes = netlist.well_diodes(subcircuits, top)
     passives, left_out = netlist.passives(subcircuits, top, BENCH_MODELS)
@@ -313,17 +266,8 @@ def run_replay(bench_deck, header, cells, folder, root, pdk_root, probes=()):
 
     control = [".control", "set filetype=binary", "save " + " ".join(f"v({n})" for n in nets),
                "run", f"write {raw_path}", ".endc", ".end"]
-    with open(deck_path, "a") as handle:
-        handle.write("\n".join(control) + "\n")
-
-    log_path = os.path.join(folder, f"stress_{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0 or FAILURE.search(text):
-        raise StressError(f"ngspice failed on {deck_path}; see {log_path}")
+    runner.write(f"stress_{name}", lines + control)
+    runner.simulate(f"stress_{name}")
     waves = rawfile.read(raw_path)
     os.remove(raw_path)
     return name, devices, diodes, passives, left_out, waves
@@ -339,22 +283,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-    except KeyError as error:
-        print(f"stress: {error.args[0]} is not set", file=sys.stderr)
+        runner = decks.environment_runner()
+    except decks.DeckError as error:
+        print(f"stress: {error}", file=sys.stderr)
         return 2
-    root = os.getcwd()
-    pdk_root = os.environ.get("PDK_ROOT", "")
 
     probes = [net.lower() for net in args.peak]
     worst, forward, peaks = {}, {}, {net: None for net in probes}
     classes, across, kinds = {}, {}, {}
     try:
         for deck in args.decks:
-            run, devices, diodes, passives, left_out, waves = run_replay(
-                os.path.abspath(deck), header, cells, folder, root, pdk_root, probes)
+            run, devices, diodes, passives, left_out, waves = run_replay(runner, deck, probes)
             items = junctions(devices, diodes)
             print(f"{run}: {len(devices)} devices, {len(diodes)} well diodes, "
                   f"{len(items)} junctions over {waves['time'][-1] * 1e6:.1f} us")
@@ -367,7 +306,7 @@ def main(argv=None):
             classes = class_worst(devices, waves, run, classes)
             across = passive_peaks(passives, waves, run, across)
             kinds.update({item.name: item.kind for item in passives})
-    except (StressError, netlist.NetlistError, rawfile.RawError) as error:
+    except (StressError, decks.DeckError, netlist.NetlistError, rawfile.RawError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 
