@@ -5,7 +5,7 @@ Bank rail selector leakage bench
 
 .include ../circuit/rail_select.sp
 .include row_load.sp
-.include wells.sp
+.include bank.sp
 
 * ---------------------------------------------------------------- settings
 * Each mode is held 100 us, because floating nodes of the switches and rows
@@ -79,12 +79,10 @@ xb_bot_vnn bot_vnn_in 0 0 VDD VDD sel_bot_vnn sky130_fd_sc_hd__buf_2
 * ---------------------------------------------------------------- row gates
 * QP and QN of the 64 rows with the strobe low: QP at stop and QN parked, QN
 * unparked to stop on the way into erase and QP parked once VBOT is at VNN.
-vqp qp_src 0 pwl(0 0 2.5u 0 3.5u {vpp} {t_erase+1480n} {vpp} {t_erase+1481n} 0
+vqp QP 0 pwl(0 0 2.5u 0 3.5u {vpp} {t_erase+1480n} {vpp} {t_erase+1481n} 0
 + {t_idle+200n} 0 {t_idle+201n} {vpp})
-vqn qn_src 0 pwl(0 0 {t_erase+600n} 0 {t_erase+601n} {vnn}
+vqn QN 0 pwl(0 0 {t_erase+600n} 0 {t_erase+601n} {vnn}
 + {t_idle+1080n} {vnn} {t_idle+1081n} 0)
-rqp qp_src QP 1k
-rqn qn_src QN 1k
 
 * ---------------------------------------------------------------- bank
 * The protection bias feeds VMID outside the senses, because its current has
@@ -94,9 +92,7 @@ xbank  sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd
 + sel_iso_vnn VDD VPP VRD VNN VMID 0 VTOP VBOT VISO bank_sensed
 
 * ---------------------------------------------------------------- 64 rows
-xout   QP QN VTOP VBOT VISO VPP 0 WL output_stage rows=64
-xload  WL WL_FAR 0 row_load rows=64
-xwell  VBOT VPP 0 bank_wells rows=64
+xrows  QP QN VTOP VBOT VISO VPP 0 bank rows=64
 
 * =============================================================================
 * Run

@@ -40,8 +40,13 @@ xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
 + sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
 + VMID WL wordline
 xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
+xrow  WL WL_FAR 0 row_load scale={row_scale}
+xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank rows={bank_rows} scale={row_scale}
+
+* The datasheet sweeps scale every row's capacitance and take rows off the
+* strobe through these two.
+.param row_scale = 1
+.param bank_rows = 63
 
 .tran 2n 12u
 .control

@@ -398,6 +398,62 @@ readers and with the new one. Every figure that an old reader found, the new
 one gives with the same value. The crossing table's reader now lowercases
 names, as the others did.
 
+5.5 One home for deck plumbing
+------------------------------
+
+The stress replay and the model's block runs each wrote a deck from a bench
+with the sign-off header and netlist, ran ngspice and read its log for
+failures, in wordline/stress.py and again in model/decks.py. Both now use
+wordline/decks.py, which holds the replay of a bench deck (its includes
+inlined, $ROOT replaced, its own copies of the sign-off cells dropped), the
+setting of a deck's parameters, the dropping of top-level instances and one
+runner that writes a deck into the bench's folder, runs it and fails on an
+error line or a missing figure. The model bench, the sweeps and the stress
+replay take that runner from the sign-off environment.
+
+The stress bench at tt on b6cbbf5 and on 443f7b5 printed the same log, line
+for line, with the extracted driver (vgs_max_v 4.7871 V, vds_max_v 7.7890 V,
+junction_forward_v 0.6989 V).
+
+5.6 One aggregate of the bank
+-----------------------------
+
+The other 63 rows of the bank were built three ways: the bank subcircuit of
+bench/bank.sp, an inline copy of 64 rows in the bank leakage bench, and text
+that the sweeps wrote into the edges deck (an idle driver with its wells and
+load, and two bank instances). The bank leakage bench now places the bank
+subcircuit with 64 rows, whose gates copy the bench's QP and QN sources. The
+1 kOhm resistors that fed those gates went with the inline copy, because a
+dependent source now drives them. The rows that the sweeps take off the
+strobe are a second subcircuit of bench/bank.sp (idle_rows), one idle
+driver with its wells and load and the bank behind its QP and QN. The
+sweeps set the row scale and the number of live rows through two
+parameters of the edges deck and add one idle_rows instance, so they no
+longer rewrite the deck's lines. Dropping an instance now leaves lines
+inside a subcircuit alone, which the idle rows need because they hold an
+instance of the same name as the edges deck's bank.
+
+The bank leakage bench still drives the rail selects and the row gates from
+its own copy of the sequencer's step times. Driving it from the sequencer in
+d_cosim would need the clock over the whole 500 us run, about eight times
+the function bench, and was not done.
+
+The bank leakage bench at tt, at both of its temperatures, on b6cbbf5 and
+on the commit of this change is given below. None of its 13 figures moved by
+more than 0.001 %.
+
+=======================  ==========  ==========  ==========  ==========
+Figure                   27 C        27 C        85 C        85 C
+                         b6cbbf5     change      b6cbbf5     change
+=======================  ==========  ==========  ==========  ==========
+bank_idle_nw             10.2231     10.2231     85.4457     85.4457
+bank_write_nw            12.6802     12.6801     182.675     182.675
+bank_read_nw             10.4503     10.4503     107.601     107.601
+bank_erase_nw            9.91482     9.91482     57.6349     57.6348
+bank_share_nw            0.198127    0.198126    2.85429     2.85430
+bank_leakage_drift_pct   4.05        4.05        0.2152      0.2152
+=======================  ==========  ==========  ==========  ==========
+
 6. Driver layout
 ================
 

@@ -18,37 +18,17 @@ ROWS = (1, 8, 64)
 
 def variant(lines, rows, scale):
     """The edges case with every row's capacitance scaled and only `rows`
-    of the 64 on the strobe. The others sit behind one idle driver, whose
-    QP and QN set their gates."""
-    out, depth = [], 0
-    for line in lines:
-        words = line.lower().split()
-        if words[:1] == [".subckt"]:
-            depth += 1
-        elif words[:1] == [".ends"]:
-            depth -= 1
-        if depth:
-            out.append(line)
-        elif words[:1] == ["xrow"]:
-            out.append(f"{line} scale={scale}")
-        elif words[:1] == ["xbank"]:
-            if rows > 1:
-                out.append(f"xbank_on xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank "
-                           f"rows={rows - 1} scale={scale}")
-            if rows < 64:
-                out += ["xstb_idle 0 0 0 VDD VDD strobe_idle sky130_fd_sc_hd__buf_2",
-                        "xidle strobe_idle en_pos park_pos en_neg park_neg VDD VPP VNN VMID 0",
-                        "+ VTOP VBOT VISO wl_idle driver",
-                        "xwells_idle VBOT VNN VPP 0 wells",
-                        f"xload_idle wl_idle wl_idle_far 0 row_load scale={scale}"]
-            if rows < 63:
-                out.append(f"xbank_off xidle.qp xidle.qn VTOP VBOT VISO VPP 0 bank "
-                           f"rows={63 - rows} scale={scale}")
-        else:
-            out.append(line)
-    if out == list(lines):
-        raise decks.DeckError("the edges case has no row or bank line to vary")
-    return out
+    of the 64 on the strobe. The others are the bank's idle rows."""
+    lines = decks.set_params(lines, {"row_scale": scale, "bank_rows": rows - 1})
+    if rows == 1:
+        lines = decks.drop_instances(lines, ["xbank"])
+    if rows < 64:
+        control = next((number for number, line in enumerate(lines)
+                        if line.strip().lower() == ".control"), len(lines))
+        idle = ("xidle en_pos park_pos en_neg park_neg VDD VPP VNN VMID VTOP VBOT VISO 0 "
+                f"idle_rows rows={64 - rows} scale={scale}")
+        lines = lines[:control] + [idle] + lines[control:]
+    return lines
 
 
 def cases():

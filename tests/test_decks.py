@@ -74,6 +74,12 @@ def test_drop_instances_takes_continuations():
     assert decks.drop_instances(lines, ["xa"]) == ["xb 1 2 cell", "r1 1 0 1k"]
 
 
+def test_drop_instances_keeps_a_subcircuit_of_the_same_name():
+    lines = [".subckt outer a", "xa a 0 cell", ".ends outer", "xa 1 2 cell", "x1 1 outer"]
+    assert decks.drop_instances(lines, ["xa"]) == [".subckt outer a", "xa a 0 cell",
+                                                   ".ends outer", "x1 1 outer"]
+
+
 # ---------------------------------------------------------------- runs
 
 def fake_ngspice(monkeypatch, log, status=0):

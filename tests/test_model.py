@@ -212,26 +212,34 @@ def test_change_energy_per_row():
 
 from model import sweeps
 
-EDGES_CASE = [".subckt wordline a b", "xrow a b driver", ".ends wordline",
-              "xrow  WL WL_FAR 0 row_load",
-              "xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank"]
+EDGES_CASE = [".subckt idle_rows a b rows=63 scale=1", "xbank a b bank rows={rows-1}",
+              ".ends idle_rows", "xrow  WL WL_FAR 0 row_load scale={row_scale}",
+              "xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank rows={bank_rows}",
+              ".param row_scale = 1", ".param bank_rows = 63", ".control", "run", ".endc"]
+
+
+def idle_line(lines):
+    found = [line for line in lines if line.startswith("xidle ")]
+    assert len(found) <= 1
+    return found[0] if found else None
 
 
 def test_variant_scales_every_row_and_splits_the_bank():
     eight = sweeps.variant(EDGES_CASE, 8, 0.5)
-    assert eight[1] == "xrow a b driver"
-    assert eight[3].endswith("scale=0.5")
-    assert any(line.startswith("xbank_on") and "rows=7 " in line for line in eight)
-    assert any(line.startswith("xbank_off") and "rows=55 " in line for line in eight)
+    assert ".param row_scale = 0.5" in eight
+    assert ".param bank_rows = 7" in eight
+    assert idle_line(eight).endswith("idle_rows rows=56 scale=0.5")
+    assert eight.index(idle_line(eight)) < eight.index(".control")
 
 
 def test_variant_ends_of_the_bank():
     alone = sweeps.variant(EDGES_CASE, 1, 1.0)
-    assert not any(line.startswith("xbank_on") for line in alone)
-    assert any(line.startswith("xbank_off") and "rows=62 " in line for line in alone)
+    assert not any(line.startswith("xbank xwl") for line in alone)
+    assert "xbank a b bank rows={rows-1}" in alone
+    assert idle_line(alone).endswith("idle_rows rows=63 scale=1.0")
     every = sweeps.variant(EDGES_CASE, 64, 1.0)
-    assert not any(line.startswith(("xbank_off", "xidle")) for line in every)
-    assert any(line.startswith("xbank_on") and "rows=63 " in line for line in every)
+    assert idle_line(every) is None
+    assert ".param bank_rows = 63" in every
 
 
 def test_variant_needs_the_edges_case():

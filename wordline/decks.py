@@ -86,13 +86,18 @@ def drop_instances(lines, names):
     """The deck's lines without the named top-level instances and their
     continuation lines."""
     names = {name.lower() for name in names}
-    out, dropping = [], False
+    out, dropping, depth = [], False, 0
     for line in lines:
         stripped = line.strip()
         if dropping and stripped.startswith("+"):
             continue
         words = stripped.split()
-        dropping = bool(words) and words[0].lower() in names
+        word = words[0].lower() if words else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        dropping = depth == 0 and word in names
         if not dropping:
             out.append(line)
     return out
