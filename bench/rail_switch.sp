@@ -170,36 +170,6 @@ xrails_up VTOP_UP VBOT_UP VISO_UP 0 bank_rails
 .meas tran iso_move trig v(sel_iso_vnn) val={vnn/2} rise=1 targ v(VISO) val={0.9*vnn} fall=1
 .meas tran iso_move_ns param='iso_move*1e9'
 
-* ---------------------------------------------------------------- device stress
-* Gate to physical source (the higher diffusion of a PMOS, the lower of an
-* NMOS) and drain to source, for the switches, the VISO stacks and the VHI
-* selector. The buffers never leave their own domain.
-.func pgs(g, a, b) 'abs(max(a, b) - g)'
-.func ngs(g, a, b) 'abs(g - min(a, b))'
-.meas tran gs_top_vpp  max par('pgs(v(xdut.top_vpp_gate), v(VPP), v(VTOP))')
-.meas tran gs_top_vrd  max par('pgs(v(xdut.top_vrd_gate), v(VRD), v(VTOP))')
-.meas tran gs_top_gnd  max par('ngs(v(xdut.top_gnd_gate), 0, v(VTOP))')
-.meas tran gs_bot_vnn  max par('ngs(v(xdut.bot_vnn_gate), v(VNN), v(VBOT))')
-.meas tran gs_bot_gnd  max par('pgs(v(xdut.bot_gnd_gate), 0, v(VBOT))')
-.meas tran gs_iso_vpp  max par('pgs(v(xdut.iso_vpp_gate), v(VPP), v(xdut.iso_p))')
-.meas tran gs_iso_midp max par('pgs(v(VMID), v(xdut.iso_p), v(VISO))')
-.meas tran gs_iso_vnn  max par('ngs(v(xdut.iso_vnn_gate), v(VNN), v(xdut.iso_n))')
-.meas tran gs_iso_midn max par('ngs(v(VMID), v(xdut.iso_n), v(VISO))')
-.meas tran gs_hi_vpp   max par('pgs(v(VRD), v(VPP), v(VHI))')
-.meas tran gs_hi_vrd   max par('pgs(v(VPP), v(VRD), v(VHI))')
-.meas tran ds_top_vpp  max par('abs(v(VPP)-v(VTOP))')
-.meas tran ds_top_vrd  max par('abs(v(VRD)-v(VTOP))')
-.meas tran ds_top_gnd  max par('abs(v(VTOP))')
-.meas tran ds_bot_vnn  max par('abs(v(VBOT)-v(VNN))')
-.meas tran ds_bot_gnd  max par('abs(v(VBOT))')
-.meas tran ds_iso_vpp  max par('abs(v(VPP)-v(xdut.iso_p))')
-.meas tran ds_iso_midp max par('abs(v(xdut.iso_p)-v(VISO))')
-.meas tran ds_iso_vnn  max par('abs(v(xdut.iso_n)-v(VNN))')
-.meas tran ds_iso_midn max par('abs(v(VISO)-v(xdut.iso_n))')
-.meas tran ds_hi       max par('abs(v(VPP)-v(VHI))')
-.meas tran vgs_max_v param='max(max(max(max(gs_top_vpp, gs_top_vrd), max(gs_top_gnd, gs_bot_vnn)), max(max(gs_bot_gnd, gs_iso_vpp), max(gs_iso_midp, gs_iso_vnn))), max(gs_iso_midn, max(gs_hi_vpp, gs_hi_vrd)))'
-.meas tran vds_max_v param='max(max(max(ds_top_vpp, ds_top_vrd), max(ds_top_gnd, ds_bot_vnn)), max(max(ds_bot_gnd, ds_iso_vpp), max(max(ds_iso_midp, ds_iso_vnn), max(ds_iso_midn, ds_hi))))'
-
 * ---------------------------------------------------------------- VHI under load
 .meas tran vhi_min min v(VHI) from=150n to=1500n
 .meas tran vhi_droop_v param='vpp-vhi_min'
@@ -208,5 +178,16 @@ xrails_up VTOP_UP VBOT_UP VISO_UP 0 bank_rails
 .meas tran vtop_up_max max v(VTOP_UP) from=0 to=1500n
 .meas tran vtop_up_min min v(VTOP_UP) from=0 to=1500n
 .meas tran vtop_vrd_first_v param='max(vtop_up_max, -vtop_up_min)'
+
+* ---------------------------------------------------------------- waveforms
+* The post step takes every device's stress from these. The quit ends the
+* run here, because in batch mode ngspice otherwise repeats the analysis after
+* the control block and prints every measure again as failed.
+.control
+set filetype=binary
+run
+write block.raw
+quit
+.endc
 
 .end

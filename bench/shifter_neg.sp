@@ -116,96 +116,6 @@ berr1    err1    0  v=v(qn1)-v(vnnsup)
 berr2    err2    0  v=v(qn2)-v(vnn2)
 berr3    err3    0  v=v(qn3)-v(vnn3)
 
-* Device stress on the switching and VPP-up ramp copies. Gate-source is taken
-* to the physical source (lower diffusion of an NMOS, higher of a PMOS).
-bgs1 gs1 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(max(v(xdut1.dset),
-+ v(vdd1))-v(xdut1.workb)),abs(max(v(xdut1.dreset),v(vdd1))-v(xdut1.work))),
-+ abs(v(vmidpin1)-min(v(xdut1.dset),v(xdut1.set)))),
-+ abs(v(vmidpin1)-min(v(xdut1.dreset),v(xdut1.reset)))),
-+ abs(v(xdut1.diode)-min(v(xdut1.diode),v(vnn1)))),
-+ abs(v(xdut1.diode)-min(v(xdut1.set),v(vnn1)))),
-+ abs(v(xdut1.set)-min(v(xdut1.reset),v(xdut1.diode)))),
-+ abs(v(xdut1.reset)-min(v(xdut1.set),v(vnn1)))),
-+ abs(v(xdut1.set)-min(v(xdut1.reset),v(vnn1)))),
-+ abs(v(xdut1.set)-min(v(xdut1.latch),v(vnn1)))),
-+ abs(v(xdut1.reset)-min(v(xdut1.latchb),v(vnn1)))),abs(max(v(xdut1.latch),
-+ v(hvgnd1))-v(xdut1.latchb))),abs(max(v(xdut1.latchb),
-+ v(hvgnd1))-v(xdut1.latch))),abs(max(v(qnpin1),v(hvgnd1))-v(xdut1.latch))),
-+ abs(v(xdut1.latch)-min(v(qnpin1),v(vnn1))))
-
-bds1 ds1 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(v(xdut1.dset)-v(vdd1)),
-+ abs(v(xdut1.dreset)-v(vdd1))),abs(v(xdut1.dset)-v(xdut1.set))),
-+ abs(v(xdut1.dreset)-v(xdut1.reset))),abs(v(xdut1.diode)-v(vnn1))),
-+ abs(v(xdut1.set)-v(vnn1))),abs(v(xdut1.reset)-v(xdut1.diode))),
-+ abs(v(xdut1.set)-v(vnn1))),abs(v(xdut1.reset)-v(vnn1))),
-+ abs(v(xdut1.latch)-v(vnn1))),abs(v(xdut1.latchb)-v(vnn1))),
-+ abs(v(xdut1.latch)-v(hvgnd1))),abs(v(xdut1.latchb)-v(hvgnd1))),
-+ abs(v(qnpin1)-v(hvgnd1))),abs(v(qnpin1)-v(vnn1)))
-
-bgd1 gd1 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(v(xdut1.workb)-v(xdut1.dset)),
-+ abs(v(xdut1.workb)-v(vdd1))),abs(v(xdut1.work)-v(xdut1.dreset))),
-+ abs(v(xdut1.work)-v(vdd1))),abs(v(vmidpin1)-v(xdut1.dset))),
-+ abs(v(vmidpin1)-v(xdut1.set))),abs(v(vmidpin1)-v(xdut1.dreset))),
-+ abs(v(vmidpin1)-v(xdut1.reset))),abs(v(xdut1.diode)-v(xdut1.diode))),
-+ abs(v(xdut1.diode)-v(vnn1))),abs(v(xdut1.diode)-v(xdut1.set))),
-+ abs(v(xdut1.diode)-v(vnn1))),abs(v(xdut1.set)-v(xdut1.reset))),
-+ abs(v(xdut1.set)-v(xdut1.diode))),abs(v(xdut1.reset)-v(xdut1.set))),
-+ abs(v(xdut1.reset)-v(vnn1))),abs(v(xdut1.set)-v(xdut1.reset))),
-+ abs(v(xdut1.set)-v(vnn1))),abs(v(xdut1.set)-v(xdut1.latch))),
-+ abs(v(xdut1.set)-v(vnn1))),abs(v(xdut1.reset)-v(xdut1.latchb))),
-+ abs(v(xdut1.reset)-v(vnn1))),abs(v(xdut1.latchb)-v(xdut1.latch))),
-+ abs(v(xdut1.latchb)-v(hvgnd1))),abs(v(xdut1.latch)-v(xdut1.latchb))),
-+ abs(v(xdut1.latch)-v(hvgnd1))),abs(v(xdut1.latch)-v(qnpin1))),
-+ abs(v(xdut1.latch)-v(hvgnd1))),abs(v(xdut1.latch)-v(qnpin1))),
-+ abs(v(xdut1.latch)-v(vnn1)))
-
-bgs2 gs2 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(max(v(xdut2.dset),
-+ v(vddsup))-v(xdut2.workb)),abs(max(v(xdut2.dreset),
-+ v(vddsup))-v(xdut2.work))),abs(v(vmid2)-min(v(xdut2.dset),v(xdut2.set)))),
-+ abs(v(vmid2)-min(v(xdut2.dreset),v(xdut2.reset)))),
-+ abs(v(xdut2.diode)-min(v(xdut2.diode),v(vnn2)))),
-+ abs(v(xdut2.diode)-min(v(xdut2.set),v(vnn2)))),
-+ abs(v(xdut2.set)-min(v(xdut2.reset),v(xdut2.diode)))),
-+ abs(v(xdut2.reset)-min(v(xdut2.set),v(vnn2)))),
-+ abs(v(xdut2.set)-min(v(xdut2.reset),v(vnn2)))),
-+ abs(v(xdut2.set)-min(v(xdut2.latch),v(vnn2)))),
-+ abs(v(xdut2.reset)-min(v(xdut2.latchb),v(vnn2)))),abs(max(v(xdut2.latch),
-+ v(0))-v(xdut2.latchb))),abs(max(v(xdut2.latchb),v(0))-v(xdut2.latch))),
-+ abs(max(v(qn2),v(0))-v(xdut2.latch))),abs(v(xdut2.latch)-min(v(qn2),
-+ v(vnn2))))
-
-bds2 ds2 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(v(xdut2.dset)-v(vddsup)),
-+ abs(v(xdut2.dreset)-v(vddsup))),abs(v(xdut2.dset)-v(xdut2.set))),
-+ abs(v(xdut2.dreset)-v(xdut2.reset))),abs(v(xdut2.diode)-v(vnn2))),
-+ abs(v(xdut2.set)-v(vnn2))),abs(v(xdut2.reset)-v(xdut2.diode))),
-+ abs(v(xdut2.set)-v(vnn2))),abs(v(xdut2.reset)-v(vnn2))),
-+ abs(v(xdut2.latch)-v(vnn2))),abs(v(xdut2.latchb)-v(vnn2))),
-+ abs(v(xdut2.latch)-v(0))),abs(v(xdut2.latchb)-v(0))),abs(v(qn2)-v(0))),
-+ abs(v(qn2)-v(vnn2)))
-
-bgd2 gd2 0 v=
-+ max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(abs(v(xdut2.workb)-v(xdut2.dset)),
-+ abs(v(xdut2.workb)-v(vddsup))),abs(v(xdut2.work)-v(xdut2.dreset))),
-+ abs(v(xdut2.work)-v(vddsup))),abs(v(vmid2)-v(xdut2.dset))),
-+ abs(v(vmid2)-v(xdut2.set))),abs(v(vmid2)-v(xdut2.dreset))),
-+ abs(v(vmid2)-v(xdut2.reset))),abs(v(xdut2.diode)-v(xdut2.diode))),
-+ abs(v(xdut2.diode)-v(vnn2))),abs(v(xdut2.diode)-v(xdut2.set))),
-+ abs(v(xdut2.diode)-v(vnn2))),abs(v(xdut2.set)-v(xdut2.reset))),
-+ abs(v(xdut2.set)-v(xdut2.diode))),abs(v(xdut2.reset)-v(xdut2.set))),
-+ abs(v(xdut2.reset)-v(vnn2))),abs(v(xdut2.set)-v(xdut2.reset))),
-+ abs(v(xdut2.set)-v(vnn2))),abs(v(xdut2.set)-v(xdut2.latch))),
-+ abs(v(xdut2.set)-v(vnn2))),abs(v(xdut2.reset)-v(xdut2.latchb))),
-+ abs(v(xdut2.reset)-v(vnn2))),abs(v(xdut2.latchb)-v(xdut2.latch))),
-+ abs(v(xdut2.latchb)-v(0))),abs(v(xdut2.latch)-v(xdut2.latchb))),
-+ abs(v(xdut2.latch)-v(0))),abs(v(xdut2.latch)-v(qn2))),
-+ abs(v(xdut2.latch)-v(0))),abs(v(xdut2.latch)-v(qn2))),
-+ abs(v(xdut2.latch)-v(vnn2)))
-
 * =============================================================================
 * Analysis
 * =============================================================================
@@ -259,15 +169,15 @@ bgd2 gd2 0 v=
 .meas tran ramp_error_vpp_off_v param='r_novpp'
 .meas tran ramp_error_v         param='max(r_vpp, r_novpp)'
 
-* stress
-.meas tran gs_1 MAX v(gs1)
-.meas tran gs_2 MAX v(gs2)
-.meas tran ds_1 MAX v(ds1)
-.meas tran ds_2 MAX v(ds2)
-.meas tran gd_1 MAX v(gd1)
-.meas tran gd_2 MAX v(gd2)
-.meas tran vgs_max_v param='max(gs_1, gs_2)'
-.meas tran vds_max_v param='max(ds_1, ds_2)'
-.meas tran vgd_max_v param='max(gd_1, gd_2)'
+* Waveforms for the post step, which takes every device's stress from them.
+* The quit ends the run here, because in batch mode ngspice otherwise repeats
+* the analysis after the control block and prints every measure again as
+* failed.
+.control
+set filetype=binary
+run
+write block.raw
+quit
+.endc
 
 .end

@@ -110,20 +110,15 @@ XMNL      inv_low  qp_low  0     0     sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad
 .meas tran lrise      TRIG v(strobe_low) VAL={vdd/2} FALL=1 TD=9u  TARG v(qp_low) VAL={vlow/2} RISE=1 TD=9u
 .meas tran delay_low_supply_ns  param='max(lfall,lrise)*1e9'
 
-* HV device stress, gate to physical source and drain to source
-.meas tran gs_mp1     MAX par('v(vpp)-v(xdut.q1)')
-.meas tran gs_mn3     MAX par('v(qp)-min(v(xdut.q1),v(xdut.q3))')
-.meas tran gs_mp4     MAX par('v(vpp)-v(qp)')
-.meas tran gs_mp5     MAX par('v(vpp)-v(xdut.q2)')
-.meas tran gs_mno     MAX par('v(xdut.q2)')
-.meas tran ds_mn1     MAX par('abs(v(xdut.q3))')
-.meas tran ds_mn3     MAX par('abs(v(xdut.q1)-v(xdut.q3))')
-.meas tran ds_q2      MAX par('max(abs(v(xdut.q2)),abs(v(vpp)-v(xdut.q2)))')
-.meas tran ds_qp      MAX par('max(abs(v(qp)),abs(v(vpp)-v(qp)))')
-.meas tran vgs_max_v  param='max(max(max(gs_mp1,gs_mn3),max(gs_mp4,gs_mp5)),gs_mno)'
-.meas tran vds_max_v  param='max(max(max(ds_mn1,ds_mn3),max(ds_q2,ds_qp)),gs_mp1)'
-
-* park hold, gate to drain
-.meas tran gd_mnh     MAX par('max(v(qp)-v(low),v(qp_parked)-v(high))')
+* Waveforms for the post step, which takes every device's stress from them.
+* The quit ends the run here, because in batch mode ngspice otherwise repeats
+* the analysis after the control block and prints every measure again as
+* failed.
+.control
+set filetype=binary
+run
+write block.raw
+quit
+.endc
 
 .end

@@ -393,8 +393,10 @@ with two values, and a required name that is missing each fail the read. The
 crossing table adds its own failure pattern, so a failed measure still voids
 a run there.
 
-Every log of the benches run at tt on b6cbbf5 was read with the four old
-readers and with the new one. Every figure that an old reader found, the new
+The noise listing of the model's read path run (ngspice's print of every
+source) is read by the same code, with dotted instance paths allowed as
+names. Every log of the benches run at tt on b6cbbf5 was read with the four
+old readers and with the new one. Every figure that an old reader found, the new
 one gives with the same value. The crossing table's reader now lowercases
 names, as the others did.
 
@@ -453,6 +455,64 @@ bank_erase_nw            9.91482     9.91482     57.6349     57.6348
 bank_share_nw            0.198127    0.198126    2.85429     2.85430
 bank_leakage_drift_pct   4.05        4.05        0.2152      0.2152
 =======================  ==========  ==========  ==========  ==========
+
+5.7 Block bench stress from the stress replay
+---------------------------------------------
+
+The shifter_pos, shifter_neg and rail_switch benches measured stress from
+hand-written lists of node differences. The shifter_pos list put a
+gate-source term (gs_mp1) into vds_max_v and left out the park hold device
+XMNH, and the rail_switch list left out the tapered gate buffers. Each of
+these benches now writes its waveforms (block.raw) from a control block,
+and its post step, ``python3 -m wordline.stress --block CELL``, reads the
+deck that sign-off ran (run.sp) and judges every device under every
+instance of the block with the code of the stress replay. The figures keep
+their names (vgs_max_v, vds_max_v, and vgd_max_v of shifter_neg), and the
+post step adds body-source, junction, passive and class figures. The
+crossing runs take the same post step, and the crossing table reads its log
+beside the ngspice log. The model bench replays the rail_switch bench
+without its control block, so its leg run writes no waveforms.
+
+The control block ends with quit, because in batch mode ngspice repeats the
+analysis after a control block when the deck holds .meas lines, and then
+prints every measure a second time as failed.
+
+The stress figures at tt on b6cbbf5 (hand lists) and with the post step
+are given below, from runs with mismatch off. The hand-listed devices held
+the worst case in every bench, so no figure moved. The gs_mp1 term in the
+old vds_max_v of shifter_pos was below ds_q2, which set the figure.
+
+============  ==========  ==========  ==========  ===============
+Bench         Figure      b6cbbf5     change      Worst device
+============  ==========  ==========  ==========  ===============
+shifter_pos   vgs_max_v   4.58677     4.5868      xdut.xmp5
+shifter_pos   vds_max_v   4.58677     4.5868      xdut.xmp2
+shifter_neg   vgs_max_v   4.53059     4.5306      xdut1.xmno
+shifter_neg   vds_max_v   6.32487     6.3249      xdut1.xmpb
+shifter_neg   vgd_max_v   6.42572     6.4257      xdut1.xmpb
+rail_switch   vgs_max_v   4.58101     4.5810      xdut.xiso_vmidp
+rail_switch   vds_max_v   7.79242     7.7924      xdut.xiso_vmidn
+============  ==========  ==========  ==========  ===============
+
+Every other figure of the three benches is unchanged except three static
+current readings, which are not rows. With the measure expressions gone,
+ngspice takes other time steps, and the average currents of shifter_pos at
+work move from 6.5 to 88.8 pA (VDD) and from 49.0 to 40.7 pA (VPP). In
+rail_switch the VMID pin current moves from -5.3e-19 to 6.1e-20 A, which is
+zero. The shifter_pos readings are set by the time steps more than by the
+circuit. With the bench's largest step cut from 10 to 2 ns, the deck of
+b6cbbf5 reads 64.5 pA at VPP at work and the new deck 168 pA, and the new
+deck's static_nw rises from 0.368 to 0.837 nW (both decks as sign-off wrote
+them at tt, run again in ngspice). At the bench's own 10 ns step,
+static_nw stays 0.368 nW, set by the first stop state. The row
+shifter_pos_static therefore carries about 0.5 nW of numerical spread,
+inside its 5 nW.
+
+The class figures show one device past its model range in the block
+benches at tt. In shifter_neg, xdut1.xmna1 (nfet_01v8) sees 2.170 V
+drain-source at 21.0 us, during the check that en low blocks the strobe,
+against the 1.95 V to which the kit's 1.8 V models are valid (design review
+finding M7). No row holds the block benches' class figures.
 
 6. Driver layout
 ================

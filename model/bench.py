@@ -10,6 +10,7 @@ import sys
 from model import delay, energy, read
 from model.row import standard_row
 from wordline import decks
+from wordline.figures import LISTED, FigureError, read_figures
 
 LOAD_SMALL = 1e-12
 LOAD_LARGE = 3e-12
@@ -119,21 +120,12 @@ def predict(parameters, corner, row, rows):
 def noise_sources(path):
     """Integrated output noise of each source from the noise run's listing,
     in V^2, keyed by ngspice's name after onoise_total."""
-    sources = {}
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    for line in lines:
-        name, _, value = line.partition("=")
-        name = name.strip()
-        if not name.startswith("onoise_total") or name == "onoise_total":
-            continue
-        try:
-            sources[name[len("onoise_total"):].lstrip("._")] = float(value)
-        except ValueError as error:
-            raise BenchError(f"{path}: unreadable line {line!r}") from error
+        listed = read_figures(path, pattern=LISTED)
+    except FigureError as error:
+        raise BenchError(str(error)) from error
+    sources = {name[len("onoise_total"):].lstrip("._"): value for name, value in listed.items()
+               if name.startswith("onoise_total") and name != "onoise_total"}
     if not sources:
         raise BenchError(f"{path}: no noise source listed")
     return sources
@@ -184,7 +176,7 @@ def path_runs(runner):
         figures = runner.run(decks.set_params(pull, values), f"pull_{mode}", PULL_FIGURES)
         parameters["modes"][mode] = fit_pull(figures)
 
-    legs = runner.run(runner.lines("bench/rail_switch.sp"), "legs", LEG_FIGURES)
+    legs = runner.run(runner.lines("bench/rail_switch.sp", control=False), "legs", LEG_FIGURES)
     parameters["legs_ohm"] = {mode: legs[name] for mode, name in WORK_LEGS.items()}
     for mode, value in parameters["legs_ohm"].items():
         if not value > 0:

@@ -107,6 +107,18 @@ def read_figures(log_path):
         raise CrossingError(str(error)) from error
 
 
+def read_run(folder, post):
+    """Figures of one run, from its ngspice log and, for a bench with a post
+    step, from that step's log too."""
+    figures = read_figures(folder / "run.log")
+    if post:
+        for name, value in read_figures(folder / "post.log").items():
+            if name in figures and figures[name] != value:
+                raise CrossingError(f"{folder}: {name} printed as {figures[name]} and {value}")
+            figures[name] = value
+    return figures
+
+
 def read_stamp(path):
     try:
         lines = path.read_text().split("\n")
@@ -198,6 +210,7 @@ def build(config_path, run_dir, rows_path, root):
     config = load_toml(config_path)
     corners = config.get("corner", [])
     benches = [bench["name"] for bench in config.get("bench", [])]
+    posts = {bench["name"] for bench in config.get("bench", []) if bench.get("post")}
     if not corners or not benches:
         raise CrossingError(f"{config_path}: no corners or no benches")
     missing = [bench for bench in FIGURES if bench not in benches]
@@ -214,10 +227,10 @@ def build(config_path, run_dir, rows_path, root):
         if status != 0:
             failures.append(f"``signoff sim`` of {bench} exited with status {status}.")
         for corner in corners:
-            log = (root / "build" / "signoff" / f"{config_name}.sim.{bench}"
-                   / "spec" / bench / corner["name"] / "run.log")
+            folder = (root / "build" / "signoff" / f"{config_name}.sim.{bench}"
+                      / "spec" / bench / corner["name"])
             try:
-                results[bench, corner["name"]] = read_figures(log)
+                results[bench, corner["name"]] = read_run(folder, bench in posts)
             except CrossingError as error:
                 results[bench, corner["name"]] = None
                 failures.append(f"{bench} at {corner['name']}: {error}")

@@ -43,6 +43,22 @@ def test_a_missing_log_fails(tmp_path):
         crossings.read_figures(tmp_path / "absent.log")
 
 
+def test_a_post_step_adds_its_figures(tmp_path):
+    (tmp_path / "run.log").write_text("delay_ns = 2.5\n")
+    (tmp_path / "post.log").write_text("stress: 40 devices\nvgs_max_v = 4.59\n")
+    assert crossings.read_run(tmp_path, False) == {"delay_ns": 2.5}
+    assert crossings.read_run(tmp_path, True) == {"delay_ns": 2.5, "vgs_max_v": 4.59}
+
+
+def test_a_missing_or_disagreeing_post_step_fails(tmp_path):
+    (tmp_path / "run.log").write_text("delay_ns = 2.5\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_run(tmp_path, True)
+    (tmp_path / "post.log").write_text("delay_ns = 3.5\n")
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_run(tmp_path, True)
+
+
 def test_a_garbled_stamp_fails(tmp_path):
     path = tmp_path / "run.txt"
     path.write_text("2026-12-23 05:00 UTC\nnot a commit\n3\n")

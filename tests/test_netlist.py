@@ -126,3 +126,28 @@ def test_kit_capacitor_with_one_node_fails(tmp_path):
     subcircuits, top = netlist.read(str(deck))
     with pytest.raises(netlist.NetlistError):
         netlist.passives(subcircuits, top)
+
+
+def test_devices_of_one_block():
+    subcircuits, top = netlist.read(os.path.join(CASES, "junctions.sp"))
+    assert [d.name for d in netlist.flatten(subcircuits, top, "stage")] == \
+        ["xstage.xn", "xstage.xp"]
+    assert [d.name for d in netlist.well_diodes(subcircuits, top, "stage")] == ["xstage.xdpw"]
+
+
+def test_passives_of_one_block_leave_the_bench_out():
+    subcircuits, top = netlist.read(os.path.join(CASES, "passives.sp"))
+    kept, left_out = netlist.passives(subcircuits, top, ("row_load",), "divider")
+    assert sorted(p.name for p in kept) == ["xbias.cdpw", "xbias.rtie", "xbias.xcu", "xbias.xru"]
+    assert left_out == {}
+
+
+@pytest.mark.parametrize("block", ["absent", "wells"])
+def test_block_missing_from_the_deck_fails(tmp_path, block):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\n.subckt wells a\nxd a 0 sky130_fd_pr__model__parasitic__diode_ps2dn\n"
+                    ".ends\nx0 b a 0 0 sky130_fd_pr__nfet_g5v0d10v5\n.end\n")
+    subcircuits, top = netlist.read(str(deck))
+    with pytest.raises(netlist.NetlistError):
+        netlist.flatten(subcircuits, top, block)
+

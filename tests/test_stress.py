@@ -2,6 +2,9 @@
 # test_stress.py  Device stress measurement
 # =============================================================================
 
+import os
+import shutil
+
 import numpy as np
 import pytest
 
@@ -461,3 +464,58 @@ def test_command_fails_without_passives(monkeypatch, tmp_path, capsys):
     fake_replays(monkeypatch, tmp_path, [run])
     assert stress.main(["one.sp"]) == 1
     assert "vgs_max_v" not in capsys.readouterr().out
+
+
+# ---------------------------------------------------------------- block post step
+
+BLOCK = os.path.join(os.path.dirname(__file__), "cases", "block.sp")
+
+
+def block_folder(monkeypatch, tmp_path, first, second):
+    """A block run: gates a and c of the two copies, with the bench device
+    at a higher stress than either."""
+    shutil.copy(BLOCK, tmp_path / "run.sp")
+    names = ["time", "v(a)", "v(b)", "v(c)", "v(d)", "v(g)", "v(vpp)"]
+    table = np.column_stack([TIME, first, flat(4.5), second, flat(4.5), flat(5.4), flat(4.5)])
+    write_raw(tmp_path / "block.raw", names, table)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_block_figures_from_every_copy_and_not_the_bench(monkeypatch, tmp_path, capsys, order):
+    gates = (RAMP, RAMP * 5.2 / 3.0)
+    block_folder(monkeypatch, tmp_path, gates[order[0]], gates[order[1]])
+    assert stress.main(["--block", "stage"]) == 0
+    out = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(figures["vgs_max_v"]) == pytest.approx(5.2)
+    assert float(figures["vds_max_v"]) == pytest.approx(4.5)
+    worst = "xsecond.xn" if order == (0, 1) else "xfirst.xn"
+    assert f"worst gate-source: {worst} 5.200 V at 1.000 us of stage" in out
+    assert "stage: 2 devices, 0 well diodes" in out
+    assert "stage: 2 capacitors and resistors of stage, left out none of the bench" in out
+    assert not (tmp_path / "block.raw").exists()
+
+
+def test_block_run_without_waveforms_fails(monkeypatch, tmp_path, capsys):
+    block_folder(monkeypatch, tmp_path, RAMP, RAMP)
+    os.remove(tmp_path / "block.raw")
+    assert stress.main(["--block", "stage"]) == 1
+    assert "vgs_max_v" not in capsys.readouterr().out
+
+
+def test_block_missing_from_the_run_fails(monkeypatch, tmp_path, capsys):
+    block_folder(monkeypatch, tmp_path, RAMP, RAMP)
+    assert stress.main(["--block", "shifter_pos"]) == 1
+    assert "vgs_max_v" not in capsys.readouterr().out
+
+
+def test_block_outside_a_bench_run_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert stress.main(["--block", "stage"]) == 2
+
+
+def test_block_and_decks_together_are_refused():
+    with pytest.raises(SystemExit):
+        stress.main(["--block", "stage", "bench/function.sp"])
+

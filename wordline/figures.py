@@ -9,12 +9,15 @@ import re
 # so only the first word after the '=' is the figure.
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s.*)?$")
 
+# ngspice's print listing names each vector by its instance path
+LISTED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s.*)?$")
+
 
 class FigureError(Exception):
     pass
 
 
-def parse_figures(text, source, required=(), failure=None):
+def parse_figures(text, source, required=(), failure=None, pattern=FIGURE):
     """Every "name = number" line of a log's text, as a dict of floats.
 
     A value that is no finite number, a name printed twice with two values,
@@ -25,7 +28,7 @@ def parse_figures(text, source, required=(), failure=None):
     for number, line in enumerate(text.splitlines(), start=1):
         if failure is not None and failure.search(line):
             raise FigureError(f"{source}:{number}: {line.strip()}")
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if not match:
             continue
         name, word = match.group(1).lower(), match.group(2)
@@ -45,11 +48,11 @@ def parse_figures(text, source, required=(), failure=None):
     return figures
 
 
-def read_figures(path, required=(), failure=None):
+def read_figures(path, required=(), failure=None, pattern=FIGURE):
     """The figures of a log file, as parse_figures gives them."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise FigureError(f"cannot read {path}: {error}") from error
-    return parse_figures(text, path, required, failure)
+    return parse_figures(text, path, required, failure, pattern)

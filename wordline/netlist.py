@@ -219,10 +219,24 @@ def leaves(subcircuits, top):
     return found
 
 
-def flatten(subcircuits, top):
-    """Every kit MOS device under the top instances, with flattened nets."""
+def block_leaves(subcircuits, top, block=None):
+    """The leaves, or only those under an instance of the subcircuit block."""
+    found = leaves(subcircuits, top)
+    if block is None:
+        return found
+    if block not in subcircuits:
+        raise NetlistError(f"the deck defines no subcircuit {block}")
+    kept = [leaf for leaf in found if block in leaf[3]]
+    if not kept:
+        raise NetlistError(f"the deck holds no instance of {block}")
+    return kept
+
+
+def flatten(subcircuits, top, block=None):
+    """Every kit MOS device under the top instances, or under every instance
+    of the subcircuit block, with flattened nets."""
     devices = []
-    for full, nets, model, _ in leaves(subcircuits, top):
+    for full, nets, model, _ in block_leaves(subcircuits, top, block):
         kind = MOS_MODEL.match(model)
         if kind:
             if len(nets) != 4:
@@ -231,11 +245,11 @@ def flatten(subcircuits, top):
     return devices
 
 
-def well_diodes(subcircuits, top):
+def well_diodes(subcircuits, top, block=None):
     """Every deep n-well diode of the kit under the top instances, found by
-    model name wherever it sits."""
+    model name wherever it sits, or only those of the subcircuit block."""
     diodes = []
-    for full, nets, model, _ in leaves(subcircuits, top):
+    for full, nets, model, _ in block_leaves(subcircuits, top, block):
         if model in WELL_DIODES:
             if len(nets) != 2:
                 raise NetlistError(f"{full}: a diode needs 2 nodes, has {len(nets)}")
@@ -251,16 +265,17 @@ def passive_kind(name, model):
     return kit.group(1) if kit else None
 
 
-def passives(subcircuits, top, bench_models=()):
+def passives(subcircuits, top, bench_models=(), block=None):
     """Every capacitor and resistor of the kit or of plain SPICE under the top
-    instances, and by reason the count of those left out.
+    instances, or under every instance of the subcircuit block, and by reason
+    the count of those left out.
 
     Elements at the top level and under an instance of a bench model belong to
     the bench. A kit resistor's third node is its body, so the first two nodes
     are the terminals that the element stands across.
     """
     kept, left_out = [], {}
-    for full, nets, model, owners in leaves(subcircuits, top):
+    for full, nets, model, owners in block_leaves(subcircuits, top, block):
         kind = passive_kind(full, model)
         if kind is None:
             continue

@@ -245,7 +245,13 @@ def by_kind(peaks, kinds):
     return worst
 
 
-# ---------------------------------------------------------------- replay
+# ---------------------------------------------------------------- runs
+
+# Sign-off leaves a plain deck's run in its folder as run.sp, and a block
+# bench writes its waveforms beside it for the post step.
+RUN_DECK = "run.sp"
+BLOCK_RAW = "block.raw"
+
 
 def run_replay(runner, bench_deck, probes=()):
     """Replay a bench deck with every net of its devices, diodes and
@@ -273,31 +279,61 @@ def run_replay(runner, bench_deck, probes=()):
     return name, devices, diodes, passives, left_out, waves
 
 
+def block_run(folder, block, pdk_root):
+    """The devices, diodes and passives of every instance of a block in the
+    bench run of folder, with the waveforms that the run wrote."""
+    subcircuits, top = netlist.read(os.path.join(folder, RUN_DECK), skip_prefixes=(pdk_root,))
+    devices = netlist.flatten(subcircuits, top, block)
+    diodes = netlist.well_diodes(subcircuits, top, block)
+    passives, left_out = netlist.passives(subcircuits, top, BENCH_MODELS, block)
+    raw_path = os.path.join(folder, BLOCK_RAW)
+    waves = rawfile.read(raw_path)
+    os.remove(raw_path)
+    return block, devices, diodes, passives, left_out, waves
+
+
 # ---------------------------------------------------------------- command
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="device stress over bench transients")
-    parser.add_argument("decks", nargs="+", help="bench decks to replay")
+    parser.add_argument("decks", nargs="*", help="bench decks to replay")
     parser.add_argument("--peak", action="append", default=[], metavar="NET",
                         help="also print the highest and lowest value of a top-level net")
+    parser.add_argument("--block", metavar="CELL",
+                        help="as a bench's post step, judge every instance of CELL in the "
+                             "run that sign-off has just made, in place of a replay")
     args = parser.parse_args(argv)
+    if bool(args.decks) == bool(args.block):
+        parser.error("give either bench decks to replay or --block")
 
     try:
-        runner = decks.environment_runner()
+        if args.block:
+            folder = os.environ["SIGNOFF_DIR"]
+        else:
+            runner = decks.environment_runner()
+    except KeyError as error:
+        print(f"stress: {error.args[0]} is not set", file=sys.stderr)
+        return 2
     except decks.DeckError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 2
 
+    def runs():
+        if args.block:
+            yield block_run(folder, args.block.lower(), os.environ.get("PDK_ROOT", ""))
+        for deck in args.decks:
+            yield run_replay(runner, deck, probes)
+
+    owner = args.block or "the macro"
     probes = [net.lower() for net in args.peak]
     worst, forward, peaks = {}, {}, {net: None for net in probes}
     classes, across, kinds = {}, {}, {}
     try:
-        for deck in args.decks:
-            run, devices, diodes, passives, left_out, waves = run_replay(runner, deck, probes)
+        for run, devices, diodes, passives, left_out, waves in runs():
             items = junctions(devices, diodes)
             print(f"{run}: {len(devices)} devices, {len(diodes)} well diodes, "
                   f"{len(items)} junctions over {waves['time'][-1] * 1e6:.1f} us")
-            print(f"{run}: {len(passives)} capacitors and resistors of the macro, "
+            print(f"{run}: {len(passives)} capacitors and resistors of {owner}, "
                   f"left out {left_out_words(left_out)}")
             worst = worst_of(devices, waves, run, worst)
             forward = junction_peaks(items, waves, run, forward)
