@@ -3,10 +3,8 @@ Word-line macro delay and edge bench
 * edges.sp  Delay, edges and read level with the bank live
 * =============================================================================
 
-.include ../circuit/wordline.sp
-.include control.sp
-.include row_load.sp
-.include bank.sp
+.include harness.sp
+.include macro.sp
 
 * ---------------------------------------------------------------- supplies
 * Ideal rail sources with no decoupling. The rails bench repeats the delay
@@ -18,35 +16,14 @@ vnn   VNN   0 pwl(0 0 2.5u 0 3.5u {vnn})
 
 * ---------------------------------------------------------------- inputs
 vclk  clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-rclk  clk_src clk 1k
 vrst  rst_src 0 pwl(0 0 4u 0 4.001u {vdd})
-rrst  rst_src rst_n 1k
 
 * write from 4.0, read from 6.7, erase from 8.7
 vm1   m1_src 0 pwl(0 0 6.7u 0 6.701u {vdd})
 vm0   m0_src 0 pwl(0 0 4.0u 0 4.001u {vdd} 6.7u {vdd} 6.701u 0 8.7u 0 8.701u {vdd})
-rm1   m1_src mode1 1k
-rm0   m0_src mode0 1k
 
 vstb  stb_src 0 pwl(0 0 6.0u 0 6.001u {vdd} 6.5u {vdd} 6.501u 0
 + 8.0u 0 8.001u {vdd} 8.5u {vdd} 8.501u 0 11.0u 0 11.001u {vdd} 11.5u {vdd} 11.501u 0)
-xstb  stb_src 0 0 VDD VDD strobe sky130_fd_sc_hd__buf_4
-
-* ---------------------------------------------------------------- macro and bank
-xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
-+ sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn
-+ ready control
-xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
-+ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
-+ VMID WL wordline
-xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load scale={row_scale}
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank rows={bank_rows} scale={row_scale}
-
-* The datasheet sweeps scale every row's capacitance and take rows off the
-* strobe through these two.
-.param row_scale = 1
-.param bank_rows = 63
 
 .tran 2n 12u
 .control

@@ -3,10 +3,8 @@ Word-line macro function bench
 * function.sp  Macro function bench, sequencer in d_cosim
 * =============================================================================
 
-.include ../circuit/wordline.sp
-.include control.sp
-.include row_load.sp
-.include bank.sp
+.include harness.sp
+.include macro.sp
 
 * ---------------------------------------------------------------- supplies
 * VDD first. The high rails ramp once reset has walked the rail selects to
@@ -18,7 +16,6 @@ vnn   VNN   0 pwl(0 0 2.5u 0 3.5u {vnn})
 
 * ---------------------------------------------------------------- clock and inputs
 vclk  clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-rclk  clk_src clk 1k
 
 * rst_n: released at 4.0, then asserted in erase with the strobe low (39.2)
 * and high (45.3), in write with the strobe high (49.8) and in the middle of a
@@ -28,7 +25,6 @@ vrst  rst_src 0 pwl(0 0 4u 0 4.001u {vdd}
 + 45.3u {vdd} 45.301u 0 47.3u 0 47.301u {vdd}
 + 49.8u {vdd} 49.801u 0 51.8u 0 51.801u {vdd}
 + 53.6u {vdd} 53.601u 0 55.8u 0 55.801u {vdd})
-rrst  rst_src rst_n 1k
 
 * mode[1:0]: 00 idle, 01 write, 10 read, 11 erase. From 5.5 us the walk takes
 * each of the twelve ordered changes once (idle write read write erase read
@@ -47,8 +43,6 @@ vm0   m0_src 0 pwl(0 0   5.5u 0 5.501u {vdd}   7.5u {vdd} 7.501u 0
 + 45.3u {vdd} 45.301u 0   48.3u 0 48.301u {vdd}   49.8u {vdd} 49.801u 0
 + 52.8u 0 52.801u {vdd}   53.6u {vdd} 53.601u 0   57.3u 0 57.301u {vdd}
 + 57.5u {vdd} 57.501u 0)
-rm1   m1_src mode1 1k
-rm0   m0_src mode0 1k
 
 * strobe through a kit buffer, 1 ns source edges, one pulse in every mode
 vstb  stb_src 0 pwl(0 0   4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0
@@ -61,18 +55,6 @@ vstb  stb_src 0 pwl(0 0   4.5u 0 4.501u {vdd} 5u {vdd} 5.001u 0
 + 38.2u 0 38.201u {vdd} 38.7u {vdd} 38.701u 0   41.7u 0 41.701u {vdd} 42.2u {vdd} 42.201u 0
 + 44.8u 0 44.801u {vdd} 47.3u {vdd} 47.301u 0   49.3u 0 49.301u {vdd} 51.8u {vdd} 51.801u 0
 + 56.3u 0 56.301u {vdd} 56.8u {vdd} 56.801u 0   61.8u 0 61.801u {vdd} 62.3u {vdd} 62.301u 0)
-xstb  stb_src 0 0 VDD VDD strobe sky130_fd_sc_hd__buf_4
-
-* ---------------------------------------------------------------- macro
-xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
-+ sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn
-+ ready control
-xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
-+ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
-+ VMID WL wordline
-xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
 
 * ---------------------------------------------------------------- expectations
 * check: WL within 0.1 V of expect and ready high. hold: WL within 0.5 V of

@@ -5,10 +5,8 @@ Model block run: the bank through the twelve mode changes, strobe low
 * The model takes each change's energy from this run. The strobe stays low,
 * so the row's own energy per strobe is the pull runs' alone.
 
-.include ../circuit/wordline.sp
-.include control.sp
-.include row_load.sp
-.include bank.sp
+.include harness.sp
+.include macro.sp
 
 * ---------------------------------------------------------------- supplies
 vdd   VDD   0 {vdd}
@@ -18,9 +16,7 @@ vnn   VNN   0 pwl(0 0 2.5u 0 3.5u {vnn})
 
 * ---------------------------------------------------------------- clock and inputs
 vclk  clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-rclk  clk_src clk 1k
 vrst  rst_src 0 pwl(0 0 4u 0 4.001u {vdd})
-rrst  rst_src rst_n 1k
 
 * idle write read write erase read erase idle read idle erase write idle,
 * a change every 1.2 us, and 2.3 us where erase is left or entered. Each
@@ -31,21 +27,7 @@ vm1   m1_src 0 pwl(0 0   6.7u 0 6.701u {vdd}   7.9u {vdd} 7.901u 0
 vm0   m0_src 0 pwl(0 0   5.5u 0 5.501u {vdd}   6.7u {vdd} 6.701u 0
 + 7.9u 0 7.901u {vdd}   11.4u {vdd} 11.401u 0   13.7u 0 13.701u {vdd}
 + 16u {vdd} 16.001u 0   20.7u 0 20.701u {vdd}   25.3u {vdd} 25.301u 0)
-rm1   m1_src mode1 1k
-rm0   m0_src mode0 1k
 vstb  stb_src 0 0
-xstb  stb_src 0 0 VDD VDD strobe sky130_fd_sc_hd__buf_4
-
-* ---------------------------------------------------------------- macro and bank
-xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
-+ sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn
-+ ready control
-xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
-+ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
-+ VMID WL wordline
-xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
 
 .tran 5n 26.5u
 .control

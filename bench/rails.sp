@@ -3,10 +3,8 @@ Word-line macro rail current and delay bench through a supply impedance
 * rails.sp  Rail currents and delay through a supply impedance
 * =============================================================================
 
-.include ../circuit/wordline.sp
-.include control.sp
-.include row_load.sp
-.include bank.sp
+.include harness.sp
+.include macro.sp
 
 * ---------------------------------------------------------------- supply path
 * Board and package path of each high rail, and the decoupling capacitor at
@@ -45,32 +43,16 @@ vs_vnn VNN     vnn_pin 0
 
 * ---------------------------------------------------------------- inputs
 vclk  clk_src 0 pulse(0 {vdd} 10n 1n 1n 9n 20n)
-rclk  clk_src clk 1k
 vrst  rst_src 0 pwl(0 0 4u 0 4.001u {vdd})
-rrst  rst_src rst_n 1k
 
 * write from 4.0, read from 6.2, erase from 8.3, each strobed once 500 ns
 * high and then left a whole 1 us period before the next change
 vm1   m1_src 0 pwl(0 0 6.2u 0 6.201u {vdd})
 vm0   m0_src 0 pwl(0 0 4.0u 0 4.001u {vdd} 6.2u {vdd} 6.201u 0 8.3u 0 8.301u {vdd})
-rm1   m1_src mode1 1k
-rm0   m0_src mode0 1k
 
-vstb  stb_src 0 pwl(0 0 5.0u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0
+vstb  stb_pulse 0 pwl(0 0 5.0u 0 5.001u {vdd} 5.5u {vdd} 5.501u 0
 + 7.2u 0 7.201u {vdd} 7.7u {vdd} 7.701u 0 10.6u 0 10.601u {vdd} 11.1u {vdd} 11.101u 0)
-rstb  stb_src stb_in 1k
-xstb  stb_in 0 0 VDD VDD strobe sky130_fd_sc_hd__buf_4
-
-* ---------------------------------------------------------------- macro and bank
-xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
-+ sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn
-+ ready control
-xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
-+ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
-+ VMID WL wordline
-xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
+rstb  stb_pulse stb_src 1k
 
 * =============================================================================
 * Run and figures

@@ -2,11 +2,11 @@
 * sensed.sp  Macro with 0 V sense sources on the driver's pins
 * =============================================================================
 * The sense sources sit between the bank nets and the row, so their currents
-* are the driver's own. The protection bias is counted apart.
+* are the driver's own. The protection bias is counted apart. The well models
+* come with harness.sp.
 
 .include ../circuit/driver.sp
 .include ../circuit/rail_select.sp
-.include wells.sp
 
 .subckt sensed strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd
 + sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN
@@ -28,3 +28,8 @@ xrow strobe en_pos park_pos en_neg park_neg row_vdd row_vpp row_vnn row_vmid HVG
 + row_vtop row_vbot row_viso WL driver
 xwells row_vbot row_vnn row_vpp HVGND wells
 .ends sensed
+
+* ---------------------------------------------------------------- macro
+xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
++ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
++ VMID WL sensed

@@ -3,10 +3,8 @@ Word-line macro power-up bench
 * startup.sp  Word line while the high rails come and go
 * =============================================================================
 
-.include ../circuit/wordline.sp
-.include control.sp
-.include row_load.sp
-.include bank.sp
+.include harness.sp
+.include macro.sp
 
 * ---------------------------------------------------------------- supplies
 * VDD first, rst_n low with the clock running, then one mode-change time (at
@@ -42,26 +40,10 @@ vrd   VRD   0 pwl(0 0 23u 0 24u {vrd} 29u {vrd} 30u 0 32.5u 0
 * A 5 MHz clock: the reset walk takes 18 us before the first rail moves, and
 * the 200 us of ramps cost a tenth of the time steps of a 50 MHz clock.
 vclk  clk_src 0 pulse(0 {vdd} 110n 1n 1n 99n 200n)
-rclk  clk_src clk 1k
 vrst  rst_src 0 0
-rrst  rst_src rst_n 1k
 vm1   m1_src 0 0
-rm1   m1_src mode1 1k
 vm0   m0_src 0 0
-rm0   m0_src mode0 1k
 vstb  stb_src 0 0
-xstb  stb_src 0 0 VDD VDD strobe sky130_fd_sc_hd__buf_4
-
-* ---------------------------------------------------------------- macro and bank
-xctl  clk rst_n mode1 mode0 strobe VDD 0 en_pos en_neg park_pos park_neg
-+ sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn
-+ ready control
-xwl   strobe en_pos park_pos en_neg park_neg sel_top_vpp sel_top_vrd sel_top_gnd
-+ sel_iso_vpp sel_bot_vnn sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN 0 VTOP VBOT VISO
-+ VMID WL wordline
-xwells VBOT VNN VPP 0 wells
-xrow  WL WL_FAR 0 row_load
-xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank
 
 .tran 20n 216u
 .control

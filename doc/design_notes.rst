@@ -514,6 +514,33 @@ drain-source at 21.0 us, during the check that en low blocks the strobe,
 against the 1.95 V to which the kit's 1.8 V models are valid (design review
 finding M7). No row holds the block benches' class figures.
 
+5.8 One harness for the macro benches
+-------------------------------------
+
+The function, startup, static, dynamic, edges, rails and model bank benches
+each held their own copy of the macro harness: the source resistors of the
+clock, reset and mode inputs, the strobe buffer, the sequencer, the row load
+and the bank aggregate. That harness is now bench/harness.sp, and the macro
+comes from one of two small includes beside it. bench/macro.sp places the
+macro (wordline) with its row's well junctions, and bench/sensed.sp places
+the copy with 0 V sense sources on the driver's pins, which the static and
+dynamic benches need. Both name the macro xwl, so the harness copies the
+live row's QP and QN into the bank from one place. Each bench keeps its
+supplies, its stimulus, its probes and its measures. The two parameters
+that the sweeps set (5.6) moved from the edges deck into the harness.
+
+Three names changed. The sensed macro of the static and dynamic benches was
+xmac and is now xwl, so their power terms in signoff/wordline.toml read
+v.xwl.vs_vdd and so on. The rails bench keeps its 1 kOhm strobe source
+resistor, which now sits ahead of the harness's net stb_src (its own source
+is stb_pulse). The wells of the sensed benches were included twice, which
+ngspice reported as a redefinition, and are now included once.
+
+Every bench was read with the project's netlist reader before and after the
+change. The function, startup, edges and model bank benches hold the same
+356 leaf instances on the same nets, and the static, dynamic and rails
+benches the same ones with the names above.
+
 6. Driver layout
 ================
 
