@@ -435,6 +435,22 @@ longer rewrite the deck's lines. Dropping an instance now leaves lines
 inside a subcircuit alone, which the idle rows need because they hold an
 instance of the same name as the edges deck's bank.
 
+The sweeps at tt on b6cbbf5 and on the commit of this change (the sweeps
+configuration run with one job) printed the same figures, and the six
+transistor runs the same logs, to the last digit. The slowest delay of each
+transistor run is given below.
+
+===========  =====  ======  ==========  ==========
+Case         Rows   Load    b6cbbf5     change
+===========  =====  ======  ==========  ==========
+load_0p5pf   64     0.5 pF  13.335 ns   13.335 ns
+load_1p0pf   64     1 pF    14.963 ns   14.963 ns
+load_2p0pf   64     2 pF    18.213 ns   18.213 ns
+load_4p0pf   64     4 pF    26.967 ns   26.967 ns
+rows_1       1      2 pF    18.262 ns   18.262 ns
+rows_8       8      2 pF    18.238 ns   18.238 ns
+===========  =====  ======  ==========  ==========
+
 The bank leakage bench still drives the rail selects and the row gates from
 its own copy of the sequencer's step times. Driving it from the sequencer in
 d_cosim would need the clock over the whole 500 us run, about eight times
