@@ -435,13 +435,13 @@ longer rewrite the deck's lines. Dropping an instance now leaves lines
 inside a subcircuit alone, which the idle rows need because they hold an
 instance of the same name as the edges deck's bank.
 
-The sweeps at tt on b6cbbf5 and on the commit of this change (the sweeps
-configuration run with one job) printed the same figures, and the six
+The sweeps at tt on b6cbbf5 and on b0e93ac (the sweeps configuration run
+with one job) printed the same figures, and the six
 transistor runs the same logs, to the last digit. The slowest delay of each
 transistor run is given below.
 
 ===========  =====  ======  ==========  ==========
-Case         Rows   Load    b6cbbf5     change
+Case         Rows   Load    b6cbbf5     b0e93ac
 ===========  =====  ======  ==========  ==========
 load_0p5pf   64     0.5 pF  13.335 ns   13.335 ns
 load_1p0pf   64     1 pF    14.963 ns   14.963 ns
@@ -457,12 +457,12 @@ d_cosim would need the clock over the whole 500 us run, about eight times
 the function bench, and was not done.
 
 The bank leakage bench at tt, at both of its temperatures, on b6cbbf5 and
-on the commit of this change is given below. None of its 13 figures moved by
+on b0e93ac is given below. None of its 13 figures moved by
 more than 0.001 %.
 
 =======================  ==========  ==========  ==========  ==========
 Figure                   27 C        27 C        85 C        85 C
-                         b6cbbf5     change      b6cbbf5     change
+                         b6cbbf5     b0e93ac     b6cbbf5     b0e93ac
 =======================  ==========  ==========  ==========  ==========
 bank_idle_nw             10.2231     10.2231     85.4457     85.4457
 bank_write_nw            12.6802     12.6801     182.675     182.675
@@ -493,13 +493,13 @@ The control block ends with quit, because in batch mode ngspice repeats the
 analysis after a control block when the deck holds .meas lines, and then
 prints every measure a second time as failed.
 
-The stress figures at tt on b6cbbf5 (hand lists) and with the post step
+The stress figures at tt on b6cbbf5 (hand lists) and on 5ad78c1 (post step)
 are given below, from runs with mismatch off. The hand-listed devices held
 the worst case in every bench, so no figure moved. The gs_mp1 term in the
 old vds_max_v of shifter_pos was below ds_q2, which set the figure.
 
 ============  ==========  ==========  ==========  ===============
-Bench         Figure      b6cbbf5     change      Worst device
+Bench         Figure      b6cbbf5     5ad78c1     Worst device
 ============  ==========  ==========  ==========  ===============
 shifter_pos   vgs_max_v   4.58677     4.5868      xdut.xmp5
 shifter_pos   vds_max_v   4.58677     4.5868      xdut.xmp2
