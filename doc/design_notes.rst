@@ -557,6 +557,39 @@ change. The function, startup, edges and model bank benches hold the same
 356 leaf instances on the same nets, and the static, dynamic and rails
 benches the same ones with the names above.
 
+The benches at tt on b6cbbf5 and after the change are given below, with
+mismatch off. The stress, model and paths benches ran on ed4cbdb. The
+others ran on the same benches without the block bench change of 5.7,
+which touches none of them. The function, startup, edges, dynamic, stress
+and paths benches printed every figure unchanged, and no figure of the
+static, rails and model benches moved by more than 0.04 %.
+
+==========  ===================  ==========  ==========
+Bench       Figure               b6cbbf5     after
+==========  ===================  ==========  ==========
+function    errors               0           0
+function    rail_peak_ma         128.625     128.625
+startup     wl_peak_v            0.0655211   0.0655211
+startup     supply_peak_ma       1.3394      1.3394
+static      power_nw, 27 C       11.9525     11.9525
+static      power_nw, 85 C       22.5905     22.5904
+dynamic     power_uw             62.3089     62.3089
+edges       delay_max_ns         18.213      18.213
+edges       edge_read_ns         9.31828     9.31828
+rails       delay_max_ns         18.2092     18.2092
+rails       vpp_write_droop_mv   5.52599     5.52599
+model       delay_error_pct      8.07        8.07
+model       read_noise_uv        92.27       92.27
+paths       path_ohm             1104.2      1104.2
+stress      vgs_max_v            4.7871      4.7871
+stress      vds_max_v            7.789       7.789
+stress      junction_forward_v   0.6989      0.6989
+==========  ===================  ==========  ==========
+
+The model bench also replays the rail_switch bench for its legs, now
+without that bench's control block (5.7), and its leg figures and path_ohm
+are unchanged.
+
 6. Driver layout
 ================
 
