@@ -395,10 +395,10 @@ a run there.
 
 The noise listing of the model's read path run (ngspice's print of every
 source) is read by the same code, with dotted instance paths allowed as
-names. Every log of the benches run at tt on b6cbbf5 was read with the four
-old readers and with the new one. Every figure that an old reader found, the new
-one gives with the same value. The crossing table's reader now lowercases
-names, as the others did.
+names. The 48 logs of the benches and the sweeps run at tt on b6cbbf5 were
+read with the four old readers and with the new one. Every figure that an
+old reader found, the new one gives with the same value. The crossing
+table's reader now lowercases names, as the others did.
 
 5.5 One home for deck plumbing
 ------------------------------
