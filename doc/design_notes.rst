@@ -379,6 +379,217 @@ startup_current now holds the peak rail current at power-up to 10 mA, and a
 second fault entry, vtop_gates_on_vpp_current, is aimed at it. The first entry
 stays in and stands in the pending list.
 
+5.4 One reader of printed figures
+---------------------------------
+
+Four readers took "name = value" lines apart, each by its own rule. The
+model's block runs skipped a value that was not a number, the crossing table
+took a number followed by other words, the datasheet tables took any leading
+digits, and the plot scripts skipped a line with more words after its value.
+They are now one reader in wordline/figures.py. A figure line holds a name, an equals sign and a value,
+and may carry more words after the value (an ngspice measure line carries
+at=, from= or targ=). A value that is no finite number, a name printed twice
+with two values, and a required name that is missing each fail the read. The
+crossing table adds its own failure pattern, so a failed measure still voids
+a run there.
+
+The noise listing of the model's read path run (ngspice's print of every
+source) is read by the same code, with dotted instance paths allowed as
+names. The 48 logs of the benches and the sweeps run at tt on b6cbbf5 were
+read with the four old readers and with the new one. Every figure that an
+old reader found, the new one gives with the same value. The crossing
+table's reader now lowercases names, as the others did.
+
+5.5 One home for deck plumbing
+------------------------------
+
+The stress replay and the model's block runs each wrote a deck from a bench
+with the sign-off header and netlist, ran ngspice and read its log for
+failures, in wordline/stress.py and again in model/decks.py. Both now use
+wordline/decks.py, which holds the replay of a bench deck (its includes
+inlined, $ROOT replaced, its own copies of the sign-off cells dropped), the
+setting of a deck's parameters, the dropping of top-level instances and one
+runner that writes a deck into the bench's folder, runs it and fails on an
+error line or a missing figure. The model bench, the sweeps and the stress
+replay take that runner from the sign-off environment.
+
+The stress bench at tt on b6cbbf5 and on 443f7b5 printed the same log, line
+for line, with the extracted driver (vgs_max_v 4.7871 V, vds_max_v 7.7890 V,
+junction_forward_v 0.6989 V).
+
+5.6 One aggregate of the bank
+-----------------------------
+
+The other 63 rows of the bank were built three ways: the bank subcircuit of
+bench/bank.sp, an inline copy of 64 rows in the bank leakage bench, and text
+that the sweeps wrote into the edges deck (an idle driver with its wells and
+load, and two bank instances). The bank leakage bench now places the bank
+subcircuit with 64 rows, whose gates copy the bench's QP and QN sources. The
+1 kOhm resistors that fed those gates went with the inline copy, because a
+dependent source now drives them. The rows that the sweeps take off the
+strobe are a second subcircuit of bench/bank.sp (idle_rows), one idle
+driver with its wells and load and the bank behind its QP and QN. The
+sweeps set the row scale and the number of live rows through two
+parameters of the edges deck and add one idle_rows instance, so they no
+longer rewrite the deck's lines. Dropping an instance now leaves lines
+inside a subcircuit alone, which the idle rows need because they hold an
+instance of the same name as the edges deck's bank.
+
+The sweeps at tt on b6cbbf5 and on b0e93ac (the sweeps configuration run
+with one job) printed the same figures, and the six
+transistor runs the same logs, to the last digit. The slowest delay of each
+transistor run is given below.
+
+===========  =====  ======  ==========  ==========
+Case         Rows   Load    b6cbbf5     b0e93ac
+===========  =====  ======  ==========  ==========
+load_0p5pf   64     0.5 pF  13.335 ns   13.335 ns
+load_1p0pf   64     1 pF    14.963 ns   14.963 ns
+load_2p0pf   64     2 pF    18.213 ns   18.213 ns
+load_4p0pf   64     4 pF    26.967 ns   26.967 ns
+rows_1       1      2 pF    18.262 ns   18.262 ns
+rows_8       8      2 pF    18.238 ns   18.238 ns
+===========  =====  ======  ==========  ==========
+
+The bank leakage bench still drives the rail selects and the row gates from
+its own copy of the sequencer's step times. Driving it from the sequencer in
+d_cosim would need the clock over the whole 500 us run, about eight times
+the function bench, and was not done.
+
+The bank leakage bench at tt, at both of its temperatures, on b6cbbf5 and
+on b0e93ac is given below. None of its 13 figures moved by
+more than 0.001 %.
+
+=======================  ==========  ==========  ==========  ==========
+Figure                   27 C        27 C        85 C        85 C
+                         b6cbbf5     b0e93ac     b6cbbf5     b0e93ac
+=======================  ==========  ==========  ==========  ==========
+bank_idle_nw             10.2231     10.2231     85.4457     85.4457
+bank_write_nw            12.6802     12.6801     182.675     182.675
+bank_read_nw             10.4503     10.4503     107.601     107.601
+bank_erase_nw            9.91482     9.91482     57.6349     57.6348
+bank_share_nw            0.198127    0.198126    2.85429     2.85430
+bank_leakage_drift_pct   4.05        4.05        0.2152      0.2152
+=======================  ==========  ==========  ==========  ==========
+
+5.7 Block bench stress from the stress replay
+---------------------------------------------
+
+The shifter_pos, shifter_neg and rail_switch benches measured stress from
+hand-written lists of node differences. The shifter_pos list put a
+gate-source term (gs_mp1) into vds_max_v and left out the park hold device
+XMNH, and the rail_switch list left out the tapered gate buffers. Each of
+these benches now writes its waveforms (block.raw) from a control block,
+and its post step, ``python3 -m wordline.stress --block CELL``, reads the
+deck that sign-off ran (run.sp) and judges every device under every
+instance of the block with the code of the stress replay. The figures keep
+their names (vgs_max_v, vds_max_v, and vgd_max_v of shifter_neg), and the
+post step adds body-source, junction, passive and class figures. The
+crossing runs take the same post step, and the crossing table reads its log
+beside the ngspice log. The model bench replays the rail_switch bench
+without its control block, so its leg run writes no waveforms.
+
+The control block ends with quit, because in batch mode ngspice repeats the
+analysis after a control block when the deck holds .meas lines, and then
+prints every measure a second time as failed.
+
+The stress figures at tt on b6cbbf5 (hand lists) and on 5ad78c1 (post step)
+are given below, from runs with mismatch off. The hand-listed devices held
+the worst case in every bench, so no figure moved. The gs_mp1 term in the
+old vds_max_v of shifter_pos was below ds_q2, which set the figure.
+
+============  ==========  ==========  ==========  ===============
+Bench         Figure      b6cbbf5     5ad78c1     Worst device
+============  ==========  ==========  ==========  ===============
+shifter_pos   vgs_max_v   4.58677     4.5868      xdut.xmp5
+shifter_pos   vds_max_v   4.58677     4.5868      xdut.xmp2
+shifter_neg   vgs_max_v   4.53059     4.5306      xdut1.xmno
+shifter_neg   vds_max_v   6.32487     6.3249      xdut1.xmpb
+shifter_neg   vgd_max_v   6.42572     6.4257      xdut1.xmpb
+rail_switch   vgs_max_v   4.58101     4.5810      xdut.xiso_vmidp
+rail_switch   vds_max_v   7.79242     7.7924      xdut.xiso_vmidn
+============  ==========  ==========  ==========  ===============
+
+Every other figure of the three benches is unchanged except three static
+current readings, which are not rows. With the measure expressions gone,
+ngspice takes other time steps, and the average currents of shifter_pos at
+work move from 6.5 to 88.8 pA (VDD) and from 49.0 to 40.7 pA (VPP). In
+rail_switch the VMID pin current moves from -5.3e-19 to 6.1e-20 A, which is
+zero. The shifter_pos readings are set by the time steps more than by the
+circuit. With the bench's largest step cut from 10 to 2 ns, the deck of
+b6cbbf5 reads 64.5 pA at VPP at work and the new deck 168 pA, and the new
+deck's static_nw rises from 0.368 to 0.837 nW (both decks as sign-off wrote
+them at tt, run again in ngspice). At the bench's own 10 ns step,
+static_nw stays 0.368 nW, set by the first stop state. The row
+shifter_pos_static therefore carries about 0.5 nW of numerical spread,
+inside its 5 nW.
+
+The class figures show one device past its model range in the block
+benches at tt. In shifter_neg, xdut1.xmna1 (nfet_01v8) sees 2.170 V
+drain-source at 21.0 us, during the check that en low blocks the strobe,
+against the 1.95 V to which the kit's 1.8 V models are valid (design review
+finding M7). No row holds the block benches' class figures.
+
+5.8 One harness for the macro benches
+-------------------------------------
+
+The function, startup, static, dynamic, edges, rails and model bank benches
+each held their own copy of the macro harness: the source resistors of the
+clock, reset and mode inputs, the strobe buffer, the sequencer, the row load
+and the bank aggregate. That harness is now bench/harness.sp, and the macro
+comes from one of two small includes beside it. bench/macro.sp places the
+macro (wordline) with its row's well junctions, and bench/sensed.sp places
+the copy with 0 V sense sources on the driver's pins, which the static and
+dynamic benches need. Both name the macro xwl, so the harness copies the
+live row's QP and QN into the bank from one place. Each bench keeps its
+supplies, its stimulus, its probes and its measures. The two parameters
+that the sweeps set (5.6) moved from the edges deck into the harness.
+
+Three names changed. The sensed macro of the static and dynamic benches was
+xmac and is now xwl, so their power terms in signoff/wordline.toml read
+v.xwl.vs_vdd and so on. The rails bench keeps its 1 kOhm strobe source
+resistor, which now sits ahead of the harness's net stb_src (its own source
+is stb_pulse). The wells of the sensed benches were included twice, which
+ngspice reported as a redefinition, and are now included once.
+
+Every bench was read with the project's netlist reader before and after the
+change. The function, startup, edges and model bank benches hold the same
+356 leaf instances on the same nets, and the static, dynamic and rails
+benches the same ones with the names above.
+
+The benches at tt on b6cbbf5 and after the change are given below, with
+mismatch off. The stress, model and paths benches ran on ed4cbdb. The
+others ran on the same benches without the block bench change of 5.7,
+which touches none of them. The function, startup, edges, dynamic, stress
+and paths benches printed every figure unchanged, and no figure of the
+static, rails and model benches moved by more than 0.04 %.
+
+==========  ===================  ==========  ==========
+Bench       Figure               b6cbbf5     after
+==========  ===================  ==========  ==========
+function    errors               0           0
+function    rail_peak_ma         128.625     128.625
+startup     wl_peak_v            0.0655211   0.0655211
+startup     supply_peak_ma       1.3394      1.3394
+static      power_nw, 27 C       11.9525     11.9525
+static      power_nw, 85 C       22.5905     22.5904
+dynamic     power_uw             62.3089     62.3089
+edges       delay_max_ns         18.213      18.213
+edges       edge_read_ns         9.31828     9.31828
+rails       delay_max_ns         18.2092     18.2092
+rails       vpp_write_droop_mv   5.52599     5.52599
+model       delay_error_pct      8.07        8.07
+model       read_noise_uv        92.27       92.27
+paths       path_ohm             1104.2      1104.2
+stress      vgs_max_v            4.7871      4.7871
+stress      vds_max_v            7.789       7.789
+stress      junction_forward_v   0.6989      0.6989
+==========  ===================  ==========  ==========
+
+The model bench also replays the rail_switch bench for its legs, now
+without that bench's control block (5.7), and its leg figures and path_ohm
+are unchanged.
+
 6. Driver layout
 ================
 

@@ -6,8 +6,9 @@ import math
 
 import pytest
 
-from model import bench, decks, delay, energy, read
+from model import bench, delay, energy, read
 from model.row import standard_row
+from wordline import decks
 
 ROW = standard_row()
 
@@ -145,29 +146,6 @@ def test_leakage_error_follows_the_path():
 
 # ---------------------------------------------------------------- bench input
 
-def test_figures_missing_or_garbled_fail():
-    text = "delay_x_ns = 12.5\nother = 3\n"
-    assert decks.parse_figures(text, ["delay_x_ns"])["delay_x_ns"] == 12.5
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures(text, ["delay_y_ns"])
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures("delay_x_ns = \n", ["delay_x_ns"])
-    with pytest.raises(decks.DeckError):
-        decks.parse_figures("delay_x_ns = nan\n", ["delay_x_ns"])
-
-
-def test_params_set_and_unknown_fail():
-    lines = [".param top_level = {vpp}", "vtop top 0 {top_level}"]
-    assert decks.set_params(lines, {"top_level": "{vrd}"})[0] == ".param top_level = {vrd}"
-    with pytest.raises(decks.DeckError):
-        decks.set_params(lines, {"bot_level": "0"})
-
-
-def test_drop_instances_takes_continuations():
-    lines = ["xa 1 2 cell", "+ 3 4", "xb 1 2 cell", "r1 1 0 1k"]
-    assert decks.drop_instances(lines, ["xa"]) == ["xb 1 2 cell", "r1 1 0 1k"]
-
-
 def test_noise_listing_missing_or_garbled_fails(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.noise_sources(str(tmp_path / "none.txt"))
@@ -234,26 +212,34 @@ def test_change_energy_per_row():
 
 from model import sweeps
 
-EDGES_CASE = [".subckt wordline a b", "xrow a b driver", ".ends wordline",
-              "xrow  WL WL_FAR 0 row_load",
-              "xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank"]
+EDGES_CASE = [".subckt idle_rows a b rows=63 scale=1", "xbank a b bank rows={rows-1}",
+              ".ends idle_rows", "xrow  WL WL_FAR 0 row_load scale={row_scale}",
+              "xbank xwl.xrow.qp xwl.xrow.qn VTOP VBOT VISO VPP 0 bank rows={bank_rows}",
+              ".param row_scale = 1", ".param bank_rows = 63", ".control", "run", ".endc"]
+
+
+def idle_line(lines):
+    found = [line for line in lines if line.startswith("xidle ")]
+    assert len(found) <= 1
+    return found[0] if found else None
 
 
 def test_variant_scales_every_row_and_splits_the_bank():
     eight = sweeps.variant(EDGES_CASE, 8, 0.5)
-    assert eight[1] == "xrow a b driver"
-    assert eight[3].endswith("scale=0.5")
-    assert any(line.startswith("xbank_on") and "rows=7 " in line for line in eight)
-    assert any(line.startswith("xbank_off") and "rows=55 " in line for line in eight)
+    assert ".param row_scale = 0.5" in eight
+    assert ".param bank_rows = 7" in eight
+    assert idle_line(eight).endswith("idle_rows rows=56 scale=0.5")
+    assert eight.index(idle_line(eight)) < eight.index(".control")
 
 
 def test_variant_ends_of_the_bank():
     alone = sweeps.variant(EDGES_CASE, 1, 1.0)
-    assert not any(line.startswith("xbank_on") for line in alone)
-    assert any(line.startswith("xbank_off") and "rows=62 " in line for line in alone)
+    assert not any(line.startswith("xbank xwl") for line in alone)
+    assert "xbank a b bank rows={rows-1}" in alone
+    assert idle_line(alone).endswith("idle_rows rows=63 scale=1.0")
     every = sweeps.variant(EDGES_CASE, 64, 1.0)
-    assert not any(line.startswith(("xbank_off", "xidle")) for line in every)
-    assert any(line.startswith("xbank_on") and "rows=63 " in line for line in every)
+    assert idle_line(every) is None
+    assert ".param bank_rows = 63" in every
 
 
 def test_variant_needs_the_edges_case():
