@@ -5,6 +5,15 @@
 .subckt rail_select sel_top_vpp sel_top_vrd sel_top_gnd sel_iso_vpp sel_bot_vnn
 + sel_bot_gnd sel_iso_vnn VDD VPP VRD VNN VMID HVGND VTOP VBOT VISO
 
+* ---------------------------------------------------------------- VHI precharge
+* VDD is up before any high rail, so this follower leaves VHI near VDD minus a
+* threshold. A rail that starts to ramp then finds VHI already above the
+* selector's dead band, and its p+ sources in the VHI wells stay reverse
+* biased. Once VHI passes VDD the device is off with Vgs = 0. 4/1 um charges
+* the VHI plates within the reset walk and leaks picoamperes to VDD.
+xvhi_pre VDD VDD VHI HVGND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * ---------------------------------------------------------------- VTOP gates
 * Supplied from VHI, so a VRD that leads or outlives VPP finds the VRD switch
 * off and the HVGND switch on.
