@@ -308,6 +308,47 @@ diode node of shifter_pos above VPP while VPP is down (0.719 V in the
 startup bench), node y of output_stage above VTOP (0.657 V) and the output
 device of the VBOT gate shifter (0.674 V). No change has been tried on them.
 
+2.13 VHI precharged from VDD
+----------------------------
+
+The VHI selector conducts only once one rail leads the other by a PMOS
+threshold. Until then the plates of 2.11 carry VHI at about the mean of VPP
+and VRD, and VPP's p+ diffusions in the VHI wells take up the rest. In the
+function bench, where all rails ramp together from 0 V, the source of xhi_vpp
+reached 0.460 V forward at ss_hot and 0.530 V at ss_cold, and the drains of
+the VISO pair followed it (stress bench on b6cbbf5).
+
+VDD is up before any high rail, so a 4/1 um g5v0d10v5 NMOS follower from VDD
+now charges VHI to VDD minus a threshold during the reset walk (0.57 V 5 us
+into the startup bench at ss_cold, 0.63 V at 20 us). A rail that then ramps
+pushes VHI up from that level through the plates, and the gap to the leading
+rail never reaches forward bias. Once VHI passes VDD the follower has 0 V
+gate-source and is off. It sits in rail_select, because rail_switch has no
+VDD pin.
+
+The junctions of the selector and of the VISO pair before (b6cbbf5) and after
+the change (4b49459) are given below, each the worst over the function and
+startup runs of the stress bench.
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    b6cbbf5    4b49459    b6cbbf5    4b49459
+==================================  =========  =========  =========  =========
+xhi_vpp source                      0.460 V    0.197 V    0.530 V    0.195 V
+xiso_vpp drain (iso_p)              0.426 V    0.215 V    0.508 V    0.219 V
+xiso_vmidp drain (VISO)             0.413 V    0.413 V    0.485 V    0.453 V
+==================================  =========  =========  =========  =========
+
+After the change the worst of xhi_vpp comes from a VTOP step of the function
+bench and no longer from the ramp. The drain of xiso_vmidp still peaks when
+VPP falls below a VISO that the pair can no longer discharge (2.15). The
+junction figure is unchanged at 0.769 V (ss_hot) and 0.761 V (ss_cold),
+because the eight worst junctions lie elsewhere. At ss_hot they are the
+driver's x19, x47 and x70 (0.769, 0.671 and 0.623 V), xbot_gnd.xmpo and
+xmpy (0.553 and 0.531 V, 2.16), the VISO buffer's xivpp_p2 (0.516 V, 2.14),
+MPE of the 63-row aggregate (0.513 V, 4.4) and the driver's x11 (0.504 V).
+The change is kept.
+
 3. output_stage
 ===============
 
