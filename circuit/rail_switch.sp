@@ -120,14 +120,17 @@ xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.
 + ad=232   as=232   pd=823.2  ps=823.2
 
 * ---------------------------------------------------------------- VISO from VPP
-* Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate
+* Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate. The PMOS
+* n-wells are on VHI with the pair's. The pair's gate couples to that well,
+* and while VRD ramps with VPP at 0 V it lifts the gate and the buffer's
+* middle node, which a well on VPP would take as forward bias.
 xivpp_n1   iso_vpp_mid  sel_iso_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
-xivpp_p1   iso_vpp_mid  sel_iso_vpp  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
+xivpp_p1   iso_vpp_mid  sel_iso_vpp  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xivpp_n2   iso_vpp_gate iso_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5
 + ad=1.74  as=1.74  pd=12.58  ps=12.58
-xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
+xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
 + ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * 100 um each drives the 64 rows' isolation gates (about 6 pF) in a few ns.
