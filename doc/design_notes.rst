@@ -349,6 +349,38 @@ xmpy (0.553 and 0.531 V, 2.16), the VISO buffer's xivpp_p2 (0.516 V, 2.14),
 MPE of the 63-row aggregate (0.513 V, 4.4) and the driver's x11 (0.504 V).
 The change is kept.
 
+2.14 VISO buffer wells on VHI
+-----------------------------
+
+The gate of xiso_vpp couples to its n-well, which is on VHI since 2.12. In
+cycle 6 of the startup bench VRD rises with VPP at 0 V, VHI follows VRD, and
+the gate and the buffer's middle node were lifted to about 0.5 V, above a VPP
+at 0 V. With the buffer PMOS xivpp_p1 and xivpp_p2 in n-wells on VPP, their
+drains reached 0.532 V forward at ss_hot and 0.525 V at ss_cold (76.0 us).
+Both n-wells are now on VHI, as the pair's is. In every mode VHI equals VPP,
+so the buffer keeps its body bias and its speed.
+
+The buffer's junctions before (4b49459) and after the change (bb43b17) are
+given below, each the worst over the function and startup runs of the stress
+bench. At ss_cold on bb43b17 only the startup run was made. xivpp_p1 now
+peaks at a VTOP step of the function bench, where VHI dips 0.2 V below VPP
+while it charges the VTOP switch gate, as at the source of xhi_vpp (2.13).
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    4b49459    bb43b17    4b49459    bb43b17
+==================================  =========  =========  =========  =========
+xivpp_p2 drain (iso_vpp_gate)       0.516 V    0.065 V    0.525 V    0.000 V
+xivpp_p1 drain (iso_vpp_mid)        0.324 V    0.197 V    0.403 V    0.058 V
+xivpp_n2 drain (iso_vpp_gate)       0.234 V    0.182 V    0.306 V    0.264 V
+==================================  =========  =========  =========  =========
+
+The eight worst junctions at ss_hot after the change are the driver's x19,
+x47, x70, x11 and x30 (0.769, 0.671, 0.623, 0.504 and 0.502 V),
+xbot_gnd.xmpo and xmpy (0.553 and 0.531 V, 2.16) and MPE of the 63-row
+aggregate (0.513 V, 4.4). At ss_cold the same devices lead, from 0.761 V
+down to 0.626 V. The change is kept.
+
 3. output_stage
 ===============
 
