@@ -162,7 +162,13 @@ xbot_vnn   VBOT bot_vnn_gate VNN VNN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf
 + ad=58    as=58    pd=205.8  ps=205.8
 
 * ---------------------------------------------------------------- VBOT to HVGND
-* Three stages, so an asserted (HVGND) select drives the PMOS gate to VNN
+* Three stages, so an asserted (HVGND) select drives the PMOS gate to VNN.
+*
+* The select comes from a shifter_neg at work, whose output PMOS loses its
+* drive in the last volt of a VNN power-down while the shifter's own 200 fF
+* to VNN lifts its output. One 30 x 30 um plate (about 1.8 pF) to HVGND keeps
+* that lift near 0.1 V, so the shifter's output stays below forward bias.
+xcbsel     sel_bot_gnd  HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbgnd_n1   bot_gnd_mid1 sel_bot_gnd  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xbgnd_p1   bot_gnd_mid1 sel_bot_gnd  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
