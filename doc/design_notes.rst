@@ -381,6 +381,45 @@ xbot_gnd.xmpo and xmpy (0.553 and 0.531 V, 2.16) and MPE of the 63-row
 aggregate (0.513 V, 4.4). At ss_cold the same devices lead, from 0.761 V
 down to 0.626 V. The change is kept.
 
+2.16 Output of the VBOT gate shifter lifted at VNN power-down
+-------------------------------------------------------------
+
+The bank's shifter_neg copy xbot_gnd sits at work in idle, with its output
+(QN, the select of the VBOT switch to HVGND) held at HVGND by its output PMOS
+xmpo. In the last volt of a VNN power-down that PMOS loses its gate drive,
+and the copy's 200 fF from QN to VNN (1.5) lifts QN with VNN. Its drain
+reached 0.553 V forward at 213.5 us of the startup bench at ss_hot and
+0.674 V at 49.0 us at ss_cold (bb43b17). One 30 x 30 um plate (about
+1.8 pF) from that select to HVGND, in rail_switch, now divides the lift
+down. It slows the shifter's output edge by a few nanoseconds, well inside
+the 80 ns dead time.
+
+The same copy's latchb node is lifted the same way through its 5 x 5 um
+plate to VNN, and the latch node of the two copies at stop (xbot_vnn,
+xiso_vnn) through their junctions to the VNN p-well. These are nodes inside
+shifter_neg, which no load in rail_select or rail_switch reaches. Their
+PMOS xmpy and xmpx need n-wells that stay above HVGND when VNN returns, for
+example on VDD, which is up before and after every high rail. The same
+n-wells would cure xmpo as well.
+
+The junctions before (bb43b17) and after the change (d847653) are given
+below, from the startup run of the stress bench.
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    bb43b17    d847653    bb43b17    d847653
+==================================  =========  =========  =========  =========
+xbot_gnd.xmpo drain (QN)            0.553 V    0.102 V    0.674 V    0.118 V
+xbot_gnd.xmpy drain (latchb)        0.531 V    0.531 V    0.650 V    0.650 V
+xbot_vnn.xmpx drain (latch)         0.356 V    0.356 V    0.426 V    0.426 V
+==================================  =========  =========  =========  =========
+
+The eight worst junctions at ss_hot after the change are the driver's x19,
+x47, x70, x11, x30 and x57 (0.769 to 0.488 V), xbot_gnd.xmpy (0.531 V) and
+MPE of the 63-row aggregate (0.513 V, 4.4). At ss_cold they run from
+0.761 V (x19) to 0.622 V (x57), with xbot_gnd.xmpy at 0.650 V and MPE of the
+aggregate at 0.653 V. The change is kept.
+
 3. output_stage
 ===============
 
