@@ -134,8 +134,10 @@ xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=
 + ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * 100 um each drives the 64 rows' isolation gates (about 6 pF) in a few ns.
-* The lower device's gate sits on VMID, so neither sees the whole span when
-* VISO is at VNN.
+* The lower device's gate sits on HVGND, so neither sees the whole span when
+* VISO is at VNN. With both rails up HVGND is within 0.225 V of VMID, and
+* unlike VMID it does not rise to VPP/2 when VNN is absent, which left VISO a
+* threshold above VMID while VPP fell and the pair's well followed VPP down.
 *
 * The pair stops conducting about a threshold above HVGND, so a falling VPP
 * leaves VISO and iso_p near 1 V on the 44 pF below. The n-well is therefore
@@ -143,7 +145,7 @@ xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=
 * the two p+ nodes would discharge VISO forward-biased.
 xiso_vpp   iso_p iso_vpp_gate VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
-xiso_vmidp VISO  VMID         iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
+xiso_vmidp VISO  HVGND        iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
 
 * ---------------------------------------------------------------- VBOT from VNN
