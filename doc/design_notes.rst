@@ -381,6 +381,56 @@ xbot_gnd.xmpo and xmpy (0.553 and 0.531 V, 2.16) and MPE of the 63-row
 aggregate (0.513 V, 4.4). At ss_cold the same devices lead, from 0.761 V
 down to 0.626 V. The change is kept.
 
+2.15 VISO left above a falling VPP
+----------------------------------
+
+When VPP falls with VRD at 0 V, xhi_vpp takes VHI down with VPP to about a
+threshold above HVGND, and the VPP plates of 2.11 then drag it a little
+further. VISO can only follow through the pair, whose lower device had its
+gate on VMID. With VNN absent, VMID sits at VPP/2, so VISO stayed a threshold
+above VPP/2 and above the pair's n-well on VHI. The drain of xiso_vmidp
+reached 0.413 V forward at 63.0 us of the startup bench at ss_hot and
+0.453 V at 62.8 us at ss_cold (d847653).
+
+Three changes were run on the startup bench. The first is kept.
+
+#. The gate of xiso_vmidp is on HVGND (3a676b7). With both rails up HVGND is
+   within 0.225 V of VMID, so the pair shares the span in erase as before,
+   and the device's gate-drain voltage with VISO at VNN falls from up to
+   4.95 V to 4.725 V at ff_hot. VISO now follows VPP down to about a
+   threshold above HVGND whether VNN is up or not. The worst case moves to a
+   VPP power-down with VNN up (72.5 us), where VMID at VNN/2 had let VISO
+   fall lower, and VHI ends at the precharge level of 2.13.
+#. The same with the VHI precharge follower widened from 4/1 to 20/0.5 um,
+   to raise the level at which it holds VHI. The gain was 3 mV at ss_cold,
+   and the change was dropped.
+#. The same with eight of the twelve VHI plates to VPP moved to VRD, so a
+   falling VPP drags VHI less. The falling VRD then drags VHI in its place,
+   and the worst case rose to 0.454 V at ss_cold (39.5 us, VRD falling with
+   VPP at 0 V). The change was dropped.
+
+The junction of the pair before and after each change is given below, from
+the startup run of the stress bench. The runs of changes 2 and 3 were made at
+ss_cold only.
+
+==================================  =========  =========  =========  =========
+Change                              ss_hot     ss_cold    worst at   worst at
+                                                          ss_hot     ss_cold
+==================================  =========  =========  =========  =========
+none (d847653)                      0.413 V    0.453 V    63.0 us    62.8 us
+1, lower gate on HVGND (3a676b7)    0.343 V    0.387 V    72.5 us    72.5 us
+2, with a 20/0.5 um follower                   0.384 V               72.5 us
+3, with 8 VPP and 16 VRD plates                0.454 V               39.5 us
+==================================  =========  =========  =========  =========
+
+What remains is set by two thresholds. VISO stops about one PMOS threshold
+above HVGND (1.0 V at ss_cold), and VHI about one NMOS threshold below VDD
+(0.61 V at ss_cold). A VHI that held VDD itself would close the gap, but a
+PMOS from VDD needs its n-well on VHI and forward-biases it while VDD ramps.
+The eight worst junctions at ss_hot after change 1 are the driver's x19, x47,
+x70, x11, x30 and x57 (0.769 to 0.488 V), xbot_gnd.xmpy (0.531 V, 2.16) and
+MPE of the 63-row aggregate (0.489 V, 4.4).
+
 2.16 Output of the VBOT gate shifter lifted at VNN power-down
 -------------------------------------------------------------
 
