@@ -89,6 +89,12 @@ module sequencer #(
 
     // Next step of a change from current to target. From erase the negative
     // domain is taken down first; into erase VTOP must reach HVGND first.
+    //
+    // QN is parked last on the way out of erase. The park step lifts every
+    // row's floating node y (MPE drain) by a few hundred millivolts, and a
+    // VTOP that then dips while its switches change over would leave y
+    // forward-biased into the VTOP n-well. QN stays at stop, which holds y
+    // at HVGND, until VTOP has reached its new rail.
     function automatic step_t next_step(input step_t s, input logic from_erase,
                                         input logic to_erase);
         if (from_erase) begin
@@ -98,9 +104,9 @@ module sequencer #(
                 BOT_OPEN:   return BOT_CLOSE;
                 BOT_CLOSE:  return ISO_OPEN;
                 ISO_OPEN:   return ISO_CLOSE;
-                ISO_CLOSE:  return NEG_PARK;
-                NEG_PARK:   return TOP_OPEN;
+                ISO_CLOSE:  return TOP_OPEN;
                 TOP_OPEN:   return TOP_CLOSE;
+                TOP_CLOSE:  return NEG_PARK;
                 default:    return ENABLE;
             endcase
         end else if (to_erase) begin
