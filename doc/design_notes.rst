@@ -470,6 +470,24 @@ MPE of the 63-row aggregate (0.513 V, 4.4). At ss_cold they run from
 0.761 V (x19) to 0.622 V (x57), with xbot_gnd.xmpy at 0.650 V and MPE of the
 aggregate at 0.653 V. The change is kept.
 
+2.17 Keeper node of the VPP switch below HVGND
+----------------------------------------------
+
+The keeper of 2.8 is two 120 um NMOS in series from the VPP switch gate to
+HVGND, the upper one gated by the buffer's middle node and the lower one by
+the sense inverter. When the switch is released the middle node falls first
+and opens the upper device, the lower one opens a few nanoseconds later, and
+the node between them was left floating while the sense gate fell by VHI.
+Its n+ reached 0.308 V forward at ss_hot (bb43b17) and 0.364 V at ss_cold
+(4b49459) in the function bench. The two gates are now swapped (b7039a9), so
+the lower device opens first and the upper one still ties the node to the
+switch gate, which is rising, until it opens. The keeper is the same AND of
+the two signals.
+
+The function run of the stress bench on 1bdcbde, which also holds the
+sequencer change of 4.3, gives 0.028 V at ss_hot and 0.026 V at ss_cold for
+this junction.
+
 3. output_stage
 ===============
 
@@ -500,6 +518,41 @@ A reset pulse that spanned no clock edge cleared the enables, parks and ready
 but never started the walk, so the sequencer sat with ready low until the mode
 changed. The reset is now held in a flip-flop with an asynchronous set until
 the walk has started.
+
+4.3 QN parked after the VTOP step
+---------------------------------
+
+On the way out of erase QN was parked before VTOP moved to the new mode's
+rail. The park step raises QN from VNN to HVGND, which turns MPE off and
+lifts every row's node y (the MPE drain, floating once MPE is off) through
+its gate-drain capacitance, by 0.27 to 0.38 V. The VTOP switches then change
+over, and VTOP dips below HVGND twice, by about 0.08 V when the HVGND switch
+opens and by up to 0.18 V when the VRD or VPP switch gate falls before its
+channel conducts. In erase to read at 15.9 us of the function bench the
+junction of y to the VTOP n-well reached 0.407 V at ss_hot (bb43b17), and
+0.460 V at ss_cold (4b49459) in the change to read at 60.5 us.
+
+QN is now parked as the last rail step, after VTOP has reached its new rail
+(1bdcbde). Until then QN stays at stop and MPE holds y at HVGND, as it does
+while VISO and VBOT move. Into write or read the park then lifts y under a
+VTOP at VPP or VRD, where the junction is reverse-biased. Both shifters are
+still at stop while VTOP moves, QN is parked only with VBOT at HVGND, and the
+change takes as many clock cycles as before. The sequencer testbench and the
+reset test pass with no failures.
+
+Into idle VTOP stays at HVGND, so the park step still leaves y 0.33 to
+0.38 V above it at ss_cold, and the next VTOP step adds its dip. The worst of
+y over the function bench moves to that case (idle to read at 24.25 us).
+
+=============================  =========  =========  =========  =========
+Junction                       ss_hot     ss_hot     ss_cold    ss_cold
+                               bb43b17    1bdcbde    4b49459    1bdcbde
+=============================  =========  =========  =========  =========
+row MPE drain (y)              0.407 V    0.370 V    0.443 V    0.442 V
+aggregate MPE drain (y)        0.398 V    0.341 V    0.460 V    0.455 V
+=============================  =========  =========  =========  =========
+
+The change is kept. 4.4 gives the power-up case of the same node.
 
 5. Verification
 ===============
