@@ -488,6 +488,66 @@ The function run of the stress bench on 1bdcbde, which also holds the
 sequencer change of 4.3, gives 0.028 V at ss_hot and 0.026 V at ss_cold for
 this junction.
 
+2.18 n+ nodes below VNN at VNN power-down
+-----------------------------------------
+
+When VNN returns to 0 V, n+ nodes in the VNN p-wells that nothing drives
+follow it only through their capacitance, and part of that goes to nodes
+that stay put. In the bank's shifter_neg copies these are the cascode drains
+left floating by the input leg that is off (dset at stop, dreset at work).
+The cascode pulls them along until VMID, which falls to VNN/2 with VPP
+absent, is less than a threshold above them, and they end 0.30 V (ss_hot)
+and 0.44 V (ss_cold) below VNN at 74.0 us of the startup bench (d847653).
+In the drawn row the mirror diode node (x7) is worse, 0.409 V at ss_hot
+and 0.584 V at ss_cold at 41.0 us. It is already 0.14 V below VNN before
+the ramp, because the fall of VMID by VPP/2 at the VPP power-down just
+before pushes it there, and no device of the mirror can pull it back up.
+
+The cascode gates of the three bank copies were tied to HVGND instead of VMID
+in rail_select, so that they stay on for the last volt of the ramp. The run
+was made at ss_cold only. The copies' cascode drains fell from 0.438 to
+0.403 V and from 0.423 to 0.385 V, now at 28.5 us, and the last 0.8 V of the
+ramp still leaves the node behind. The change was dropped, because it moves
+the copies away from the row's bias for 35 mV.
+
+No load or supply of rail_select reaches these nodes. A cure lies inside
+shifter_neg, for example a weak device that holds the idle cascode drain at
+its input rail, and for the row's diode node less coupling to VMID in the
+drawn cell.
+
+2.19 VTOP decoupled
+-------------------
+
+Between the opening of one VTOP switch and the closing of the next, VTOP is
+held only by the rows' n-wells and the switch junctions, about 10 pF. The
+HVGND switch gate falling on release pulled it 0.08 V below HVGND, and the
+1.4 mm VRD switch gate, which must fall by about 3 V before its channel
+conducts, pulled it down by up to 0.18 V. Every VTOP n-well then sits
+forward of the substrate for a few nanoseconds, and a row's node y left
+above HVGND (4.3) adds the dip to its own lift. Twenty-four 30 x 30 um plates
+(about 44 pF) from VTOP to HVGND now hold the dips to 0.05 V (494bda3). The
+plates only see VTOP's own steps at mode changes, so the write power per
+strobe is unchanged, and they add decoupling to the rail that the rows pull
+from. The VPP switch's weak turn-on of 2.8 now charges 54 pF instead of
+10 pF, which slows the VTOP rise and the VISO kick that comes with it.
+
+The VTOP junctions and node y before (1bdcbde) and after the change (494bda3)
+are given below, from the function run of the stress bench.
+
+=================================  =========  =========  =========  =========
+Junction                           ss_hot     ss_hot     ss_cold    ss_cold
+                                   1bdcbde    494bda3    1bdcbde    494bda3
+=================================  =========  =========  =========  =========
+VTOP switch to HVGND, drain        0.184 V    0.048 V    0.185 V    0.047 V
+aggregate MPW drain (VTOP well)    0.183 V    0.047 V    0.184 V    0.047 V
+row MPE drain (y)                  0.370 V    0.304 V    0.442 V    0.359 V
+aggregate MPE drain (y)            0.341 V    0.341 V    0.455 V    0.394 V
+=================================  =========  =========  =========  =========
+
+What is left of y is the park step into idle of 4.3 itself (0.34 V for the
+aggregate at ss_hot, at the end of the reset walk at 51.8 us). The change is
+kept.
+
 3. output_stage
 ===============
 
@@ -553,6 +613,30 @@ aggregate MPE drain (y)        0.398 V    0.341 V    0.460 V    0.455 V
 =============================  =========  =========  =========  =========
 
 The change is kept. 4.4 gives the power-up case of the same node.
+
+4.4 Node y while VPP ramps with VNN absent
+------------------------------------------
+
+When VPP comes up before VNN, VISO follows VPP while every QN is at stop at
+0 V, so MPE cannot conduct and node y of every row floats. VISO's rise then
+lifts y through the MPEI gate, and the junction of y to the VTOP n-well,
+whose VTOP the HVGND switch holds, reaches 0.513 V at 20.76 us of the
+startup bench at ss_hot and 0.657 V at 21.0 us at ss_cold (d847653, the
+worse of MPE in the row and in the aggregate, which lie within 0.01 V of
+each other). Two bank changes were run on the startup bench, and neither
+moves it.
+
+#. The VISO pair's lower gate on HVGND (2.15, 3a676b7). VISO rises a little
+   earlier in the ramp, which gives 0.503 V at ss_hot and 0.656 V at
+   ss_cold.
+#. The VTOP plates of 2.19 (494bda3). The HVGND switch already holds VTOP,
+   which gives 0.656 V at ss_cold.
+
+The node can only be held by MPE, whose gate needs VNN, or by VISO staying
+low until VNN is up. The second would need a VNN detector in the VPP domain
+and a new hold for VBOT, which the VISO-gated hold of 2.7 covers today, so it
+changes the power-up state of the architecture and was not tried. Within the
+row, more capacitance from y to HVGND, or a hold on y, would divide the lift.
 
 5. Verification
 ===============
