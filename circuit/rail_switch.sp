@@ -69,15 +69,17 @@ xtvpp_ns   top_vpp_low  top_vpp_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=
 xtvpp_ps   top_vpp_low  top_vpp_gate VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 
-* Keeper, 120 um each, holds the gate within 0.3 V of HVGND through the kick.
-* The buffer input drives the lower device and the sense the upper one. The
-* lower device then opens first on release and the middle node stays tied to
-* the gate node until the upper one opens. In the other order the node was
-* left floating and the falling sense gate kicked it below HVGND.
-xtvpp_ka   top_vpp_gate top_vpp_low  top_vpp_keep HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
+* Keeper, 120 um each, holds the gate within 0.3 V of HVGND through the kick
+xtvpp_ka   top_vpp_gate top_vpp_mid  top_vpp_keep HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
 + ad=34.8  as=34.8  pd=123.48 ps=123.48
-xtvpp_kb   top_vpp_keep top_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
+xtvpp_kb   top_vpp_keep top_vpp_low  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
 + ad=34.8  as=34.8  pd=123.48 ps=123.48
+
+* On release the upper device opens first and the middle node floats while
+* the sense gate of the lower one falls by VHI. A 20 x 20 um plate (about
+* 0.8 pF) to HVGND keeps that kick off the node's junctions. Swapping the two
+* gates instead lifted the sense node above VHI through the upper device.
+xckeep     top_vpp_keep HVGND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * 560 um keeps the leg near 12 Ohm at ss_hot with |Vgs| = VPP
 xtop_vpp   VTOP top_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 nf=28
