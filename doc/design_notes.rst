@@ -477,16 +477,36 @@ The keeper of 2.8 is two 120 um NMOS in series from the VPP switch gate to
 HVGND, the upper one gated by the buffer's middle node and the lower one by
 the sense inverter. When the switch is released the middle node falls first
 and opens the upper device, the lower one opens a few nanoseconds later, and
-the node between them was left floating while the sense gate fell by VHI.
-Its n+ reached 0.308 V forward at ss_hot (bb43b17) and 0.364 V at ss_cold
-(4b49459) in the function bench. The two gates are now swapped (b7039a9), so
-the lower device opens first and the upper one still ties the node to the
-switch gate, which is rising, until it opens. The keeper is the same AND of
-the two signals.
+the node between them floats while the sense gate falls by VHI. Its n+
+reached 0.308 V forward at ss_hot (bb43b17) and 0.364 V at ss_cold
+(4b49459) in the function bench. Two changes were run on the function bench.
 
-The function run of the stress bench on 1bdcbde, which also holds the
-sequencer change of 4.3, gives 0.028 V at ss_hot and 0.026 V at ss_cold for
-this junction.
+#. The two gates swapped (b7039a9), so that the lower device opens first and
+   the upper one ties the node to the rising switch gate until it opens. The
+   node stayed within 0.03 V of HVGND (1bdcbde), but the upper device's
+   channel, still on while the switch gate rose, lifted its gate, the sense
+   node, above VHI, and the drain of the sense PMOS xtvpp_ps reached 0.944 V forward at ss_hot
+   and 0.996 V at ss_cold (1bdcbde and 494bda3, 34.36 us, the largest
+   junction of those runs). The swap was reverted.
+#. The original order with a 20 x 20 um plate (about 0.8 pF) from the middle
+   node to HVGND (2a278cb), which divides the kick down.
+
+The junctions of the keeper and its sense inverter after each change are
+given below, from the function run of the stress bench.
+
+==================================  =========  =========  =========
+Junction                            before     swapped    plate
+==================================  =========  =========  =========
+xtvpp_ka source, ss_hot             0.308 V    0.028 V    0.088 V
+xtvpp_ka source, ss_cold            0.364 V    0.026 V    0.092 V
+xtvpp_ps drain (sense), ss_hot      0.025 V    0.944 V    0.026 V
+xtvpp_ps drain (sense), ss_cold     0.026 V    0.996 V    0.027 V
+==================================  =========  =========  =========
+
+The plate is kept (before is bb43b17 at ss_hot and 4b49459 at ss_cold).
+After it, the worst bank junctions of the function run are the cascode drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at
+ss_cold) and node x of the 63-row aggregate (0.388 and 0.445 V), and the
+worst of all are the driver's x19 and x47 (0.777 and 0.675 V at ss_hot).
 
 2.18 n+ nodes below VNN at VNN power-down
 -----------------------------------------
