@@ -504,8 +504,8 @@ xtvpp_ps drain (sense), ss_cold     0.026 V    0.996 V    0.027 V
 ==================================  =========  =========  =========
 
 The plate is kept (before is bb43b17 at ss_hot and 4b49459 at ss_cold).
-After it, the worst bank junctions of the function run are the cascode drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at
-ss_cold) and node x of the 63-row aggregate (0.388 and 0.445 V), and the
+After it, the worst bank junctions of the function run are the cascode
+drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at ss_cold) and node x of the 63-row aggregate (0.388 and 0.445 V), and the
 worst of all are the driver's x19 and x47 (0.777 and 0.675 V at ss_hot).
 
 2.18 n+ nodes below VNN at VNN power-down
