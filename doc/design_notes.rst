@@ -437,7 +437,7 @@ MPE of the 63-row aggregate (0.489 V, 4.4).
 The bank's shifter_neg copy xbot_gnd sits at work in idle, with its output
 (QN, the select of the VBOT switch to HVGND) held at HVGND by its output PMOS
 xmpo. In the last volt of a VNN power-down that PMOS loses its gate drive,
-and the copy's 200 fF from QN to VNN (1.5) lifts QN with VNN. Its drain
+and the copy's own 200 fF plate from QN to VNN lifts QN with VNN. Its drain
 reached 0.553 V forward at 213.5 us of the startup bench at ss_hot and
 0.674 V at 49.0 us at ss_cold (bb43b17). One 30 x 30 um plate (about
 1.8 pF) from that select to HVGND, in rail_switch, now divides the lift
@@ -445,7 +445,7 @@ down. It slows the shifter's output edge by a few nanoseconds, well inside
 the 80 ns dead time.
 
 The same copy's latchb node is lifted the same way through its 5 x 5 um
-plate to VNN, and the latch node of the two copies at stop (xbot_vnn,
+plate to VNN (1.5), and the latch node of the two copies at stop (xbot_vnn,
 xiso_vnn) through their junctions to the VNN p-well. These are nodes inside
 shifter_neg, which no load in rail_select or rail_switch reaches. Their
 PMOS xmpy and xmpx need n-wells that stay above HVGND when VNN returns, for
@@ -505,8 +505,9 @@ xtvpp_ps drain (sense), ss_cold     0.026 V    0.996 V    0.027 V
 
 The plate is kept (before is bb43b17 at ss_hot and 4b49459 at ss_cold).
 After it, the worst bank junctions of the function run are the cascode
-drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at ss_cold) and node x of the 63-row aggregate (0.388 and 0.445 V), and the
-worst of all are the driver's x19 and x47 (0.777 and 0.675 V at ss_hot).
+drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at ss_cold)
+and node x of the 63-row aggregate (0.388 and 0.445 V), and the worst of
+all are the driver's x19 and x47 (0.777 and 0.675 V at ss_hot).
 
 2.18 n+ nodes below VNN at VNN power-down
 -----------------------------------------
@@ -549,7 +550,8 @@ above HVGND (4.3) adds the dip to its own lift. Twenty-four 30 x 30 um plates
 plates only see VTOP's own steps at mode changes, so the write power per
 strobe is unchanged, and they add decoupling to the rail that the rows pull
 from. The VPP switch's weak turn-on of 2.8 now charges 54 pF instead of
-10 pF, which slows the VTOP rise and the VISO kick that comes with it.
+10 pF, and the VTOP rise into write takes 12 ns (10 to 90 %) instead of
+7 ns at ss_hot, well inside the 320 ns that the sequencer gives the step.
 
 The VTOP junctions and node y before (1bdcbde) and after the change (494bda3)
 are given below, from the function run of the stress bench.
