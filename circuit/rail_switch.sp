@@ -125,35 +125,6 @@ xtgnd_p3   top_gnd_gate top_gnd_mid2 VHI   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=
 xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40
 + ad=232   as=232   pd=823.2  ps=823.2
 
-* ---------------------------------------------------------------- VTOP decoupling
-* Twenty-four 30 x 30 um plates (about 44 pF) hold VTOP within a few tens of
-* mV while the switches change over. A switch gate swinging before its
-* channel conducts otherwise pulls the floating rail below HVGND.
-xctop1   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop2   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop3   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop4   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop5   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop6   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop7   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop8   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop9   VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop10  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop11  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop12  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop13  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop14  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop15  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop16  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop17  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop18  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop19  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop20  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop21  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop22  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop23  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xctop24  VTOP HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
 * ---------------------------------------------------------------- VISO from VPP
 * Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate. The PMOS
 * n-wells are on VHI with the pair's. The pair's gate couples to that well,
