@@ -489,7 +489,8 @@ reached 0.308 V forward at ss_hot (bb43b17) and 0.364 V at ss_cold
    and 0.996 V at ss_cold (1bdcbde and 494bda3, 34.36 us, the largest
    junction of those runs). The swap was reverted.
 #. The original order with a 20 x 20 um plate (about 0.8 pF) from the middle
-   node to HVGND (2a278cb), which divides the kick down.
+   node to HVGND (2a278cb, run with the VTOP plates of 2.19 still in), which
+   divides the kick down.
 
 The junctions of the keeper and its sense inverter after each change are
 given below, from the function run of the stress bench.
@@ -536,8 +537,8 @@ shifter_neg, for example a weak device that holds the idle cascode drain at
 its input rail, and for the row's diode node less coupling to VMID in the
 drawn cell.
 
-2.19 VTOP decoupled
--------------------
+2.19 VTOP decoupling tried
+--------------------------
 
 Between the opening of one VTOP switch and the closing of the next, VTOP is
 held only by the rows' n-wells and the switch junctions, about 10 pF. The
@@ -546,12 +547,9 @@ HVGND switch gate falling on release pulled it 0.08 V below HVGND, and the
 conducts, pulled it down by up to 0.18 V. Every VTOP n-well then sits
 forward of the substrate for a few nanoseconds, and a row's node y left
 above HVGND (4.3) adds the dip to its own lift. Twenty-four 30 x 30 um plates
-(about 44 pF) from VTOP to HVGND now hold the dips to 0.05 V (494bda3). The
-plates only see VTOP's own steps at mode changes, so the write power per
-strobe is unchanged, and they add decoupling to the rail that the rows pull
-from. The VPP switch's weak turn-on of 2.8 now charges 54 pF instead of
-10 pF, and the VTOP rise into write takes 12 ns (10 to 90 %) instead of
-7 ns at ss_hot, well inside the 320 ns that the sequencer gives the step.
+(about 44 pF) from VTOP to HVGND held the dips to 0.05 V (494bda3). The VPP
+switch's weak turn-on of 2.8 then charged 54 pF instead of 10 pF, and the
+VTOP rise into write took 12 ns (10 to 90 %) instead of 7 ns at ss_hot.
 
 The VTOP junctions and node y before (1bdcbde) and after the change (494bda3)
 are given below, from the function run of the stress bench.
@@ -566,9 +564,21 @@ row MPE drain (y)                  0.370 V    0.304 V    0.442 V    0.359 V
 aggregate MPE drain (y)            0.341 V    0.341 V    0.455 V    0.394 V
 =================================  =========  =========  =========  =========
 
-What is left of y is the park step into idle of 4.3 itself (0.34 V for the
-aggregate at ss_hot, at the end of the reset walk at 51.8 us). The change is
-kept.
+What was left of y is the park step into idle of 4.3 itself (0.34 V for the
+aggregate at ss_hot, at the end of the reset walk at 51.8 us), so the plates
+did not bring y below 0.3 V, and they also slowed the word line. The edges
+bench at ss_hot gives
+the figures below, with the plates (259959f) and with only the plates taken
+out of the same netlist. The plates were removed (89e251a).
+
+===========  ======  ==============  =============
+Row          Limit   with plates     without
+===========  ======  ==============  =============
+delay_write  40 ns   20.10 ns        19.99 ns
+delay_read   40 ns   21.90 ns        21.74 ns
+edge_write   25 ns   10.15 ns        9.58 ns
+edge_read    25 ns   11.52 ns        11.05 ns
+===========  ======  ==============  =============
 
 3. output_stage
 ===============
