@@ -567,9 +567,9 @@ aggregate MPE drain (y)            0.341 V    0.341 V    0.455 V    0.394 V
 What was left of y is the park step into idle of 4.3 itself (0.34 V for the
 aggregate at ss_hot, at the end of the reset walk at 51.8 us), so the plates
 did not bring y below 0.3 V, and they also slowed the word line. The edges
-bench at ss_hot gives
-the figures below, with the plates (259959f) and with only the plates taken
-out of the same netlist. The plates were removed (89e251a).
+bench at ss_hot gives the figures below, with the plates (259959f) and with
+only the plates taken out of the same netlist. The plates were removed
+(89e251a).
 
 ===========  ======  ==============  =============
 Row          Limit   with plates     without
