@@ -580,6 +580,33 @@ edge_write   25 ns   10.15 ns        9.58 ns
 edge_read    25 ns   11.52 ns        11.05 ns
 ===========  ======  ==============  =============
 
+2.20 Junction figure after 2.13 to 2.19
+---------------------------------------
+
+The stress bench on 89e251a, which holds 2.13 to 2.17 and the sequencer
+order of 4.3, gives the junction figure below with the eight worst junctions
+of each corner. It is 8 mV above the 0.769 V of b6cbbf5 at ss_hot and 13 mV
+above the 0.761 V at ss_cold. The rise is the driver's x19 (the drawn
+shifter_neg's dreset node), whose worst event at ss_hot moved from 55.8 us
+to 22.5 us of the function bench with the step order of 4.3.
+Of the eight, only xbot_gnd.xmpy (2.16) and MPE of the 63-row aggregate
+(4.4) belong to the bank's own netlists, and both lie in subcircuits that
+rail_select and rail_switch only instantiate.
+
+=========================  ================  ================
+Junction                   ss_hot            ss_cold
+=========================  ================  ================
+junction_forward_v         0.777 V           0.774 V
+driver x19 (dreset)        0.777 V           0.774 V
+driver x47 (dset)          0.675 V           0.675 V
+driver x70 (q1)            0.623 V           0.719 V
+xbot_gnd.xmpy (latchb)     0.531 V           0.650 V
+driver x11 (MPE, y)        0.503 V           0.656 V
+aggregate MPE (y)          0.489 V           0.652 V
+driver x30 (QP)            0.502 V           0.626 V
+driver x57 (latch)         0.488 V           0.622 V
+=========================  ================  ================
+
 3. output_stage
 ===============
 
