@@ -505,6 +505,11 @@ xtvpp_ps drain (sense), ss_cold     0.026 V    0.996 V    0.027 V
 ==================================  =========  =========  =========
 
 The plate is kept (before is bb43b17 at ss_hot and 4b49459 at ss_cold).
+With the switch off both keeper devices are open and the plate settles
+slowly through their leakage, so the bank leakage bench at tt, 27 C, reads
+a drift of 6.56 % on 89e251a against 3.41 % on 1bdcbde, most of it in read
+(12.33 nW in the first window, 11.49 nW in the second). The share per row is
+unchanged at 0.199 nW (27 C) and 2.855 nW (85 C).
 After it, the worst bank junctions of the function run are the cascode
 drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at ss_cold)
 and node x of the 63-row aggregate (0.388 and 0.445 V), and the worst of
