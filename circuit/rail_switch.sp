@@ -75,6 +75,12 @@ xtvpp_ka   top_vpp_gate top_vpp_mid  top_vpp_keep HVGND sky130_fd_pr__nfet_g5v0d
 xtvpp_kb   top_vpp_keep top_vpp_low  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=6
 + ad=34.8  as=34.8  pd=123.48 ps=123.48
 
+* On release the upper device opens first and the middle node floats while
+* the sense gate of the lower one falls by VHI. A 20 x 20 um plate (about
+* 0.8 pF) to HVGND keeps that kick off the node's junctions. Swapping the two
+* gates instead lifted the sense node above VHI through the upper device.
+xckeep     top_vpp_keep HVGND sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * 560 um keeps the leg near 12 Ohm at ss_hot with |Vgs| = VPP
 xtop_vpp   VTOP top_vpp_gate VPP VPP sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.5 nf=28
 + ad=162.4 as=162.4 pd=576.24 ps=576.24
@@ -120,19 +126,24 @@ xtop_gnd   VTOP top_gnd_gate HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.
 + ad=232   as=232   pd=823.2  ps=823.2
 
 * ---------------------------------------------------------------- VISO from VPP
-* Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate
+* Buffer in the VPP domain, 2/4 then 6/12 um into the 100 um gate. The PMOS
+* n-wells are on VHI with the pair's. The pair's gate couples to that well,
+* and while VRD ramps with VPP at 0 V it lifts the gate and the buffer's
+* middle node, which a well on VPP would take as forward bias.
 xivpp_n1   iso_vpp_mid  sel_iso_vpp  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
-xivpp_p1   iso_vpp_mid  sel_iso_vpp  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
+xivpp_p1   iso_vpp_mid  sel_iso_vpp  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xivpp_n2   iso_vpp_gate iso_vpp_mid  HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w=6  l=0.5
 + ad=1.74  as=1.74  pd=12.58  ps=12.58
-xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
+xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VHI   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5
 + ad=3.48  as=3.48  pd=24.58  ps=24.58
 
 * 100 um each drives the 64 rows' isolation gates (about 6 pF) in a few ns.
-* The lower device's gate sits on VMID, so neither sees the whole span when
-* VISO is at VNN.
+* The lower device's gate sits on HVGND, so neither sees the whole span when
+* VISO is at VNN. With both rails up HVGND is within 0.225 V of VMID, and
+* unlike VMID it does not rise to VPP/2 when VNN is absent, which left VISO a
+* threshold above VMID while VPP fell and the pair's well followed VPP down.
 *
 * The pair stops conducting about a threshold above HVGND, so a falling VPP
 * leaves VISO and iso_p near 1 V on the 44 pF below. The n-well is therefore
@@ -140,7 +151,7 @@ xivpp_p2   iso_vpp_gate iso_vpp_mid  VPP   VPP   sky130_fd_pr__pfet_g5v0d10v5 w=
 * the two p+ nodes would discharge VISO forward-biased.
 xiso_vpp   iso_p iso_vpp_gate VPP VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
-xiso_vmidp VISO  VMID         iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
+xiso_vmidp VISO  HVGND        iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=5
 + ad=29    as=29    pd=102.9  ps=102.9
 
 * ---------------------------------------------------------------- VBOT from VNN
@@ -159,7 +170,13 @@ xbot_vnn   VBOT bot_vnn_gate VNN VNN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf
 + ad=58    as=58    pd=205.8  ps=205.8
 
 * ---------------------------------------------------------------- VBOT to HVGND
-* Three stages, so an asserted (HVGND) select drives the PMOS gate to VNN
+* Three stages, so an asserted (HVGND) select drives the PMOS gate to VNN.
+*
+* The select comes from a shifter_neg at work, whose output PMOS loses its
+* drive in the last volt of a VNN power-down while the shifter's own 200 fF
+* to VNN lifts its output. One 30 x 30 um plate (about 1.8 pF) to HVGND keeps
+* that lift near 0.1 V, so the shifter's output stays below forward bias.
+xcbsel     sel_bot_gnd  HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbgnd_n1   bot_gnd_mid1 sel_bot_gnd  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xbgnd_p1   bot_gnd_mid1 sel_bot_gnd  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5

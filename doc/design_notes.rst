@@ -308,6 +308,310 @@ diode node of shifter_pos above VPP while VPP is down (0.719 V in the
 startup bench), node y of output_stage above VTOP (0.657 V) and the output
 device of the VBOT gate shifter (0.674 V). No change has been tried on them.
 
+2.13 VHI precharged from VDD
+----------------------------
+
+The VHI selector conducts only once one rail leads the other by a PMOS
+threshold. Until then the plates of 2.11 carry VHI at about the mean of VPP
+and VRD, and VPP's p+ diffusions in the VHI wells take up the rest. In the
+function bench, where all rails ramp together from 0 V, the source of xhi_vpp
+reached 0.460 V forward at ss_hot and 0.530 V at ss_cold, and the drains of
+the VISO pair followed it (stress bench on b6cbbf5).
+
+VDD is up before any high rail, so a 4/1 um g5v0d10v5 NMOS follower from VDD
+now charges VHI to VDD minus a threshold during the reset walk (0.57 V 5 us
+into the startup bench at ss_cold, 0.63 V at 20 us). A rail that then ramps
+pushes VHI up from that level through the plates, and the gap to the leading
+rail never reaches forward bias. Once VHI passes VDD the follower has 0 V
+gate-source and is off. It sits in rail_select, because rail_switch has no
+VDD pin.
+
+The junctions of the selector and of the VISO pair before (b6cbbf5) and after
+the change (4b49459) are given below, each the worst over the function and
+startup runs of the stress bench.
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    b6cbbf5    4b49459    b6cbbf5    4b49459
+==================================  =========  =========  =========  =========
+xhi_vpp source                      0.460 V    0.197 V    0.530 V    0.195 V
+xiso_vpp drain (iso_p)              0.426 V    0.215 V    0.508 V    0.219 V
+xiso_vmidp drain (VISO)             0.413 V    0.413 V    0.485 V    0.453 V
+==================================  =========  =========  =========  =========
+
+After the change the worst of xhi_vpp comes from a VTOP step of the function
+bench and no longer from the ramp. The drain of xiso_vmidp still peaks when
+VPP falls below a VISO that the pair can no longer discharge (2.15). The
+junction figure is unchanged at 0.769 V (ss_hot) and 0.761 V (ss_cold),
+because the eight worst junctions lie elsewhere. At ss_hot they are the
+driver's x19, x47 and x70 (0.769, 0.671 and 0.623 V), xbot_gnd.xmpo and
+xmpy (0.553 and 0.531 V, 2.16), the VISO buffer's xivpp_p2 (0.516 V, 2.14),
+MPE of the 63-row aggregate (0.513 V, 4.4) and the driver's x11 (0.504 V).
+The change is kept.
+
+2.14 VISO buffer wells on VHI
+-----------------------------
+
+The gate of xiso_vpp couples to its n-well, which is on VHI since 2.12. In
+cycle 6 of the startup bench VRD rises with VPP at 0 V, VHI follows VRD, and
+the gate and the buffer's middle node were lifted to about 0.5 V, above a VPP
+at 0 V. With the buffer PMOS xivpp_p1 and xivpp_p2 in n-wells on VPP, their
+drains reached 0.532 V forward at ss_hot and 0.525 V at ss_cold (76.0 us).
+Both n-wells are now on VHI, as the pair's is. In every mode VHI equals VPP,
+so the buffer keeps its body bias and its speed.
+
+The buffer's junctions before (4b49459) and after the change (bb43b17) are
+given below, each the worst over the function and startup runs of the stress
+bench. At ss_cold on bb43b17 only the startup run was made. xivpp_p1 now
+peaks at a VTOP step of the function bench, where VHI dips 0.2 V below VPP
+while it charges the VTOP switch gate, as at the source of xhi_vpp (2.13).
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    4b49459    bb43b17    4b49459    bb43b17
+==================================  =========  =========  =========  =========
+xivpp_p2 drain (iso_vpp_gate)       0.516 V    0.065 V    0.525 V    0.000 V
+xivpp_p1 drain (iso_vpp_mid)        0.324 V    0.197 V    0.403 V    0.058 V
+xivpp_n2 drain (iso_vpp_gate)       0.234 V    0.182 V    0.306 V    0.264 V
+==================================  =========  =========  =========  =========
+
+The eight worst junctions at ss_hot after the change are the driver's x19,
+x47, x70, x11 and x30 (0.769, 0.671, 0.623, 0.504 and 0.502 V),
+xbot_gnd.xmpo and xmpy (0.553 and 0.531 V, 2.16) and MPE of the 63-row
+aggregate (0.513 V, 4.4). At ss_cold the same devices lead, from 0.761 V
+down to 0.626 V. The change is kept.
+
+2.15 VISO left above a falling VPP
+----------------------------------
+
+When VPP falls with VRD at 0 V, xhi_vpp takes VHI down with VPP to about a
+threshold above HVGND, and the VPP plates of 2.11 then drag it a little
+further. VISO can only follow through the pair, whose lower device had its
+gate on VMID. With VNN absent, VMID sits at VPP/2, so VISO stayed a threshold
+above VPP/2 and above the pair's n-well on VHI. The drain of xiso_vmidp
+reached 0.413 V forward at 63.0 us of the startup bench at ss_hot and
+0.453 V at 62.8 us at ss_cold (d847653).
+
+Three changes were run on the startup bench. The first is kept.
+
+#. The gate of xiso_vmidp is on HVGND (3a676b7). With both rails up HVGND is
+   within 0.225 V of VMID, so the pair shares the span in erase as before,
+   and the device's gate-drain voltage with VISO at VNN falls from up to
+   4.95 V to 4.725 V at ff_hot. VISO now follows VPP down to about a
+   threshold above HVGND whether VNN is up or not. The worst case moves to a
+   VPP power-down with VNN up (72.5 us), where VMID at VNN/2 had let VISO
+   fall lower, and VHI ends at the precharge level of 2.13.
+#. The same with the VHI precharge follower widened from 4/1 to 20/0.5 um,
+   to raise the level at which it holds VHI. The gain was 3 mV at ss_cold,
+   and the change was dropped.
+#. The same with eight of the twelve VHI plates to VPP moved to VRD, so a
+   falling VPP drags VHI less. The falling VRD then drags VHI in its place,
+   and the worst case rose to 0.454 V at ss_cold (39.5 us, VRD falling with
+   VPP at 0 V). The change was dropped.
+
+The junction of the pair before and after each change is given below, from
+the startup run of the stress bench. The runs of changes 2 and 3 were made at
+ss_cold only.
+
+==================================  =========  =========  =========  =========
+Change                              ss_hot     ss_cold    worst at   worst at
+                                                          ss_hot     ss_cold
+==================================  =========  =========  =========  =========
+none (d847653)                      0.413 V    0.453 V    63.0 us    62.8 us
+1, lower gate on HVGND (3a676b7)    0.343 V    0.387 V    72.5 us    72.5 us
+2, with a 20/0.5 um follower                   0.384 V               72.5 us
+3, with 8 VPP and 16 VRD plates                0.454 V               39.5 us
+==================================  =========  =========  =========  =========
+
+What remains is set by two thresholds. VISO stops about one PMOS threshold
+above HVGND (1.0 V at ss_cold), and VHI about one NMOS threshold below VDD
+(0.61 V at ss_cold). A VHI that held VDD itself would close the gap, but a
+PMOS from VDD needs its n-well on VHI and forward-biases it while VDD ramps.
+The eight worst junctions at ss_hot after change 1 are the driver's x19, x47,
+x70, x11, x30 and x57 (0.769 to 0.488 V), xbot_gnd.xmpy (0.531 V, 2.16) and
+MPE of the 63-row aggregate (0.489 V, 4.4).
+
+2.16 Output of the VBOT gate shifter lifted at VNN power-down
+-------------------------------------------------------------
+
+The bank's shifter_neg copy xbot_gnd sits at work in idle, with its output
+(QN, the select of the VBOT switch to HVGND) held at HVGND by its output PMOS
+xmpo. In the last volt of a VNN power-down that PMOS loses its gate drive,
+and the copy's own 200 fF plate from QN to VNN lifts QN with VNN. Its drain
+reached 0.553 V forward at 213.5 us of the startup bench at ss_hot and
+0.674 V at 49.0 us at ss_cold (bb43b17). One 30 x 30 um plate (about
+1.8 pF) from that select to HVGND, in rail_switch, now divides the lift
+down. It slows the shifter's output edge by a few nanoseconds, well inside
+the 80 ns dead time.
+
+The same copy's latchb node is lifted the same way through its 5 x 5 um
+plate to VNN (1.5), and the latch node of the two copies at stop (xbot_vnn,
+xiso_vnn) through their junctions to the VNN p-well. These are nodes inside
+shifter_neg, which no load in rail_select or rail_switch reaches. Their
+PMOS xmpy and xmpx need n-wells that stay above HVGND when VNN returns, for
+example on VDD, which is up before and after every high rail. The same
+n-wells would cure xmpo as well.
+
+The junctions before (bb43b17) and after the change (d847653) are given
+below, from the startup run of the stress bench.
+
+==================================  =========  =========  =========  =========
+Junction                            ss_hot     ss_hot     ss_cold    ss_cold
+                                    bb43b17    d847653    bb43b17    d847653
+==================================  =========  =========  =========  =========
+xbot_gnd.xmpo drain (QN)            0.553 V    0.102 V    0.674 V    0.118 V
+xbot_gnd.xmpy drain (latchb)        0.531 V    0.531 V    0.650 V    0.650 V
+xbot_vnn.xmpx drain (latch)         0.356 V    0.356 V    0.426 V    0.426 V
+==================================  =========  =========  =========  =========
+
+The eight worst junctions at ss_hot after the change are the driver's x19,
+x47, x70, x11, x30 and x57 (0.769 to 0.488 V), xbot_gnd.xmpy (0.531 V) and
+MPE of the 63-row aggregate (0.513 V, 4.4). At ss_cold they run from
+0.761 V (x19) to 0.622 V (x57), with xbot_gnd.xmpy at 0.650 V and MPE of the
+aggregate at 0.653 V. The change is kept.
+
+2.17 Keeper node of the VPP switch below HVGND
+----------------------------------------------
+
+The keeper of 2.8 is two 120 um NMOS in series from the VPP switch gate to
+HVGND, the upper one gated by the buffer's middle node and the lower one by
+the sense inverter. When the switch is released the middle node falls first
+and opens the upper device, the lower one opens a few nanoseconds later, and
+the node between them floats while the sense gate falls by VHI. Its n+
+reached 0.308 V forward at ss_hot (bb43b17) and 0.364 V at ss_cold
+(4b49459) in the function bench. Two changes were run on the function bench.
+
+#. The two gates swapped (b7039a9), so that the lower device opens first and
+   the upper one ties the node to the rising switch gate until it opens. The
+   node stayed within 0.03 V of HVGND (1bdcbde), but the upper device's
+   channel, still on while the switch gate rose, lifted its gate, the sense
+   node, above VHI, and the drain of the sense PMOS xtvpp_ps reached 0.944 V forward at ss_hot
+   and 0.996 V at ss_cold (1bdcbde and 494bda3, 34.36 us, the largest
+   junction of those runs). The swap was reverted.
+#. The original order with a 20 x 20 um plate (about 0.8 pF) from the middle
+   node to HVGND (2a278cb, run with the VTOP plates of 2.19 still in), which
+   divides the kick down.
+
+The junctions of the keeper and its sense inverter after each change are
+given below, from the function run of the stress bench.
+
+==================================  =========  =========  =========
+Junction                            before     swapped    plate
+==================================  =========  =========  =========
+xtvpp_ka source, ss_hot             0.308 V    0.028 V    0.088 V
+xtvpp_ka source, ss_cold            0.364 V    0.026 V    0.092 V
+xtvpp_ps drain (sense), ss_hot      0.025 V    0.944 V    0.026 V
+xtvpp_ps drain (sense), ss_cold     0.026 V    0.996 V    0.027 V
+==================================  =========  =========  =========
+
+The plate is kept (before is bb43b17 at ss_hot and 4b49459 at ss_cold).
+With the switch off both keeper devices are open and the plate settles
+slowly through their leakage, so the bank leakage bench at tt, 27 C, reads
+a drift of 6.56 % on 89e251a against 3.41 % on 1bdcbde, most of it in read
+(12.33 nW in the first window, 11.49 nW in the second). The share per row is
+unchanged at 0.199 nW (27 C) and 2.855 nW (85 C).
+After it, the worst bank junctions of the function run are the cascode
+drains of the shifter_neg copies (0.450 V at ss_hot, 0.487 V at ss_cold)
+and node x of the 63-row aggregate (0.388 and 0.445 V), and the worst of
+all are the driver's x19 and x47 (0.777 and 0.675 V at ss_hot).
+
+2.18 n+ nodes below VNN at VNN power-down
+-----------------------------------------
+
+When VNN returns to 0 V, n+ nodes in the VNN p-wells that nothing drives
+follow it only through their capacitance, and part of that goes to nodes
+that stay put. In the bank's shifter_neg copies these are the cascode drains
+left floating by the input leg that is off (dset at stop, dreset at work).
+The cascode pulls them along until VMID, which falls to VNN/2 with VPP
+absent, is less than a threshold above them, and they end 0.30 V (ss_hot)
+and 0.44 V (ss_cold) below VNN at 74.0 us of the startup bench (d847653).
+In the drawn row the mirror diode node (x7) is worse, 0.409 V at ss_hot
+and 0.584 V at ss_cold at 41.0 us. It is already 0.14 V below VNN before
+the ramp, because the fall of VMID by VPP/2 at the VPP power-down just
+before pushes it there, and no device of the mirror can pull it back up.
+
+The cascode gates of the three bank copies were tied to HVGND instead of VMID
+in rail_select, so that they stay on for the last volt of the ramp. The run
+was made at ss_cold only. The copies' cascode drains fell from 0.438 to
+0.403 V and from 0.423 to 0.385 V, now at 28.5 us, and the last 0.8 V of the
+ramp still leaves the node behind. The change was dropped, because it moves
+the copies away from the row's bias for 35 mV.
+
+No load or supply of rail_select reaches these nodes. A cure lies inside
+shifter_neg, for example a weak device that holds the idle cascode drain at
+its input rail, and for the row's diode node less coupling to VMID in the
+drawn cell.
+
+2.19 VTOP decoupling tried
+--------------------------
+
+Between the opening of one VTOP switch and the closing of the next, VTOP is
+held only by the rows' n-wells and the switch junctions, about 10 pF. The
+HVGND switch gate falling on release pulled it 0.08 V below HVGND, and the
+1.4 mm VRD switch gate, which must fall by about 3 V before its channel
+conducts, pulled it down by up to 0.18 V. Every VTOP n-well then sits
+forward of the substrate for a few nanoseconds, and a row's node y left
+above HVGND (4.3) adds the dip to its own lift. Twenty-four 30 x 30 um plates
+(about 44 pF) from VTOP to HVGND held the dips to 0.05 V (494bda3). The VPP
+switch's weak turn-on of 2.8 then charged 54 pF instead of 10 pF, and the
+VTOP rise into write took 12 ns (10 to 90 %) instead of 7 ns at ss_hot.
+
+The VTOP junctions and node y before (1bdcbde) and after the change (494bda3)
+are given below, from the function run of the stress bench.
+
+=================================  =========  =========  =========  =========
+Junction                           ss_hot     ss_hot     ss_cold    ss_cold
+                                   1bdcbde    494bda3    1bdcbde    494bda3
+=================================  =========  =========  =========  =========
+VTOP switch to HVGND, drain        0.184 V    0.048 V    0.185 V    0.047 V
+aggregate MPW drain (VTOP well)    0.183 V    0.047 V    0.184 V    0.047 V
+row MPE drain (y)                  0.370 V    0.304 V    0.442 V    0.359 V
+aggregate MPE drain (y)            0.341 V    0.341 V    0.455 V    0.394 V
+=================================  =========  =========  =========  =========
+
+What was left of y is the park step into idle of 4.3 itself (0.34 V for the
+aggregate at ss_hot, at the end of the reset walk at 51.8 us), so the plates
+did not bring y below 0.3 V, and they also slowed the word line. The edges
+bench at ss_hot gives the figures below, with the plates (259959f) and with
+only the plates taken out of the same netlist. The plates were removed
+(89e251a).
+
+===========  ======  ==============  =============
+Row          Limit   with plates     without
+===========  ======  ==============  =============
+delay_write  40 ns   20.10 ns        19.99 ns
+delay_read   40 ns   21.90 ns        21.74 ns
+edge_write   25 ns   10.15 ns        9.58 ns
+edge_read    25 ns   11.52 ns        11.05 ns
+===========  ======  ==============  =============
+
+2.20 Junction figure after 2.13 to 2.19
+---------------------------------------
+
+The stress bench on 89e251a, which holds 2.13 to 2.17 and the sequencer
+order of 4.3, gives the junction figure below with the eight worst junctions
+of each corner. It is 8 mV above the 0.769 V of b6cbbf5 at ss_hot and 13 mV
+above the 0.761 V at ss_cold. The rise is the driver's x19 (the drawn
+shifter_neg's dreset node), whose worst event at ss_hot moved from 55.8 us
+to 22.5 us of the function bench with the step order of 4.3.
+Of the eight, only xbot_gnd.xmpy (2.16) and MPE of the 63-row aggregate
+(4.4) belong to the bank's own netlists, and both lie in subcircuits that
+rail_select and rail_switch only instantiate.
+
+=========================  ================  ================
+Junction                   ss_hot            ss_cold
+=========================  ================  ================
+junction_forward_v         0.777 V           0.774 V
+driver x19 (dreset)        0.777 V           0.774 V
+driver x47 (dset)          0.675 V           0.675 V
+driver x70 (q1)            0.623 V           0.719 V
+xbot_gnd.xmpy (latchb)     0.531 V           0.650 V
+driver x11 (MPE, y)        0.503 V           0.656 V
+aggregate MPE (y)          0.489 V           0.652 V
+driver x30 (QP)            0.502 V           0.626 V
+driver x57 (latch)         0.488 V           0.622 V
+=========================  ================  ================
+
 3. output_stage
 ===============
 
@@ -338,6 +642,65 @@ A reset pulse that spanned no clock edge cleared the enables, parks and ready
 but never started the walk, so the sequencer sat with ready low until the mode
 changed. The reset is now held in a flip-flop with an asynchronous set until
 the walk has started.
+
+4.3 QN parked after the VTOP step
+---------------------------------
+
+On the way out of erase QN was parked before VTOP moved to the new mode's
+rail. The park step raises QN from VNN to HVGND, which turns MPE off and
+lifts every row's node y (the MPE drain, floating once MPE is off) through
+its gate-drain capacitance, by 0.27 to 0.38 V. The VTOP switches then change
+over, and VTOP dips below HVGND twice, by about 0.08 V when the HVGND switch
+opens and by up to 0.18 V when the VRD or VPP switch gate falls before its
+channel conducts. In erase to read at 15.9 us of the function bench the
+junction of y to the VTOP n-well reached 0.407 V at ss_hot (bb43b17), and
+0.460 V at ss_cold (4b49459) in the change to read at 60.5 us.
+
+QN is now parked as the last rail step, after VTOP has reached its new rail
+(1bdcbde). Until then QN stays at stop and MPE holds y at HVGND, as it does
+while VISO and VBOT move. Into write or read the park then lifts y under a
+VTOP at VPP or VRD, where the junction is reverse-biased. Both shifters are
+still at stop while VTOP moves, QN is parked only with VBOT at HVGND, and the
+change takes as many clock cycles as before. The sequencer testbench and the
+reset test pass with no failures.
+
+Into idle VTOP stays at HVGND, so the park step still leaves y 0.33 to
+0.38 V above it at ss_cold, and the next VTOP step adds its dip. The worst of
+y over the function bench moves to that case (idle to read at 24.25 us).
+
+=============================  =========  =========  =========  =========
+Junction                       ss_hot     ss_hot     ss_cold    ss_cold
+                               bb43b17    1bdcbde    4b49459    1bdcbde
+=============================  =========  =========  =========  =========
+row MPE drain (y)              0.407 V    0.370 V    0.443 V    0.442 V
+aggregate MPE drain (y)        0.398 V    0.341 V    0.460 V    0.455 V
+=============================  =========  =========  =========  =========
+
+The change is kept. 4.4 gives the power-up case of the same node.
+
+4.4 Node y while VPP ramps with VNN absent
+------------------------------------------
+
+When VPP comes up before VNN, VISO follows VPP while every QN is at stop at
+0 V, so MPE cannot conduct and node y of every row floats. VISO's rise then
+lifts y through the MPEI gate, and the junction of y to the VTOP n-well,
+whose VTOP the HVGND switch holds, reaches 0.513 V at 20.76 us of the
+startup bench at ss_hot and 0.657 V at 21.0 us at ss_cold (d847653, the
+worse of MPE in the row and in the aggregate, which lie within 0.01 V of
+each other). Two bank changes were run on the startup bench, and neither
+moves it.
+
+#. The VISO pair's lower gate on HVGND (2.15, 3a676b7). VISO rises a little
+   earlier in the ramp, which gives 0.503 V at ss_hot and 0.656 V at
+   ss_cold.
+#. The VTOP plates of 2.19 (494bda3). The HVGND switch already holds VTOP,
+   which gives 0.656 V at ss_cold.
+
+The node can only be held by MPE, whose gate needs VNN, or by VISO staying
+low until VNN is up. The second would need a VNN detector in the VPP domain
+and a new hold for VBOT, which the VISO-gated hold of 2.7 covers today, so it
+changes the power-up state of the architecture and was not tried. Within the
+row, more capacitance from y to HVGND, or a hold on y, would divide the lift.
 
 5. Verification
 ===============
