@@ -21,6 +21,14 @@ xmnw  x    QP   HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={4
 xmnwi x    VISO WL    VBOT  sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={4*rows}
 + ad={4.35*rows} as={2.9*rows} pd={31.74*rows} ps={21.16*rows}
 
+* x hold
+* In erase MNW and MNWI are both off, and the QP park step and the WL edges
+* would kick the floating x below HVGND. A PMOS gated by VISO ties x to HVGND
+* in erase only. It sits in the VPP n-well of shifter_pos, which is never
+* below x or HVGND.
+xmph  x    VISO HVGND VPP   sky130_fd_pr__pfet_g5v0d10v5 w={1*rows} l=0.5 nf={rows}
++ ad={0.29*rows} as={0.29*rows} pd={2.58*rows} ps={2.58*rows}
+
 * ---------------------------------------------------------------- erase
 * MNE: 20 um, 4.275 V of drive leaves it near 120 Ohm at ss_hot
 xmne  WL   QN   VBOT  VBOT  sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={4*rows}
