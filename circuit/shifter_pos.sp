@@ -50,10 +50,11 @@ XMD4  VPP    VPP    VPP    VPP    sky130_fd_pr__pfet_g5v0d10v5 W=2    L=0.5 ad=0
 * threshold and still conducts with the supply pin at 2.375 V.
 XMN3  q1     QP     q3     HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=4    L=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to XMN1, no extra drop
 
-* q3 floats between XMN3 and XMN1 once the work edge is over, and the channel
-* charge of XMN1 as work falls would take it below HVGND. XMNQ holds q3 at
-* HVGND at stop and park, turning on as work_b rises, before XMN1 lets go.
-XMNQ  q3     work_b HVGND  HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5 ad=0.145 as=0.0725 pd=1.58 ps=0.79   $ only carries the kick of XMN1
+* q3 floats between XMN3 and XMN1 once a work edge is over, and the channel
+* charge of XMN1 as work falls would take it below HVGND. XMNQ joins q3 to QP
+* from the moment work_b rises until QP has risen and XMN3 holds q3, and is
+* off at work, park and a settled stop.
+XMNQ  q3     work_b QP     HVGND  sky130_fd_pr__nfet_g5v0d10v5 W=0.5  L=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ only carries the kick of XMN1
 
 * keeper and mirror reset
 * XMP5 pulls q1 to VPP at stop. Left to itself the diode node settles in

@@ -122,9 +122,12 @@ set pieces {
     pos_out_n   nfet_g5v0d10v5  3    0.5  15.085 7.3
         {pos_q2 pos_q2}
         {QP HVGND QP}
+    pos_q3_hold nfet_g5v0d10v5  0.5  0.5  12.3   5.9
+        {pos_work_b}
+        {pos_q3 QP}
     pos_hold    nfet_g5v0d10v5  0.5  0.5  17.38  7.3
-        {pos_work_b park_pos pos_work_b}
-        {VPP QP HVGND pos_q3}
+        {pos_work_b park_pos}
+        {VPP QP HVGND}
 
     pos_mirror  pfet_g5v0d10v5  2    0.5  22.27  1.4
         {< pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 >}
@@ -291,14 +294,15 @@ set tracks {
     pos_q1       2.9   13.705 25.43
     pos_work     4.35  11.3   14.89
     QP           4.95  13.31  14.75
-    QP           6.1   14.75  23.415
+    QP           6.1   13.09  23.415
+    pos_q3       5.45  12.3   13.7
+    pos_work_b   6.95  12.695 12.9
     VPP          6.7   17.38  21.65
-    pos_q3       5.5   13.3   19.75
     out_x        8.0   11.335 29.1
     QP           8.55  14.75  23.85
     HVGND        9.1   10.6   26.09
     park_pos     9.7    9.1   18.565
-    pos_work_b  10.3   17.775 19.355
+    pos_work_b  10.3   17.775 17.9
     pos_q2      11.15  15.48  20.5
     QP          12.575 11.73  14.75
 
@@ -375,12 +379,13 @@ set risers {
     neg_work     9.8    6.25  14.5
     pos_work    11.3    0.95   4.35
     QP          14.75   4.95  12.575
-    pos_q3      13.3    2.3    5.5
     QP          23.0    8.55  14.35
     pos_nmid     7.7    1.95   3.0
     neg_na       8.3    7.45  10.0
     neg_latchb  57.7    3.3    6.85
     pos_work_b  17.9    3.75  10.3
+    pos_q3      13.7    2.3    5.45
+    pos_work_b  12.9    3.75   6.95
     pos_q1      24.0    2.9    4.3
     pos_q2      20.5    1.7   12.2
     out_x       29.1    4.0    8.0
