@@ -130,6 +130,120 @@ stop case within 0.38 V of VPP (sf_cold_vmin), with the slower delay at most
 2.55 ns (ss_cold_rclow). The crossing table itself still gives the figures
 of its own run, from before the change.
 
+1.7 Strobe and enable kicks on the 1.8 V stack nodes
+----------------------------------------------------
+
+A strobe edge kicked work_b of shifter_pos 0.30 V above VDD and 0.35 V below
+HVGND at ff_hot through the strobe devices, whose drains were work_b, and the
+inner nodes of both NMOS stacks went 0.435 V (nmid) and 0.392 V (na) below
+HVGND at ss_hot (stress bench, extracted driver, b6cbbf5). A node between two
+series devices is kicked whenever the device on its rail side turns off while
+the other is off, by that device's channel charge. Three attempts were made,
+measured on copies of the block benches with probes on the inner nodes
+(schematic, ss_hot).
+
+With the strobe device at the rail side of both stacks, pmid never floats,
+because XMPE holds it at VDD with en low and XMPP joins it to work_b with park
+low. In the NMOS stack the inner node then floats at HVGND whenever en is
+low, and each falling strobe took na 0.508 V below HVGND. A 3 x 3 um MIM from
+that node to HVGND held it to 0.039 V, but it is charged at every active
+strobe edge through the en device, and the stop edge of shifter_pos slowed
+from 2.89 to 4.24 ns. The kept arrangement has the strobe device at the rail
+side of the PMOS stack only. The NMOS stack keeps en at the rail side, where
+it holds the inner node at HVGND through every active edge, and the 3 x 3 um
+MIM catches the kick of en falling or of a strobe falling at park, without
+being charged by an active edge. The probes read 0.030 V on nmid and 0.098 V
+on na, with the stop edge of shifter_pos at 2.74 ns.
+
+In the macro these nodes no longer appear among the forward-biased junctions.
+The figures before and after are given below, from the stress bench with the
+extracted driver (b6cbbf5 and 2284848).
+
+=============  =========  =========  =========  =========
+Node           b6cbbf5    2284848    b6cbbf5    2284848
+               ss_hot     ss_hot     ff_hot     ff_hot
+=============  =========  =========  =========  =========
+nmid           0.435 V    0.075 V    0.472 V    0.123 V
+na             0.392 V    0.114 V    0.421 V    0.164 V
+pmid           < 0.27 V   0.152 V    0.301 V    0.194 V
+=============  =========  =========  =========  =========
+
+1.8 dset and dreset lifted above VDD
+------------------------------------
+
+When an input PMOS of shifter_neg turns off, dset or dreset floats at VDD
+until the mirror flips, and two things lift it. The gate step and channel
+charge of the PMOS gave 0.450 V on dreset with the driver as a schematic
+(stress bench, b6cbbf5, ss_hot). In the first drawn cell dset and dreset also
+ran on adjacent tracks with 16.8 fF between them, and the total reached
+0.769 V on dreset and 0.671 V on dset (extracted, same run). Two changes act
+on the two causes. The redrawn cell keeps the pair apart (0.47 fF between
+them, section 6.7), and an HV NMOS of 2.5 x 1.6 um on each node, its channel
+on HVGND, holds about 12 fF. A MIM is not used there, because the node spans
+VNN to VDD and a plate to HVGND would sit at the edge of its 5 V range. The
+probes of the shifter_neg bench read 0.397 V on dreset before the hold and
+0.208 V after (schematic, ss_hot), and the stress bench reads 0.180 V at
+ss_hot and 0.182 V at ff_hot (extracted, 2284848). The hold slows the stop
+edge of shifter_neg from 4.89 to 5.86 ns on the same bench, inside the 8 ns
+budget.
+
+The same hold makes dset lag a little more when VNN returns to HVGND at power
+down. The cascode drain then sits 0.352 V below VNN at ss_hot in the drawn
+driver (0.393 V on b6cbbf5, extracted) and 0.337 V in the bank's schematic
+copies (0.304 V on b6cbbf5). This is one of the n+ nodes left below VNN
+at power down, which are listed apart in the pending reason.
+
+1.9 q1 and QP left above a falling VPP
+--------------------------------------
+
+At stop XMP5 and XMPO hold q1 and QP at VPP only while VPP is above a PMOS
+threshold. Below it both float and discharge into their n-wells as VPP goes
+to HVGND, which gave 0.623 V on q1 and 0.502 V on QP at ss_hot (stress bench,
+startup run, extracted, b6cbbf5). The first drawn cell loaded q1 with 66 fF
+of wiring, against 7 fF in the redrawn one, so q1 now follows VPP through the
+gate capacitance of the mirror. QP has about 80 fF of gate load to HVGND,
+which no plate to VPP of a sensible size outweighs, so a 0.5/0.5 um NMOS
+(XMNF) from VPP to QP, gated by work_b, now joins QP to VPP whenever VPP is
+below VDD minus a threshold at stop. It is off at work and park, where work_b
+is low, and at a settled stop, where QP is above its gate. It also takes
+QP with VPP on the way up, and the ramp row of shifter_pos fell from 0.272 V
+to 0.049 V (shifter_pos bench with probes, schematic, ss_hot). The stress
+bench now reads 0.176 V on q1 at ss_hot and 0.200 V at ff_hot (extracted,
+2284848). The largest forward bias left on QP is 0.187 V at ss_hot and
+0.241 V at ff_hot, at a work edge of the function run.
+
+1.10 q3 kicked below HVGND at the end of a work edge
+----------------------------------------------------
+
+XMN1 turns off as work falls while XMN3, gated by QP, is still off, and its
+channel charge took q3 0.364 V below HVGND at ss_hot with the driver as a
+schematic (stress bench, b6cbbf5). Three attempts were made. Exchanging XMN1
+and XMN3, so that q3 floats high, cured q3 but let a bank copy at work with
+VPP still down pump q1 0.503 V above its well (schematic, ff_hot). A 3 x 3 um
+MIM to HVGND held q3 in the schematic, but found no room beside the other
+plates of the compact cell. A hold device from q3 to HVGND gated by work_b,
+committed in 013c3fd, opened a path from VPP through XMP1 and XMN3 at stop,
+and the current it drew from VHI in the bank's shifters took the junction
+figure to 0.812 V at ss_hot (stress bench, extracted, 013c3fd). The hold now
+joins q3 to QP instead (XMNQ, gated by work_b). It holds q3 at HVGND from the
+moment work_b rises until QP has risen, and is off at work, park and a
+settled stop. q3 reads 0.103 V at ss_hot and 0.091 V at ff_hot in the drawn
+driver, and 0.149 V and 0.148 V in the bank's copies (stress bench,
+2284848).
+
+1.11 Latch and output PMOS of shifter_neg in the VDD n-well
+-----------------------------------------------------------
+
+The latch PMOS and the output PMOS of shifter_neg had their n-wells on HVGND,
+their own source. Latch, latchb and QN are lifted above HVGND by the QN and
+latchb plates when VNN returns, and the junctions read 0.488 V on latch in
+the drawn driver and 0.553 V on QN and 0.531 V on latchb of the bank's VBOT
+gate shifter (stress bench, ss_hot, b6cbbf5). The three PMOS now sit in the
+VDD n-well of the input PMOS, which costs them some threshold through the
+body effect and leaves the ratioed flip of the latch easier. Latch now reads
+0.013 V, and QN and latchb of the bank's copies are not forward-biased at all
+(stress bench, ss_hot, 2284848).
+
 2. rail_switch and protect_bias
 ===============================
 
@@ -318,6 +432,24 @@ The aggregate of 63 rows scales every width by 63, and a single 1.89 mm finger
 has no bin in the kit's model, so ngspice stopped with "could not find a valid
 modelname". Each device now has as many fingers as rows.
 
+3.2 x kicked below HVGND in erase
+---------------------------------
+
+In erase MNW is off with QP parked and MNWI is off with VISO at VNN, so x
+floats. The step that parks QP takes the channel charge of MNW into x, and the
+WL edges of erase couple into it, which left the drain of MNW 0.426 V below
+HVGND at ss_hot with the driver as a schematic and 0.395 V with the first
+drawn cell (stress bench, b6cbbf5). A capacitor from x to HVGND would have to
+hold the channel charge of a 20 um device, some tens of femtofarads, and it is
+charged at every write edge. A 1/0.5 um PMOS (xmph) from x to HVGND, gated by
+VISO, now holds x in erase only. It is off in idle, write and read, where
+VISO is at VPP, and it sits in the VPP stripe of shifter_pos, whose n-well is
+never below x or HVGND. x now reads 0.259 V at ss_hot and 0.266 V at ff_hot in
+the drawn driver and 0.270 V and 0.281 V in the 63-row aggregate (stress
+bench, 2284848). What remains is the instant of a mode step, such as the QP
+park step at 19.05 us of the function run at ff_hot, before the 1 um hold has
+drained the charge.
+
 4. sequencer
 ============
 
@@ -441,6 +573,147 @@ Every diffusion strip of the drawn driver reaches its channel track through
 one via. Current density is checked by no tool in the flow. The average
 current of the output devices is about 9 uA when writing at 1 MHz into 2 pF.
 
+6.7 Compact and tileable redraw
+-------------------------------
+
+The first drawn cell measured 142.50 x 110.67 um (15,770 um2), nine times its
+devices, because every net ran on its own metal 3 channel track to a metal 4
+spine at the right edge, every device had its own guard ring, and the ports
+were interior labels. The redrawn cell is a row of a bank: 92.0 um long at a
+pitch of 15.0 um (1,380 um2), with every well a stripe across the row. Its
+drawn extent is 91.95 x 15.80 um (1,452.8 um2, the area that sign-off
+reports), because the n-well ring of the deep n-well and the VPP stripe reach
+0.4 um past both row edges, where they overlap the same wells of the next
+row. From the strobe at the left edge to WL at the right edge the cell holds
+the blocks below, each stripe with its own guard ring of taps strapped in
+metal 1 along its sides and both row edges.
+
+=============  ====================================================  ============
+x (um)         Contents                                              Well
+=============  ====================================================  ============
+0.4 to 10.8    1.8 V input gates of both shifters                    VDD, HVGND
+10.8 to 20.7   shifter_pos input NMOS, XMNO, XMNF, XMNH, XMNQ, MNW   HVGND
+21.1 to 29.4   shifter_pos mirror, keepers and XMPO, xmph            VPP
+29.4 to 38.8   MNE and MNWI                                          VBOT
+39.8 to 59.0   shifter_neg mirror, keepers, cascodes, latch, xmno    VNN
+60.4 to 64.5   dset and dreset holds                                 HVGND
+64.5 to 74.7   shifter_neg input PMOS, latch PMOS, xmpo              VDD
+76.7 to 91.7   MPW, MPE and MPEI                                     VTOP
+=============  ====================================================  ============
+
+The VBOT and VNN p-wells share one deep n-well, split by an n-well divider.
+Its ring is the VPP stripe on the left, a stripe on the right and two bands
+at the row edges. Devices are kit generator calls with gate contacts on top,
+local routes run along the row on metal 2 over the devices, and risers cross
+it on metal 3. The shared nets run on metal 3 from edge to edge at fixed x,
+given in the table below, so abutted rows join them. WL, QN and QP cross the
+deep n-well on metal 4, and the MIM capacitors lie over the devices between
+metal 4 and metal 5.
+
+=====================================  ================================
+Net                                    Bus x (um)
+=====================================  ================================
+VDD                                    1.05 and 65.05
+en_pos, park_pos, en_neg, park_neg     1.9, 2.9, 4.0, 5.0
+HVGND                                  10.6 and 75.7
+VPP                                    21.65
+VISO                                   29.9 and 74.9
+VBOT                                   30.7
+VNN                                    40.15 and 58.65
+VMID                                   57.0
+VTOP                                   77.26
+=====================================  ================================
+
+A bus is 0.4 um of metal 3, which is enough for one row. Across 64 rows it
+would be about 110 Ohm from end to end, against the 15 Ohm of a VTOP or VBOT
+leg, so a bank needs its own straps over the rows for VTOP, VBOT and HVGND.
+
+The figures of the two cells are given below. The driver bench runs the
+driver alone into the row load at tt, the other benches are the macro's with
+the driver extracted, and the runs are `signoff sim` runs on b6cbbf5 and
+2284848 unless named.
+
+==================================  ===========  ===========  ==============
+Figure                              b6cbbf5      2284848      Run
+==================================  ===========  ===========  ==============
+Area                                15,770 um2   1,452.8 um2  signoff run
+Wiring capacitance, total           1,133 fF     508 fF       signoff run
+Wiring on q1, q2                    66, 75 fF    7, 16 fF     extraction
+Wiring on set, reset                58, 52 fF    13, 13 fF    extraction
+Wiring on latch, latchb             71, 59 fF    14, 14 fF    extraction
+Wiring on QP, QN                    72, 64 fF    34, 40 fF    extraction
+Driver delay, schematic             9.77 ns      10.55 ns     driver, tt
+Driver delay, extracted             18.16 ns     12.66 ns     driver, tt
+Delay write, read, erase            19.99,       13.83,       edges, ss_hot
+                                    21.74,       15.66,
+                                    24.52 ns     16.06 ns
+Edge write, read, erase             9.58,        9.64,        edges, ss_hot
+                                    11.05,       11.04,
+                                    10.00 ns     10.02 ns
+Static power, 27 and 85 C           11.95,       6.78,        static, tt
+                                    22.59 nW     21.27 nW
+Write power at 1 MHz                62.31 uW     51.86 uW     dynamic, tt
+==================================  ===========  ===========  ==============
+
+The static and write power before come from the sign-off run of .ci/run on
+d36eb44, whose cell and circuits are those of b6cbbf5. The schematic delay rose by 0.8 ns with the holds of 1.8 on
+dset and dreset, which slow the stop edge of shifter_neg. The VNN p-well is
+248 um2 now against 746 um2 before, and bench/wells.sp carries the new well
+areas.
+
+The table below gives the coupling between each complementary pair in the
+extraction, which the first cell's alphabetical track order made each node's
+largest. In the redrawn cell each node's largest neighbour is a rail.
+
+==================  ===========  ===========
+Pair                b6cbbf5      2284848
+==================  ===========  ===========
+dset, dreset        16.8 fF      0.47 fF
+set, reset          19.9 fF      1.44 fF
+latch, latchb       22.0 fF      1.78 fF
+q1, q2              27.7 fF      0.91 fF
+work, work_b        21.4 fF      1.44 fF
+work, workb (neg)   13.3 fF      1.29 fF
+==================  ===========  ===========
+
+6.8 Matching
+------------
+
+Every matched group is drawn on one centroid between end dummies, and the
+schematics hold the dummies too. The shifter_neg mirror is O D M M D O
+(xmout, xmdio, xmmir), whose outer fingers drive reset, so its two end
+dummies are off devices on reset and are real devices in the schematic. The
+other dummies tie all their terminals to one rail and drop out of LVS. The
+shifter_neg input pair (xmpb, xmpc) and both latch pairs are four fingers a
+side as B B A A A A B B, so each side has two drain strips and latch and
+latchb carry equal junctions. Their wiring is 14.13 and 14.10 fF, against
+71 and 59 fF in the first cell. The shifter_pos input is N1 N3 N3 N1 N2 N2
+and its mirror P2 P2 P1 P1 P2 P2, both between dummies.
+
+6.9 Untied deep n-well
+----------------------
+
+With the tie of the deep n-well to VPP removed, the first cell still passed
+DRC, LVS and extraction. In the redrawn cell the same slip (the VPP stripe
+stopping short of the ring, and the VPP taps with it) also passes signoff's
+LVS, which compares devices and ports but not a floating well. Magic does
+extract the floating deep n-well as a node of its own, so the driver
+configuration holds a project row, extra_nets, that counts the extracted
+nets which the schematic lacks (wordline/extra_nets.py, at most 0). The
+planted fault dnwell_untied is aimed at lvs and stays in as a miss, and the
+same patch as dnwell_untied_nets is caught by extra_nets (1 net, signoff run
+of the driver configuration on 83d4f6c).
+
+6.10 MIM capacitors on metal 4 and 5
+------------------------------------
+
+The MIM capacitors moved from metal 3 and 4 (cap_mim_m3_1) to metal 4 and 5
+(cap_mim_m3_2), with the same capacitance per area, so that metal 3 stays
+free for the buses and risers. A bottom plate must keep 1.2 um from other
+plates, and Magic keeps other metal 4 at 1.34 um from a MIM, so the QN
+capacitor is 11.3 x 8.85 um between the WL and QN runs of metal 4. The
+schematics name the new device and size.
+
 7. Model
 ========
 
@@ -529,3 +802,37 @@ The MIM capacitor between VPP and the shifter_pos output node q2 peaks at
 0.231 V. At ff_hot, where VPP is 5 % higher, the driver's MIM capacitors
 reach 5.013 V, 13 mV past that range (sign-off run on d36eb44). No change has
 been made.
+
+9.3 MIM capacitors back inside their range
+------------------------------------------
+
+The MIM capacitors of q2 and QP reached 5.013 V at ff_hot against the 5.0 V
+range of the kit's model (stress bench, extracted, b6cbbf5). The excess was q2
+kicked 0.288 V below HVGND through the first cell's wiring, where q2 carried
+28 fF to q1 and 7 fF to set. In the redrawn cell q2 goes 0.126 V below HVGND
+and the largest MIM voltage of the drawn driver is 4.851 V at ff_hot, and
+4.853 V on the same capacitor in the bank's copies (stress bench, extracted,
+2284848).
+
+9.4 1.8 V devices after the stack changes
+-----------------------------------------
+
+The worst figure of each 1.8 V class at ff_hot is given below, from the stress
+bench (extracted, b6cbbf5 and 2284848). With VDD at 1.98 V, no 1.8 V device
+can stay within the 1.95 V of the kit's model range, and what the strobe
+edges add on top of VDD has fallen from about 0.35 V to at most 0.27 V. The
+largest gate-source values now belong to the bank's schematic copies at
+power-up.
+
+================================  ===================  ===================
+Class, figure                     b6cbbf5              2284848
+================================  ===================  ===================
+nfet_01v8 gate-source             2.281 V (XMNI)       2.121 V (bank copy)
+nfet_01v8 drain-source            2.320 V (XMNS)       2.243 V (xmna1)
+pfet_01v8 gate-source             2.330 V (XMPI)       2.253 V (bank copy)
+pfet_01v8 drain-source            2.247 V (XMPI)       2.110 V (xmpp)
+================================  ===================  ===================
+
+The largest gate-source of a g5v0d10v5 device is 4.966 V at ff_hot, on MNW
+with QP a little above VPP at a work edge, against 5.080 V on xmlx before,
+where reset lifted set through the first cell's wiring.
