@@ -485,9 +485,14 @@ set plate_vias {
     via4 57.9   3.3   via3 57.7  3.3
 }
 
-# Strips joined to a strap beside them on metal 1, and short metal 2 joints
-# between tracks of one net: layer x1 y1 x2 y2
+# Short joints of one net: the VPP straps run to both row edges so that they
+# merge with the next row's, and a few metal 1 and metal 2 pieces join
+# neighbouring pins and tracks: layer x1 y1 x2 y2
 set patches {
+    metal1 21.5   0.0  60.03  0.35
+    metal1 21.5  14.65 60.03 15.0
+    metal1 21.5   0.0  21.79 15.0
+    li     21.56  0.0  21.73 15.0
     metal1 10.0   0.24 10.5   0.53
     metal1 10.0  14.47 10.5  14.76
     metal2 10.41  8.54 10.8  9.26
