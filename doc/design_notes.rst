@@ -624,7 +624,11 @@ VMID                                   57.0
 VTOP                                   77.26
 =====================================  ================================
 
-A bus is 0.4 um of metal 3, which is enough for one row. Across 64 rows it
+Three rows abutted at the 15.0 um pitch pass both Magic's full rules and the
+kit's KLayout deck with no error (an array drawn by hand from the GDS of
+91bb690, outside the flow, which checks the cell alone). This needed the VPP
+straps of the ring to reach both row edges, where they merge with the next
+row's. A bus is 0.4 um of metal 3, which is enough for one row. Across 64 rows it
 would be about 110 Ohm from end to end, against the 15 Ohm of a VTOP or VBOT
 leg, so a bank needs its own straps over the rows for VTOP, VBOT and HVGND.
 
