@@ -17,7 +17,6 @@ set um_per_unit [cif scale out]
 # edges, where they overlap the same wells of the next row.
 
 set pitch 15.0
-set width 92.0
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -507,7 +506,7 @@ set strip_pins {}
 set gate_pins {}
 set problems {}
 
-proc piece_geometry {generator w l x0 y0} {
+proc piece_geometry {generator l} {
     set step [expr {$l + 0.29}]
     if {[string match pfet* $generator]} {
         return [list $step 0.18 0.32]
@@ -520,7 +519,7 @@ foreach {name generator w l x0 y0 gates strips} $pieces {
     if {[llength $strips] != $fingers + 1} {
         error "$name: $fingers fingers need [expr {$fingers + 1}] strips"
     }
-    lassign [piece_geometry $generator $w $l $x0 $y0] step offset pad_rise
+    lassign [piece_geometry $generator $l] step offset pad_rise
     set cell drv_$name
     cellname create $cell
     load $cell
@@ -716,8 +715,12 @@ foreach {kind x y} $plate_vias {
     ${kind}_at $x $y
 }
 
-foreach problem $problems {
-    puts "driver: $problem"
+# An unconnected pin stops the script before the GDS is written
+if {[llength $problems] > 0} {
+    foreach problem $problems {
+        puts "driver: $problem"
+    }
+    error "driver: [llength $problems] pins have no track"
 }
 
 # -----------------------------------------------------------------------------
