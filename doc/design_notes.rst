@@ -190,8 +190,13 @@ budget.
 The same hold makes dset lag a little more when VNN returns to HVGND at power
 down. The cascode drain then sits 0.352 V below VNN at ss_hot in the drawn
 driver (0.393 V on b6cbbf5, extracted) and 0.337 V in the bank's schematic
-copies (0.304 V on b6cbbf5). This is one of the n+ nodes left below VNN
-at power down, which are listed apart in the pending reason.
+copies (0.304 V on b6cbbf5). At ss_cold the startup run of the stress bench,
+with the driver as a schematic, gives 0.438 V on b6cbbf5 without the hold,
+0.457 V with a hold of half the length (2.5 x 0.8 um) and 0.472 V with the
+drawn hold, and the drawn driver reads 0.485 V (extracted, 2284848). The
+hold adds about 0.03 V to a case that is over 0.3 V without it. This is one
+of the n+ nodes left below VNN at power down, which are listed apart in the
+pending reason, and the hold is kept for the 0.2 V it takes off dreset.
 
 1.9 q1 and QP left above a falling VPP
 --------------------------------------
