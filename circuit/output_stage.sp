@@ -40,4 +40,11 @@ xmpe  y    QN   HVGND VTOP  sky130_fd_pr__pfet_g5v0d10v5 w={40*rows} l=0.5 nf={8
 xmpei WL   VISO y     VTOP  sky130_fd_pr__pfet_g5v0d10v5 w={40*rows} l=0.5 nf={8*rows}
 + ad={5.8*rows} as={5.8*rows} pd={42.32*rows} ps={42.32*rows}
 
+* y hold
+* Outside erase both MPE and MPEI are off and y floats. As VISO rises with VPP
+* at power-up, or QN parks, the MPEI and MPE gates lift y above a VTOP at
+* HVGND. 10 x 10.4 um (about 210 fF) is some fifteen times the MPEI gate overlap,
+* which keeps the lift under 0.3 V. y stays within 4.725 V of HVGND.
+xcy   y    HVGND sky130_fd_pr__cap_mim_m3_2 w={10*rows} l=10.4
+
 .ends output_stage

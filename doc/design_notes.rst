@@ -759,6 +759,37 @@ bench, 2284848). What remains is the instant of a mode step, such as the QP
 park step at 19.05 us of the function run at ff_hot, before the 1 um hold has
 drained the charge.
 
+3.3 Node y held by a capacitor
+------------------------------
+
+Outside erase both MPE and MPEI are off, so node y floats. Two bank and
+sequencer changes left it where it was (4.3 and 4.4), and with every other
+case of the driver mended it set the junction figure of the merged tree:
+0.465 V at ss_hot and 0.635 V at ss_cold, both at 21.0 us of the startup
+bench, where VISO rises with VPP while VNN is absent (stress bench on
+4eb8040). This is the third attempt on the node. A 10 x 10.4 um MIM (about
+210 fF) from y to HVGND, some fifteen times the MPEI gate overlap, now
+divides the lift from VISO and from the QN park step. It lies over MPE and
+MPEI between the WL and QP runs of metal 4, with its top plate reaching the
+out_y track through a metal 4 island left of the plate, and y stays within
+about 4 V of HVGND (3.14 V at ss_hot). The cell keeps its size and passes DRC
+and LVS. y is no longer among the eight worst junctions of either corner.
+
+==========================  ==========  ==========  ==========
+Figure                      Corner      4eb8040     with xcy
+==========================  ==========  ==========  ==========
+junction_forward_v          ss_hot      0.465 V     0.351 V
+junction_forward_v          ss_cold     0.635 V     0.482 V
+delay_erase                 ss_hot      16.06 ns    16.22 ns
+edge_erase                  ss_hot      10.02 ns    10.34 ns
+model_delay                 ss_hot      9.55 %      11.87 %
+==========================  ==========  ==========  ==========
+
+The delays with the capacitor come from `signoff sim` runs of the edges and
+model benches at ss_hot, and the 4eb8040 delays from the runs of 6.7. The
+erase work edge now also charges y as WL falls, which the model leaves out, so
+its agreement on that edge went from 9.6 to 11.9 %.
+
 4. sequencer
 ============
 

@@ -363,7 +363,7 @@ set tracks {
     WL           4.0   77.885 91.8
     QP           6.52  78.28  83.2
     HVGND        8.2   75.7   90.525
-    out_y        9.7   78.675 89.735
+    out_y        9.7   76.45  89.735
     WL          10.9   79.465 91.8
     QN          13.2   76.5   90.13
     VISO        13.8   74.9   89.34
@@ -403,6 +403,7 @@ set risers {
     QN          76.5   12.8   13.3
     QP          83.2    6.52  14.35
     WL          91.8    0.7   10.9
+    out_y       76.45   9.45   9.95
 }
 
 # Shared nets, metal 3 from edge to edge: net  x
@@ -450,6 +451,7 @@ set capacitors {
     pos_out_cap   QP          VPP   4  4 23.5  7.3
     neg_cap       QN          VNN  11.3 8.85 40.7 2.3
     neg_latch_cap neg_latchb  VNN   5  5 56.8  6.0
+    out_y_cap     out_y       HVGND 10 10.4 78.2 2.3
 }
 
 # Extra plate metal: layer x1 y1 x2 y2
@@ -468,6 +470,8 @@ set plates {
     metal4 55.0   6.5  56.5  10.5
     metal5 43.2  10.9  44.8  13.95
     metal5 57.1   2.5  58.7   6.3
+    metal4 75.4   4.5  77.9   5.5
+    metal5 76.0   8.9  78.4  10.5
 }
 
 # Plate vias: kind x y
@@ -482,6 +486,8 @@ set plate_vias {
     via4 44.0  13.15
     via3 40.15  3.0   via3 40.15  6.5   via3 40.15 10.0
     via4 57.9   3.3   via3 57.7  3.3
+    via3 75.7   5.0
+    via4 76.0   9.7   via3 76.45 9.7
 }
 
 # Short joints of one net: the VPP straps run to both row edges so that they
