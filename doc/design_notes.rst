@@ -776,7 +776,7 @@ about 4 V of HVGND (3.14 V at ss_hot). The cell keeps its size and passes DRC
 and LVS. y is no longer among the eight worst junctions of either corner.
 
 ==========================  ==========  ==========  ==========
-Figure                      Corner      4eb8040     with xcy
+Figure                      Corner      before      with xcy
 ==========================  ==========  ==========  ==========
 junction_forward_v          ss_hot      0.465 V     0.351 V
 junction_forward_v          ss_cold     0.635 V     0.482 V
@@ -785,8 +785,10 @@ edge_erase                  ss_hot      10.02 ns    10.34 ns
 model_delay                 ss_hot      9.55 %      11.87 %
 ==========================  ==========  ==========  ==========
 
-The delays with the capacitor come from `signoff sim` runs of the edges and
-model benches at ss_hot, and the 4eb8040 delays from the runs of 6.7. The
+The figures with the capacitor come from `signoff sim` runs of the stress,
+edges and model benches on fac7949. The junction figures before come from the
+stress bench on 4eb8040, and the delays before from the edges bench (6.7) and
+the model bench at ss_hot on 2284848, whose driver cell is that of 4eb8040. The
 erase work edge now also charges y as WL falls, which the model leaves out, so
 its agreement on that edge went from 9.6 to 11.9 %.
 
