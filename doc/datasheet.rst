@@ -18,7 +18,8 @@ selector, which moves three rails shared by the 64 rows of a bank (VTOP, VBOT
 and VISO) while every row is held at HVGND. The state is fast, because within
 a mode a row only toggles between HVGND and one rail. Each row holds a PMOS
 Wilson mirror level shifter for the positive domain, an NMOS Wilson mirror
-level shifter for the negative domain and a six-device output stage. The
+level shifter for the negative domain and an output stage of six switches,
+with holds on its two floating nodes. The
 design follows the Wilson mirror word-line driver of "A Novel Word Line Driver
 Circuit for Compute-in-Memory Based on the Floating Gate Devices" (Gu et al.,
 Section 2.3), with rails held below the g5v0d10v5 ratings.
@@ -250,8 +251,12 @@ Section 5). Section 10 gives the same margins at every corner.
 6.5 Layout
 ----------
 
-The figure below shows the drawn driver (142.50 by 110.67 um), plotted by
-scripts/plot_layout.py from the GDS that ``make layout`` writes.
+The figure below shows the drawn driver, a row of a bank 92.0 um long at a
+pitch of 15.0 um, plotted by scripts/plot_layout.py from the GDS that
+``make layout`` writes. The nets that the rows share run on metal 3 from
+edge to edge, and every well is a stripe across the row. One metal 3 bus is
+about 110 Ohm across 64 rows, so a bank needs metal 5 straps over the rows
+for VTOP, VBOT and HVGND, which are not drawn yet.
 
 .. image:: driver_layout.png
 
@@ -381,7 +386,12 @@ mirror node rises above VMID minus a threshold. Its mirror is 2 um, a quarter
 of the input PMOS, so the driven side always wins, and a restoring latch of
 6 um NMOS and 2 um PMOS gives QN the full swing from HVGND to VNN. The input
 PMOS sit in the VDD n-well because in a VPP well the body effect would lift
-their threshold above the 1.62 V gate drive.
+their threshold above the 1.62 V gate drive. The latch and output PMOS share
+that n-well, so a QN or latch node lifted above HVGND as VNN returns does not
+forward-bias their drains. In both shifters the strobe device sits at the
+rail side of the 1.8 V PMOS stack, and the floating nodes of the stacks and
+of the input branches have holds, so that strobe and mode edges do not kick
+them past their junctions.
 
 12.2 Output stage
 -----------------
@@ -392,7 +402,11 @@ to HVGND in idle, write and read, and MNWI, gated by VISO, isolates MNW in
 erase. MNE (20 um) pulls WL to VBOT in erase, and MPE with MPEI (40 um each)
 returns it to HVGND, MPEI gated by VISO isolating MPE in write and read. Every
 pull path stays under 1.6 kOhm at ss_hot with its share of the bank leg (the
-row pull_path).
+row pull_path). The node between MNW and MNWI floats in erase and is held
+there by a 1 um PMOS gated by VISO. The node between MPE and MPEI floats
+outside erase and is held by 210 fF to HVGND, about fifteen times the MPEI
+gate overlap, so neither is kicked past its junction at a mode step or while
+the rails power up.
 
 12.3 The pass through HVGND
 ---------------------------
@@ -419,8 +433,10 @@ then carries at most 9.45 V, inside the 10.5 V rating.
 The rails at their +5 % ends (4.725 V and -4.725 V) leave 0.775 V of margin
 to the 5.5 V gate-source rating for a device that sees one rail, and every
 row device sees at most one rail across any two terminals in a settled mode.
-Only VISO spans both domains (9.45 V). Its switches are stacked pairs whose
-middle gates sit on VMID, so no device of the stack carries the whole span.
+Only VISO spans both domains (9.45 V). Its switches are stacked pairs, so no
+device of the stack carries the whole span. The NMOS pair's middle gate sits
+on VMID, and the PMOS pair's on HVGND, so that VISO follows a falling VPP
+when VNN is absent.
 The largest gate-source and drain-source voltages over every mode change and
 power-up order are the rows gate_stress and drain_stress of Section 5, and
 each device class's margin is given in Section 10.

@@ -260,3 +260,169 @@ what covers it.
        100 nF at the pins, and prints each rail's peak and 1 MHz average
        current and the delay. The datasheet states them.
      - row rail_delay at every corner, datasheet Section 7
+
+4. Findings on the drawn driver and the datasheet
+=================================================
+
+The first drawn driver, the model and the datasheet were read as layout
+script, extraction, benches and documents, and the sign-off run was repeated
+from a clean clone. The table below gives each finding with the fix now in
+the design and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - `make sim` in a fresh clone stops because the layout it simulates is
+       not drawn, and it overwrites the datasheet's function plot with one
+       that names no run.
+     - serious
+     - The target draws the driver first and writes its plot under
+       build/sim with its commit named. The datasheet's plot comes from
+       `make datasheet` only.
+     - `make sim` in a clean clone with an empty HOME before each landing
+   * - M2
+     - The drawn driver is nine times the area of its devices (15,770 um2)
+       and its wiring nearly doubles the delay. The cell cannot tile.
+     - serious
+     - Redrawn as a 92.0 x 15.0 um row (1,452.8 um2 drawn) with wells as
+       stripes, shared nets on metal 3 buses from edge to edge, local routes
+       on metal 1 and 2 and the MIM plates over the devices (design notes,
+       6.7). Wiring fell from 1,133 to 508 fF.
+     - driver.area_um2 and driver.wiring_fF of signoff/driver.toml, the
+       delay, power and stress rows on the extraction
+   * - M3
+     - Complementary nets run side by side, so dset lifts a floating dreset
+       0.769 V above its n-well and reset lifts set past 5 V on xmlx.
+     - serious
+     - The track order keeps every complementary pair apart or behind a
+       quiet net. Their coupling is now 0.5 to 1.8 fF, and each node's
+       largest neighbour is a rail (design notes, 6.7 and 1.8).
+     - rows junction_bias and gate_stress at every corner
+   * - M4
+     - A deep n-well with no tie passes DRC, LVS and extraction.
+     - serious
+     - The planted fault dnwell_untied removes the tie. signoff's LVS does
+       not catch it, so the entry stands in the pending list with a reason
+       that starts with 'tool:', and the project row extra_nets counts the
+       extracted nets that the schematic lacks (design notes, 6.9).
+     - faults dnwell_untied (listed miss) and dnwell_untied_nets (caught)
+       of signoff/driver.toml, tests/test_extra_nets.py
+   * - M5
+     - junction_bias stands at 0.769 V with attempts on other junctions only.
+     - serious
+     - A recorded attempt at each named cause: the track order, the
+       shifter_neg latch and output PMOS in the VDD n-well, the strobe
+       devices at the rail side of the PMOS stacks, holds on the stack
+       nodes, q3, x and y, the VHI precharge, the VISO buffer wells on VHI,
+       the VBOT gate shifter's load, QN parked after the VTOP step. Node y
+       took three attempts (design notes, 4.3, 4.4 and 3.3). What remains
+       lies at VNN power-down, in the cascode drains and the VNN-side PMOS
+       of rail_switch.
+     - row junction_bias, in the pending list with its figure
+   * - M6
+     - The shifter_neg mirror centroids are 2.37 um apart, the ABBA pairs
+       have no end dummies, latch carries 12 fF more wiring than latchb,
+       and every guard ring has one contact.
+     - moderate
+     - One centroid per matched group between end dummies, which the
+       schematics hold too, equal wiring on both sides of each pair, and
+       tap stripes strapped in metal 1 (design notes, 6.8).
+     - LVS of signoff/driver.toml, rows shifter_pos_delay_mismatch and
+       shifter_neg_delay_mismatch
+   * - M7
+     - The strobe kicks work_b past the 1.8 V devices' model range, and the
+       q2 and QP MIM plates reach 5.013 V at ff_hot.
+     - moderate
+     - Strobe devices at the rail side of the PMOS stacks and en at the rail
+       side of the NMOS stacks with holds on their middle nodes (design
+       notes, 1.7). Every MIM is now within its range. The 1.8 V devices
+       still pass 1.95 V at ff_hot, where VDD itself is 1.98 V (9.3).
+     - the stress bench's class and passive margins at every corner
+   * - M8
+     - The review table, the README and the crossing record run ahead of
+       their evidence.
+     - minor
+     - The review table names the fault that catches case 2, and the README
+       lists every tool and hand-run target and takes its figures from the
+       last sign-off run.
+     - reading
+   * - M9
+     - The bench plumbing is written several times.
+     - moderate
+     - One harness include, one bank aggregate, one home for deck plumbing,
+       one figure reader, and the block benches' stress from the stress code
+       (design notes, 5.4 to 5.8).
+     - every row unchanged within noise at tt (design notes, 5.4 to 5.8)
+
+5. Findings on the changed design
+=================================
+
+The changes of Section 4 were read against the specification and the plan
+by reading and hand calculation only, with no simulation. The changes to
+the plan itself are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change to the plan
+     - Reason
+   * - Out of erase, QN is parked last, after VTOP has reached its new rail.
+     - The park step lifts node y, and the VTOP dips at the switch
+       change-over then forward-bias it (design notes, 4.3).
+   * - The VISO PMOS pair's lower gate sits on HVGND, not VMID.
+     - VISO follows a falling VPP when VNN is absent (design notes, 2.15).
+   * - VHI is precharged from VDD by an NMOS follower.
+     - VPP was held above VHI in the selector's dead band (design notes,
+       2.13).
+   * - The output stage holds node x by a PMOS gated by VISO and node y by
+       210 fF to HVGND.
+     - Both nodes float outside their own mode and were kicked past their
+       junctions (design notes, 3.2 and 3.3).
+   * - The shifter_neg latch and output PMOS sit in the VDD n-well.
+     - An n-well on HVGND forward-biases when QN or latch is lifted as VNN
+       returns (design notes, 1.11).
+
+The findings of that reading are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - A bank of 64 redrawn rows joins its shared nets on 0.4 um metal 3
+       buses, about 112 Ohm at tt and 152 Ohm at ss_hot from end to end.
+       Fed from one end, the far row's share of the VTOP bus alone is
+       about 4.9 kOhm at ss_hot against the 1.6 kOhm pull-path budget, and
+       its VTOP falls until the n-well junction clamps it at the QP park
+       step into erase.
+     - serious
+     - Metal 5 straps over the rows for VTOP, VBOT and HVGND, fed from the
+       middle of the bank, with a bench that spreads the bus over the bank.
+       Not built, because every bench and the row budgets assume the rows
+       on one rail node.
+     - pending row bank_bus_straps
+   * - N2
+     - The README, the datasheet and the pending reason still give the
+       first cell's size and junction figures.
+     - minor
+     - The records follow the last sign-off run.
+     - reading
+
+The reading found the QN park order, the VDD n-well of the shifter_neg
+latch (about 1.5 V of threshold at ss_cold against 4.275 V of drive), the x
+hold and the other new devices sound. It did not settle the VDD current of
+the VHI precharge while VPP and VRD are held at 0 V by their supplies, which
+a startup run at ff_hot that prints the VDD current would settle.

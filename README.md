@@ -6,7 +6,8 @@ array on SKY130. A 1.8 V two-bit mode word and a strobe place the word line
 weight erase, or at high-voltage ground (HVGND), into a row of 2 pF. Every
 level passes through one structure: a PMOS Wilson mirror level shifter for the
 positive domain, an NMOS Wilson mirror level shifter with VMID cascodes for the
-negative one, and a six-device output stage. The mode is set slowly, by a
+negative one, and an output stage of six switches with holds on its two
+floating nodes. The mode is set slowly, by a
 bank-level rail selector that pre-processes the shared rails VTOP, VBOT and
 VISO while every row is held at HVGND. The state is fast, because within a
 mode a row only toggles between HVGND and one rail. All high-voltage devices
@@ -63,13 +64,20 @@ alone was run at the seven crossings on 38731aa (design notes, 1.6).
 ## 2. Layout
 
 One driver row (shifter_pos, shifter_neg and output_stage) is drawn by
-`layout/driver.tcl` from the kit's device generators and measures 142.50 by
-110.67 um (15,770 um2). The negative domain sits in one deep n-well at VPP,
-which holds the VNN p-well of shifter_neg and the VBOT p-well of MNE and MNWI,
-each with its own tap ring. Both mirrors are drawn as unit fingers between
-dummies, and the input and latch pairs as common-centroid fingers. Every
-bench that holds the driver simulates it from its extracted netlist. The
-bank parts (rail_select, rail_switch and protect_bias) are not drawn and stay
+`layout/driver.tcl` from the kit's device generators as a row of a bank,
+92.0 um long at a pitch of 15.0 um (1,452.8 um2 drawn, because the deep
+n-well's ring and the VPP stripe reach 0.4 um into the next row). Every well
+is a stripe across the row. The negative domain sits in one deep n-well at
+VPP, which holds the VBOT p-well of MNE and MNWI and the VNN p-well of
+shifter_neg, split by an n-well divider. The nets that the rows of a bank
+share run on metal 3 from edge to edge at fixed places, strobe enters at the
+left edge and WL leaves at the right. Each matched group is drawn on one
+centroid between end dummies, and no net runs beside its complement. Three
+abutted rows pass DRC. A bank of 64 rows still needs metal 5 straps over
+the rows for VTOP, VBOT and HVGND, because one metal 3 bus is about 110 Ohm
+across the bank, and that item stands in the pending list. Every bench that
+holds the driver simulates it from its extracted netlist. The bank parts
+(rail_select, rail_switch and protect_bias) are not drawn and stay
 schematics. `doc/driver_layout.png` shows the layout, plotted by
 `scripts/plot_layout.py` from the GDS that `make layout` writes.
 
@@ -137,8 +145,8 @@ run by hand and are not part of CI.
 | `circuit/` | one SPICE subcircuit a file: the leaves shifter_pos, shifter_neg, output_stage, rail_switch, protect_bias, and the parents driver, rail_select, wordline |
 | `layout/driver.tcl` | Magic script that draws the driver from the kit's device generators |
 | `rtl/sequencer.sv` | mode sequencer, run in ngspice through d_cosim on Icarus |
-| `bench/` | ngspice testbenches, the bench row load and the 63-row bank aggregate |
-| `wordline/` | Python measurement code: device and passive stress, pin power, the function bench judge, raw and netlist readers |
+| `bench/` | ngspice testbenches, the macro harness that the macro benches share, the bench row load and the 63-row bank aggregate |
+| `wordline/` | Python measurement code: device, junction and passive stress, pin power, the function bench judge, the count of extracted nets that the schematic lacks, the figure, raw and netlist readers and the deck replay |
 | `model/` | Python model of delay, edges, energy, read-level error and read noise, its command bench, the datasheet sweeps and the bit-sliced sequence |
 | `signoff/` | sign-off configurations of the macro (`wordline.toml`) and of the drawn driver (`driver.toml`), the copied locked limits and the pending list |
 | `crossings/` | configuration of the crossing runs, which CI does not run |
