@@ -1123,6 +1123,31 @@ The model bench also replays the rail_switch bench for its legs, now
 without that bench's control block (5.7), and its leg figures and path_ohm
 are unchanged.
 
+5.9 Planted VTOP fault seen again on the word line
+--------------------------------------------------
+
+The entry vtop_gates_on_vpp (5.3) was not caught from 7ac724b on. In the
+sign-off run of .ci/run on a666e04 the row startup failed with the patch
+applied, and sign-off asked for the pending row to go. The startup bench with
+the patch (schematic bank, extracted row, 1f26a47) gives the figures below.
+The slip is seen at ff_hot only, where the three VTOP switches that it turns
+on together are strongest against the 800 um leg to HVGND and VTOP rises
+further than at the other corners. The row startup_current still catches the
+slip at every corner.
+
+==========  ==============  ===================
+Corner      wl_peak_v       supply_peak_ma
+==========  ==============  ===================
+tt          0.046 V         119.4 mA
+ss_cold     0.043 V         98.8 mA
+ss_hot      0.040 V         90.2 mA
+ff_hot      0.706 V         134.7 mA
+==========  ==============  ===================
+
+Both entries stay in. The margin of the first is 0.21 V at one corner, so it
+may drop out again with a stronger VTOP leg to HVGND, which startup_current
+would still see.
+
 6. Driver layout
 ================
 

@@ -151,9 +151,9 @@ below. The table gives the outcome of each.
      - fixed
      - The three VTOP gate shifters and their buffers are supplied from VHI.
      - startup bench (cycles 5 to 7 bring VRD first), rail_switch bench
-       figure vtop_vrd_first_v, planted fault vtop_gates_on_vpp_current on
-       the row startup_current. The entry vtop_gates_on_vpp, aimed at the
-       row startup, is not caught and stands in the pending list.
+       figure vtop_vrd_first_v, planted faults vtop_gates_on_vpp on the
+       row startup (caught at ff_hot, design notes, 5.9) and
+       vtop_gates_on_vpp_current on the row startup_current.
    * - 3
      - A mode request that changes during a change gets ready for the mode
        no longer asked for.
@@ -343,7 +343,7 @@ the design and what covers it.
      - Strobe devices at the rail side of the PMOS stacks and en at the rail
        side of the NMOS stacks with holds on their middle nodes (design
        notes, 1.7). Every MIM is now within its range. The 1.8 V devices
-       still pass 1.95 V at ff_hot, where VDD itself is 1.98 V (9.3).
+       still pass 1.95 V at ff_hot, where VDD itself is 1.98 V (9.4).
      - the stress bench's class and passive margins at every corner
    * - M8
      - The review table, the README and the crossing record run ahead of
