@@ -38,13 +38,4 @@ xcl3 VMID VNN  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcl4 VMID VNN  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcl5 VMID VNN  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcl6 VMID VNN  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* ---------------------------------------------------------------- VMID clamp
-* With VPP absent the divider leaves VMID at VNN/2, and the shifter_neg
-* cascodes gated by it let go of their idle drains in the last 2 V of a VNN
-* power-down. This NMOS in the bank's VNN p-well holds VMID within a threshold
-* of HVGND instead. It is off with both rails up, where VMID is within 0.225 V
-* of HVGND. 1/0.5 um carries the 0.5 uA that the lower string then draws.
-xclamp HVGND HVGND VMID VNN sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-
 .ends protect_bias
