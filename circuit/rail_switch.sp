@@ -155,10 +155,17 @@ xiso_vmidp VISO  HVGND        iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5
 + ad=29    as=29    pd=102.9  ps=102.9
 
 * ---------------------------------------------------------------- VBOT from VNN
-* Buffer between HVGND and VNN, 2/4 then 10/20 um into the 200 um gate
+* Buffer between HVGND and VNN, 2/4 then 10/20 um into the 200 um gate.
+*
+* With VNN at 0 V the buffer has no drive, and the middle node floats. VNN
+* returning lifts it through the gate of xbvnn_n2, and it stays about 0.4 V
+* above HVGND until the next VNN ramp. The first PMOS therefore sits in an
+* n-well on VHI, which the VDD precharge holds near 0.6 V while the rails are
+* down, so that p+ stays reverse biased. In every mode VHI equals VPP, so the
+* body effect costs the 4 um device a few nanoseconds of its turn-off edge.
 xbvnn_n1   bot_vnn_mid  sel_bot_vnn  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
-xbvnn_p1   bot_vnn_mid  sel_bot_vnn  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
+xbvnn_p1   bot_vnn_mid  sel_bot_vnn  HVGND VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xbvnn_n2   bot_vnn_gate bot_vnn_mid  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5
 + ad=2.9   as=2.9   pd=20.58  ps=20.58
@@ -195,14 +202,17 @@ xbot_gnd   VBOT bot_gnd_gate HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=560 l=0.
 + ad=162.4 as=162.4 pd=576.24 ps=576.24
 
 * ---------------------------------------------------------------- VISO from VNN
-* Buffer between HVGND and VNN, 2/4 then 4/8 um into the 60 um gate
+* Buffer between HVGND and VNN, 2/4 then 4/8 um into the 60 um gate. Both
+* PMOS sit in n-wells on VHI, as xbvnn_p1 does. Besides the lift of the
+* middle node, the gate node is kicked up through the 60 um device when VPP
+* ramps with VNN at 0 V and VISO pulls iso_n up through xiso_vmidn.
 xivnn_n1   iso_vnn_mid  sel_iso_vnn  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
-xivnn_p1   iso_vnn_mid  sel_iso_vnn  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
+xivnn_p1   iso_vnn_mid  sel_iso_vnn  HVGND VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
 xivnn_n2   iso_vnn_gate iso_vnn_mid  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=4  l=0.5
 + ad=1.16  as=1.16  pd=8.58   ps=8.58
-xivnn_p2   iso_vnn_gate iso_vnn_mid  HVGND HVGND sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
+xivnn_p2   iso_vnn_gate iso_vnn_mid  HVGND VHI   sky130_fd_pr__pfet_g5v0d10v5 w=8  l=0.5
 + ad=2.32  as=2.32  pd=16.58  ps=16.58
 
 * 60 um each roughly matches the PMOS pair's speed into the same 6 pF
