@@ -158,11 +158,11 @@ xiso_vmidp VISO  HVGND        iso_p VHI sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5
 * Buffer between HVGND and VNN, 2/4 then 10/20 um into the 200 um gate.
 *
 * With VNN at 0 V the buffer has no drive, and the middle node floats. VNN
-* returning lifts it through the gate of xbvnn_n2, and it stays about 0.4 V
-* above HVGND until the next VNN ramp. The first PMOS therefore sits in an
-* n-well on VHI, which the VDD precharge holds near 0.6 V while the rails are
-* down, so that p+ stays reverse biased. In every mode VHI equals VPP, so the
-* body effect costs the 4 um device a few nanoseconds of its turn-off edge.
+* returning lifts it through the gates that it drives, and it stays about
+* 0.4 V above HVGND until the next VNN ramp. The first PMOS therefore sits in
+* an n-well on VHI, which the VDD precharge holds near 0.6 V while the rails
+* are down, so its drain stays reverse biased. In every mode VHI equals VPP,
+* and the body effect only weakens the device.
 xbvnn_n1   bot_vnn_mid  sel_bot_vnn  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 xbvnn_p1   bot_vnn_mid  sel_bot_vnn  HVGND VHI   sky130_fd_pr__pfet_g5v0d10v5 w=4  l=0.5
@@ -183,6 +183,10 @@ xbot_vnn   VBOT bot_vnn_gate VNN VNN sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf
 * drive in the last volt of a VNN power-down while the shifter's own 200 fF
 * to VNN lifts its output. One 30 x 30 um plate (about 1.8 pF) to HVGND keeps
 * that lift near 0.1 V, so the shifter's output stays below forward bias.
+*
+* These PMOS stay in n-wells on HVGND. With xbgnd_p2 on VHI, as in the VBOT
+* buffer above, its drain no longer clamped bot_gnd_mid2 when VNN returned,
+* and the lift moved on to the drain of xbgnd_p1.
 xcbsel     sel_bot_gnd  HVGND sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xbgnd_n1   bot_gnd_mid1 sel_bot_gnd  VNN   VNN   sky130_fd_pr__nfet_g5v0d10v5 w=2  l=0.5
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
