@@ -731,6 +731,165 @@ driver x30 (QP)            0.502 V           0.626 V
 driver x57 (latch)         0.488 V           0.622 V
 =========================  ================  ================
 
+2.21 VMID held near HVGND at a VNN power-down
+---------------------------------------------
+
+After 2.13 to 2.20 and the redrawn row, the stress bench on 1f26a47 gives
+0.351 V at ss_hot and 0.482 V at ss_cold, both from the startup run. The
+worst junctions of the two corners are given below with the event that sets
+each. A dash marks a junction that is not among the eight worst of that
+corner, whose eighth is 0.329 V at ss_hot and 0.364 V at ss_cold.
+
+=================================  ========  ========  ===================================
+Junction                           ss_hot    ss_cold   Event in the startup run
+=================================  ========  ========  ===================================
+driver x75 (dset, drawn row)       0.351 V   0.482 V   VNN returns with VPP down, 28.5 us
+bank copies, idle cascode drains   0.335 V   0.470 V   the same, 28.5 us
+xivnn_p2 drain (iso_vnn_gate)      0.346 V   \-        VPP ramps with VNN down, 21.1 us
+xiso_vmidp drain (VISO)            0.342 V   0.387 V   VPP falls with VNN up, 72.5 us
+xbvnn_p1 drain (bot_vnn_mid)       0.340 V   0.410 V   after VNN returns, 49.3 and 65.8 us
+xivnn_p1 drain (iso_vnn_mid)       0.329 V   0.422 V   after VNN returns, 41.0 and 32.0 us
+xiso_vpp.xmnq source (QP)          \-        0.364 V   VPP falls with VNN down, 215.0 us
+=================================  ========  ========  ===================================
+
+The bank copies are xbot_vnn.xmcb, xiso_vnn.xmcb and xbot_gnd.xmcc. The
+causes are listed below.
+
+- The cascode drains are the case of 2.18. With VPP down, VMID sits at VNN/2,
+  so the cascode loses its gate drive about two thresholds before VNN reaches
+  0 V, and the idle drain follows the rest of the ramp only through its own
+  junction.
+- The middle nodes of the VNN-side buffers of rail_switch float while VNN is
+  at 0 V. VNN returning lifts them about 0.4 V above HVGND, where they stay
+  until the next VNN ramp, and their PMOS drains sit forward of the HVGND
+  n-well. The figure peaks a little later, while VPP ramps. The gate node of
+  the VISO buffer is kicked up when VPP ramps with VNN down, because VISO
+  pulls iso_n up through xiso_vmidn and iso_n couples into it through the
+  60 um xiso_vnn.
+- xiso_vmidp is the case of 2.15.
+- The QP of the VISO gate shifter is dragged below HVGND as VPP falls to 0 V.
+  It belongs to a VPP power-down and is not taken up here.
+
+A device inside shifter_neg, as 2.18 suggests, was not tried. In the last
+volt of the ramp every node of the shifter except VDD and the 1.8 V nodes of
+its input gate is within a few hundred millivolts of HVGND, so only a gate
+in the VDD domain could turn a device on there. At stop the idle drain sits
+at VNN, and a device that joins it to anything under such a gate sees up to
+6.7 V gate-source.
+
+The second attempt holds VMID up instead. A 1/0.5 um NMOS in the bank's VNN
+p-well, from HVGND to VMID with its gate on HVGND, holds VMID within a
+threshold of HVGND while VPP is down (45925d1). The VNN ramp then carries
+VMID above HVGND, and the cascodes keep their drive to the end of it.
+With both rails up VMID is within 0.225 V of HVGND and the device is off.
+The eight worst junctions of each corner on 45925d1 are given below, and a
+dash again marks one below the eighth (0.270 V at ss_hot, 0.341 V at
+ss_cold).
+
+=================================  ========  ========  ===================================
+Junction                           ss_hot    ss_cold   Event in the startup run
+=================================  ========  ========  ===================================
+xivnn_p2 drain (iso_vnn_gate)      0.346 V   0.341 V   VPP ramps with VNN down, 21.1 us
+xiso_vmidp drain (VISO)            0.342 V   0.387 V   VPP falls with VNN up, 72.5 us
+xbvnn_p1 drain (bot_vnn_mid)       0.340 V   0.410 V   after VNN returns
+xivnn_p1 drain (iso_vnn_mid)       0.329 V   0.422 V   after VNN returns
+xbgnd_n3 drain (bot_gnd_gate)      0.295 V   0.349 V   VNN returns, 83.5 and 41.0 us
+xbgnd_p2 drain (bot_gnd_mid2)      0.279 V   0.341 V   VNN returns
+xbgnd_n1 drain (bot_gnd_mid1)      \-        0.341 V   VNN returns with VPP down, 74.0 us
+xiso_vpp.xmnq source (QP)          \-        0.364 V   VPP falls with VNN down, 215.0 us
+driver x7 (MPE, y)                 0.272 V   \-        function run, 24.3 us
+aggregate MNW drain (x)            0.270 V   \-        function run, 59.0 us
+=================================  ========  ========  ===================================
+
+The cascode drains of the row and of the copies have left the list, and the
+junction figure falls to 0.346 V at ss_hot and 0.423 V at ss_cold. The same
+run gives 5.084 V gate-source on xbot_vnn.xmcb at 57.0 us (ss_hot, 5.022 V
+at ss_cold) against the project's 5.0 V, and 5.084 V across the VMID plates
+of protect_bias against the 5 V of the MIM. Both come from a power-up with
+VNN first. The clamp holds VMID above VNN/2 while VPP is down, VPP then
+carries it up by VPP/2, and it stays above the midpoint by the same amount
+for the divider's time constant of about 50 us. The lift at the end
+of a VNN power-down and the offset after a VPP power-up are the same charge,
+so no size of clamp gives the one without the other. The clamp was removed
+(351d926).
+
+A cure needs a cascode bias that equals VMID with both rails up and is
+lifted from VDD while VNN returns. VMID, with its 22 pF and 9 MOhm, keeps
+every such lift for tens of microseconds, so the bias would be a net of its
+own. It would reach the row through a port of the driver, which this change
+does not add.
+
+2.22 VNN-side buffer PMOS of rail_switch on VHI
+-----------------------------------------------
+
+The third attempt takes the buffer nodes of 2.21. The first PMOS of the VBOT
+buffer (xbvnn_p1) and both PMOS of the VISO buffer on the VNN side (xivnn_p1
+and xivnn_p2) now sit in n-wells on VHI instead of HVGND (baa0de2). While the
+rails are down, the VDD precharge of 2.13 holds VHI near 0.6 V, above the
+0.4 V that the floating nodes are left at, and in every mode VHI equals VPP,
+so the devices only lose some drive to the body effect. Their junctions
+before (1f26a47) and after the change (baa0de2) are given below, from the
+startup run of the stress bench. After the change none of the three is among
+the eight worst of either corner, whose eighth is then 0.270 V at ss_hot and
+0.341 V at ss_cold.
+
+=================================  ========  ========  ========  ========
+Junction                           ss_hot    ss_hot    ss_cold   ss_cold
+                                   1f26a47   baa0de2   1f26a47   baa0de2
+=================================  ========  ========  ========  ========
+xivnn_p2 drain (iso_vnn_gate)      0.346 V   below     below     below
+xbvnn_p1 drain (bot_vnn_mid)       0.340 V   below     0.410 V   below
+xivnn_p1 drain (iso_vnn_mid)       0.329 V   below     0.422 V   below
+=================================  ========  ========  ========  ========
+
+The middle PMOS of the VBOT-to-HVGND buffer (xbgnd_p2) was then moved to VHI
+as well (91c190b), for the lift of bot_gnd_mid2 that 2.21 shows. Its drain
+had been clamping that node, and without the clamp the lift moved on to the
+drain of xbgnd_p1, which reached 0.416 V at 20.9 us (ss_hot) and 0.560 V at
+21.0 us (ss_cold) while VPP ramped with VNN down. That step was reverted
+(8c710ac), and the rest of the change is kept.
+
+The eight worst junctions of each corner on baa0de2 are given below. The
+junction figure is unchanged at 0.351 V (ss_hot) and 0.482 V (ss_cold),
+because the cascode drains of 2.21 set it.
+
+=================================  ========  ========  ===================================
+Junction                           ss_hot    ss_cold   Event in the run
+=================================  ========  ========  ===================================
+driver x75 (dset, drawn row)       0.351 V   0.482 V   startup, 28.5 us
+bank copies, idle cascode drains   0.335 V   0.470 V   startup, 28.5 us
+xiso_vmidp drain (VISO)            0.342 V   0.387 V   startup, 72.5 us
+xiso_vpp.xmnq source (QP)          \-        0.364 V   startup, 215.0 us
+xbgnd_n3 drain (bot_gnd_gate)      0.295 V   0.349 V   startup, 60.0 and 41.0 us
+xbgnd_p2 drain (bot_gnd_mid2)      0.279 V   0.341 V   startup, 49.1 and 60.2 us
+driver x7 (MPE, y)                 0.272 V   \-        function, 24.3 us
+aggregate MNW drain (x)            0.270 V   \-        function, 59.0 us
+=================================  ========  ========  ===================================
+
+What remains of the VNN power-down cause is the cascode drains, which need
+the bias net of 2.21, and the VBOT-to-HVGND buffer, whose gate node is left
+below VNN and whose middle node is lifted above HVGND when VNN returns.
+
+The other rows hold on 8c710ac and c639747, which carry the devices of
+baa0de2, and their figures are given below. The largest gate-source of the
+stress bench on baa0de2 is 4.464 V at ss_hot and ss_cold, as on 1f26a47.
+
+===============  ============  =======  ================================
+Row              Bench         Corner   Figure
+===============  ============  =======  ================================
+function         function      tt       0 errors
+delay_*          edges         ss_hot   13.82, 15.67 and 16.22 ns
+rail_delay       rails         ss_hot   16.22 ns
+startup          startup       ss_cold  0.037 V
+startup_current  startup       ss_cold  1.32 mA
+vrd_first        rail_switch   tt       0.019 V
+bank_share       bank_leakage  tt       0.174 nW (27 C), 2.917 nW (85 C)
+bank_settled     bank_leakage  tt       7.67 % (27 C)
+===============  ============  =======  ================================
+
+The delays are for write, read and erase. On 1f26a47 the bank leakage bench
+gives 0.171 nW, 2.914 nW and 7.80 %.
+
 3. output_stage
 ===============
 
