@@ -784,10 +784,10 @@ VMID above HVGND, and the cascodes keep their drive to the end of it.
 With both rails up VMID is within 0.225 V of HVGND and the device is off.
 The eight worst junctions of each corner on 45925d1 are given below, and a
 dash again marks one below the eighth (0.270 V at ss_hot, 0.341 V at
-ss_cold).
+ss_cold). All but the last two come from the startup run.
 
 =================================  ========  ========  ===================================
-Junction                           ss_hot    ss_cold   Event in the startup run
+Junction                           ss_hot    ss_cold   Event
 =================================  ========  ========  ===================================
 xivnn_p2 drain (iso_vnn_gate)      0.346 V   0.341 V   VPP ramps with VNN down, 21.1 us
 xiso_vmidp drain (VISO)            0.342 V   0.387 V   VPP falls with VNN up, 72.5 us
@@ -808,9 +808,9 @@ at ss_cold) against the project's 5.0 V, and 5.084 V across the VMID plates
 of protect_bias against the 5 V of the MIM. Both come from a power-up with
 VNN first. The clamp holds VMID above VNN/2 while VPP is down, VPP then
 carries it up by VPP/2, and it stays above the midpoint by the same amount
-for the divider's time constant of about 50 us. The lift at the end
-of a VNN power-down and the offset after a VPP power-up are the same charge,
-so no size of clamp gives the one without the other. The clamp was removed
+for the divider's time constant of about 50 us. The lift at the end of a
+VNN power-down and the offset after a VPP power-up are the same charge, so
+no size of clamp gives the one without the other. The clamp was removed
 (351d926).
 
 A cure needs a cascode bias that equals VMID with both rails up and is
