@@ -15,9 +15,10 @@
 xmpw  WL   QP   VTOP  VTOP  sky130_fd_pr__pfet_g5v0d10v5 w={30*rows} l=0.5 nf={6*rows}
 + ad={5.8*rows} as={4.35*rows} pd={42.32*rows} ps={31.74*rows}
 
-* MNW, MNWI: 20 um each gives about 230 Ohm in series at ss_hot
-xmnw  x    QP   HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={4*rows}
-+ ad={4.35*rows} as={2.9*rows} pd={31.74*rows} ps={21.16*rows}
+* MNW, MNWI: 20 um each gives about 230 Ohm in series at ss_hot. MNW is drawn
+* as eight 2.5 um fingers, so it fits under the shifter_pos input in a 12 um row.
+xmnw  x    QP   HVGND HVGND sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={8*rows}
++ ad={3.625*rows} as={2.9*rows} pd={27.9*rows} ps={22.32*rows}
 xmnwi x    VISO WL    VBOT  sky130_fd_pr__nfet_g5v0d10v5 w={20*rows} l=0.5 nf={4*rows}
 + ad={4.35*rows} as={2.9*rows} pd={31.74*rows} ps={21.16*rows}
 
@@ -43,8 +44,8 @@ xmpei WL   VISO y     VTOP  sky130_fd_pr__pfet_g5v0d10v5 w={40*rows} l=0.5 nf={8
 * y hold
 * Outside erase both MPE and MPEI are off and y floats. As VISO rises with VPP
 * at power-up, or QN parks, the MPEI and MPE gates lift y above a VTOP at
-* HVGND. 10 x 10.4 um (about 210 fF) is some fifteen times the MPEI gate overlap,
+* HVGND. 13.7 x 7.6 um (about 210 fF) is some fifteen times the MPEI gate overlap,
 * which keeps the lift under 0.3 V. y stays within 4.725 V of HVGND.
-xcy   y    HVGND sky130_fd_pr__cap_mim_m3_2 w={10*rows} l=10.4
+xcy   y    HVGND sky130_fd_pr__cap_mim_m3_2 w={13.7*rows} l=7.6
 
 .ends output_stage

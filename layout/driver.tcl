@@ -16,7 +16,7 @@ set um_per_unit [cif scale out]
 # n-well of the deep n-well ring and of the VPP stripe reach 0.4 um past both
 # edges, where they overlap the same wells of the next row.
 
-set pitch 15.0
+set pitch 12.0
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -66,20 +66,24 @@ array set tap_types {
 }
 set straps {}
 
+# A strip that reaches a row edge takes its li and metal 1 to the edge, where
+# they merge with the next row's, and so do its implants.
 proc tap {kind net x1 y1 x2 y2} {
-    global tap_types straps
+    global tap_types straps pitch
     lassign $tap_types($kind) diffusion contact
     rect $diffusion $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect mcon     [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    set low  [expr {$y1 <= 0.0 ? 0.0 : $y1 + 0.06}]
+    set high [expr {$y2 >= $pitch ? $pitch : $y2 - 0.06}]
     if {$x2 - $x1 > $y2 - $y1} {
         rect li   [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
     } else {
-        rect li   [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
+        rect li   [expr {$x1 + 0.12}] [expr {$y1 <= 0.0 ? 0.0 : $y1 + 0.04}] \
+            [expr {$x2 - 0.12}] [expr {$y2 >= $pitch ? $pitch : $y2 - 0.04}]
     }
-    rect metal1   [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    lappend straps [list $net [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] \
-        [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]]
+    rect metal1   [expr {$x1 + 0.06}] $low [expr {$x2 - 0.06}] $high
+    lappend straps [list $net [expr {$x1 + 0.06}] $low [expr {$x2 - 0.06}] $high]
 }
 
 # -----------------------------------------------------------------------------
@@ -93,98 +97,99 @@ proc tap {kind net x1 y1 x2 y2} {
 # name  generator  w  l  x0  y0  gate of each finger  net of each strip
 
 set pieces {
-    pos_p1      pfet_01v8       1    0.5  1.445  1.8
-        {pos_work_b strobe park_pos}
-        {pos_work VDD pos_pmid pos_work_b}
-    pos_p2      pfet_01v8       1    0.5  4.405  1.8
-        {en_pos}
-        {VDD pos_pmid}
-    pos_nl      nfet_01v8       0.65 0.5  6.795  2.4
-        {pos_work_b park_pos strobe en_pos}
-        {pos_work HVGND pos_work_b pos_nmid HVGND}
-    neg_p1      pfet_01v8       2    0.5  1.445  7.6
+    neg_p1      pfet_01v8       2    0.5  1.445  2.3
         {neg_workb strobe park_neg}
         {neg_work VDD neg_pa neg_workb}
-    neg_p2      pfet_01v8       2    0.5  4.405  7.6
+    neg_p2      pfet_01v8       2    0.5  4.405  2.3
         {en_neg}
         {VDD neg_pa}
-    neg_nl      nfet_01v8       1    0.5  6.795  8.2
+    neg_nl      nfet_01v8       1    0.5  6.795  2.9
         {neg_workb park_neg strobe en_neg}
         {neg_work HVGND neg_workb neg_na HVGND}
 
-    pos_input   nfet_g5v0d10v5  2    0.5  11.335 1.3
+    pos_p1      pfet_01v8       1    0.5  12.245 1.8
+        {pos_work_b strobe park_pos}
+        {pos_work VDD pos_pmid pos_work_b}
+    pos_p2      pfet_01v8       1    0.5  15.205 1.8
+        {en_pos}
+        {VDD pos_pmid}
+    pos_nl      nfet_01v8       0.65 0.5  17.595 2.4
+        {pos_work_b park_pos strobe en_pos}
+        {pos_work HVGND pos_work_b pos_nmid HVGND}
+
+    pos_input   nfet_g5v0d10v5  2    0.5  22.135 1.3
         {< pos_work QP QP pos_work pos_work_b pos_work_b >}
         {HVGND HVGND pos_q3 pos_q1 pos_q3 HVGND pos_q2 HVGND HVGND}
-    out_mnw     nfet_g5v0d10v5  5    0.5  11.335 7.3
-        {QP QP QP QP}
-        {out_x HVGND out_x HVGND out_x}
-    pos_out_n   nfet_g5v0d10v5  3    0.5  15.085 7.3
-        {pos_q2 pos_q2}
-        {QP HVGND QP}
-    pos_q3_hold nfet_g5v0d10v5  0.5  0.5  12.3   5.9
+    pos_q3_hold nfet_g5v0d10v5  0.5  0.5  23.1   5.9
         {pos_work_b}
         {pos_q3 QP}
-    pos_hold    nfet_g5v0d10v5  0.5  0.5  17.38  7.3
+    out_mnw     nfet_g5v0d10v5  2.5  0.5  22.135 7.3
+        {QP QP QP QP QP QP QP QP}
+        {out_x HVGND out_x HVGND out_x HVGND out_x HVGND out_x}
+    pos_hold    nfet_g5v0d10v5  0.5  0.5  29.2   6.5
         {pos_work_b park_pos}
         {VPP QP HVGND}
+    pos_out_n   nfet_g5v0d10v5  3    0.5  31.75  7.0
+        {pos_q2 pos_q2}
+        {QP HVGND QP}
 
-    pos_mirror  pfet_g5v0d10v5  2    0.5  22.27  1.4
+    pos_mirror  pfet_g5v0d10v5  2    0.5  36.27  1.4
         {< pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 >}
         {VPP VPP pos_q2 VPP pos_q1 VPP pos_q2 VPP VPP}
-    pos_keeper  pfet_g5v0d10v5  0.5  2    22.27  5.0
+    pos_keeper  pfet_g5v0d10v5  0.5  2    36.27  5.0
         {QP pos_q2}
         {pos_q2 VPP pos_q1}
-    pos_out_p   pfet_g5v0d10v5  3    0.5  22.27  8.3
+    pos_out_p   pfet_g5v0d10v5  3    0.5  36.27  6.5
         {pos_q2 pos_q2}
         {QP VPP QP}
-    out_hold    pfet_g5v0d10v5  1    0.5  25.3   8.3
+    out_hold    pfet_g5v0d10v5  1    0.5  39.3   8.3
         {VISO}
         {out_x HVGND}
 
-    out_mne     nfet_g5v0d10v5  5    0.5  31.435 2.0
+    out_mne     nfet_g5v0d10v5  5    0.5  45.435 2.0
         {VISO QN QN VISO VISO QN QN VISO}
         {out_x WL VBOT WL out_x WL VBOT WL out_x}
 
-    neg_mirror  nfet_g5v0d10v5  1    0.5  40.865 2.85
+    neg_mirror  nfet_g5v0d10v5  1    0.5  54.865 2.75
         {< neg_set neg_diode neg_diode neg_diode neg_diode neg_set >}
         {VNN neg_reset neg_diode VNN neg_set VNN neg_diode neg_reset VNN}
-    neg_keeper  nfet_g5v0d10v5  0.5  4    40.865 7.6
-        {neg_reset neg_set}
-        {neg_set VNN neg_reset}
-    neg_casc_c  nfet_g5v0d10v5  2    0.5  47.75  10.3
-        {VMID VMID}
-        {neg_dreset neg_reset neg_dreset}
-    neg_out_n   nfet_g5v0d10v5  3    0.5  50.035 2.0
-        {neg_latch neg_latch}
-        {QN VNN QN}
-    neg_casc_b  nfet_g5v0d10v5  2    0.5  52.205 2.0
+    neg_casc_b  nfet_g5v0d10v5  2    0.5  61.775 2.0
         {VMID VMID}
         {neg_dset neg_set neg_dset}
-    neg_latch_n nfet_g5v0d10v5  1.5  0.5  50.035 6.6
+    neg_out_n   nfet_g5v0d10v5  3    0.5  63.945 2.0
+        {neg_latch neg_latch}
+        {QN VNN QN}
+    neg_casc_c  nfet_g5v0d10v5  2    0.5  66.115 2.0
+        {VMID VMID}
+        {neg_dreset neg_reset neg_dreset}
+    neg_keeper  nfet_g5v0d10v5  0.5  4    54.865 7.6
+        {neg_reset neg_set}
+        {neg_set VNN neg_reset}
+    neg_latch_n nfet_g5v0d10v5  1.5  0.5  64.035 6.6
         {< neg_reset neg_reset neg_set neg_set neg_set neg_set neg_reset neg_reset >}
         {VNN VNN neg_latchb VNN neg_latch VNN neg_latch VNN neg_latchb VNN VNN}
 
-    neg_hold_s  nfet_g5v0d10v5  2.5  1.6  60.905 1.8
+    neg_hold_s  nfet_g5v0d10v5  2.5  1.6  74.905 1.8
         {neg_dset}
         {HVGND HVGND}
-    neg_hold_r  nfet_g5v0d10v5  2.5  1.6  60.905 8.0
+    neg_hold_r  nfet_g5v0d10v5  2.5  1.6  74.905 6.3
         {neg_dreset}
         {HVGND HVGND}
 
-    neg_out_p   pfet_g5v0d10v5  3    0.5  65.675 1.4
-        {neg_latch neg_latch neg_latch neg_latch}
-        {QN HVGND QN HVGND QN}
-    neg_latch_p pfet_g5v0d10v5  0.5  0.5  65.675 6.9
-        {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
-        {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
-    neg_input   pfet_g5v0d10v5  2    0.5  65.675 10.0
+    neg_input   pfet_g5v0d10v5  2    0.5  79.675 1.77
         {< neg_work neg_work neg_workb neg_workb neg_workb neg_workb neg_work neg_work >}
         {VDD VDD neg_dreset VDD neg_dset VDD neg_dset VDD neg_dreset VDD VDD}
+    neg_latch_p pfet_g5v0d10v5  0.5  0.5  79.675 8.3
+        {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
+        {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
+    neg_out_p   pfet_g5v0d10v5  3    0.5  88.165 5.9
+        {neg_latch neg_latch neg_latch neg_latch}
+        {QN HVGND QN HVGND QN}
 
-    out_mpw     pfet_g5v0d10v5  5    0.5  77.885 1.2
+    out_mpw     pfet_g5v0d10v5  5    0.5  95.705 1.6
         {QP QP QP QP QP QP}
         {WL VTOP WL VTOP WL VTOP WL}
-    out_mpe     pfet_g5v0d10v5  5    0.5  77.885 7.3
+    out_mpe     pfet_g5v0d10v5  5    0.5  101.035 1.6
         {QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN}
         {HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND}
 }
@@ -197,60 +202,69 @@ set pieces {
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
 
-set deep_nwell {29.35 0.0 60.02 15.0}
+set deep_nwell {43.35 0.0 74.02 12.0}
 
 set wells {
-    nwell  0.40  0.0  6.25 15.0
-    nwell 21.11 -0.4 30.38 15.4
-    nwell 28.95 -0.4 60.42  1.03
-    nwell 28.95 13.97 60.42 15.4
-    nwell 38.81 -0.4 39.81 15.4
-    nwell 58.99 -0.4 60.42 15.4
-    nwell 64.52  0.0 74.73 15.0
-    nwell 76.73  0.0 91.68 15.0
+    nwell  0.40 -0.4  6.25 12.4
+    nwell 11.2  -0.4 17.05 12.4
+    nwell 35.11 -0.4 44.38 12.4
+    nwell 42.95 -0.4 74.42  1.03
+    nwell 42.95 10.97 74.42 12.4
+    nwell 52.81 -0.4 53.81 12.4
+    nwell 72.99 -0.4 74.42 12.4
+    nwell 78.52 -0.4 92.55 12.4
+    nwell 94.55 -0.4 114.84 12.4
 }
 
 set taps {
-    ntap_lv VDD    0.58  0.18  0.99 14.82
-    ntap_lv VDD    5.66  0.18  6.07 14.82
-    ntap_lv VDD    0.58  0.18  6.07  0.59
-    ntap_lv VDD    0.58 14.41  6.07 14.82
-    ptap_lv HVGND  6.59  0.18 10.13  0.59
-    ptap_lv HVGND  6.59 14.41 10.13 14.82
+    ntap_lv VDD     0.58  0.00   0.99 12.00
+    ntap_lv VDD     5.66  0.00   6.07 12.00
+    ntap_lv VDD     0.58  0.00   6.07  0.41
+    ntap_lv VDD     0.58 11.59   6.07 12.00
+    ptap_lv HVGND   6.59  0.00  10.13  0.41
+    ptap_lv HVGND   6.59 11.59  10.13 12.00
+    ptap_lv HVGND  10.40  0.00  10.81 12.00
 
-    ptap    HVGND 10.40  0.33 10.81 14.67
-    ptap    HVGND 10.40  0.33 20.68  0.74
-    ptap    HVGND 10.40 14.26 20.68 14.67
-    ptap    HVGND 20.27  0.33 20.68 14.67
+    ntap_lv VDD    11.38  0.00  11.79 12.00
+    ntap_lv VDD    16.46  0.00  16.87 12.00
+    ntap_lv VDD    11.38  0.00  16.87  0.41
+    ntap_lv VDD    11.38 11.59  16.87 12.00
+    ptap_lv HVGND  17.39  0.00  20.93  0.41
+    ptap_lv HVGND  17.39 11.59  20.93 12.00
 
-    ntap    VPP   21.44  0.0  21.85 15.0
-    ntap    VPP   21.44  0.0  60.09  0.41
-    ntap    VPP   21.44 14.59 60.09 15.0
+    ptap    HVGND  21.20  0.00  21.61 12.00
+    ptap    HVGND  21.20  0.00  34.68  0.41
+    ptap    HVGND  21.20 11.59  34.68 12.00
+    ptap    HVGND  34.27  0.00  34.68 12.00
 
-    ptap    VBOT  30.51  1.17 30.92 13.83
-    ptap    VBOT  38.27  1.17 38.68 13.83
-    ptap    VBOT  30.51  1.17 38.68  1.58
-    ptap    VBOT  30.51 13.42 38.68 13.83
+    ntap    VPP    35.44  0.00  35.85 12.00
+    ntap    VPP    35.44  0.00  74.09  0.41
+    ntap    VPP    35.44 11.59  74.09 12.00
 
-    ptap    VNN   39.94  1.17 40.35 13.83
-    ptap    VNN   58.45  1.17 58.86 13.83
-    ptap    VNN   39.94  1.17 58.86  1.58
-    ptap    VNN   39.94 13.42 58.86 13.83
+    ptap    VBOT   44.51  1.17  44.92 10.83
+    ptap    VBOT   52.27  1.17  52.68 10.83
+    ptap    VBOT   44.51  1.17  52.68  1.58
+    ptap    VBOT   44.51 10.42  52.68 10.83
 
-    ptap    HVGND 60.85  0.33 64.02  0.74
-    ptap    HVGND 60.85 14.26 64.02 14.67
-    ptap    HVGND 63.61  0.33 64.02 14.67
+    ptap    VNN    53.94  1.17  54.35 10.83
+    ptap    VNN    72.45  1.17  72.86 10.83
+    ptap    VNN    53.94  1.17  72.86  1.58
+    ptap    VNN    53.94 10.42  72.86 10.83
 
-    ntap    VDD   64.85  0.33 65.26 14.67
-    ntap    VDD   73.99  0.33 74.40 14.67
-    ntap    VDD   64.85  0.33 74.40  0.74
+    ptap    HVGND  74.85  0.00  78.02  0.41
+    ptap    HVGND  74.85 11.59  78.02 12.00
+    ptap    HVGND  77.61  0.00  78.02 12.00
 
-    ptap    HVGND 75.52  0.33 75.93 14.67
+    ntap    VDD    78.85  0.00  79.26 12.00
+    ntap    VDD    91.80  0.00  92.21 12.00
+    ntap    VDD    78.85  0.00  92.21  0.41
 
-    ntap    VTOP  77.06  0.33 77.47 14.67
-    ntap    VTOP  90.94  0.33 91.35 14.67
-    ntap    VTOP  77.06  0.33 91.35  0.74
-    ntap    VTOP  77.06 14.26 91.35 14.67
+    ptap    HVGND  93.34  0.00  93.75 12.00
+
+    ntap    VTOP   94.88  0.00  95.29 12.00
+    ntap    VTOP  114.10  0.00 114.51 12.00
+    ntap    VTOP   94.88  0.00 114.51  0.41
+    ntap    VTOP   94.88 11.59 114.51 12.00
 }
 
 # -----------------------------------------------------------------------------
@@ -260,178 +274,197 @@ set taps {
 # is placed wherever a track meets a pin, strap or riser of its own net. The
 # track order keeps every complementary pair (work and work_b, q1 and q2, set
 # and reset, dset and dreset, latch and latchb) apart or behind a quiet net.
+# The bands along both row edges are kept for the nets that cross the row:
+# HVGND and VISO on metal 2 at the bottom, shifter_neg's work, workb and VDD
+# between them on metal 2 at the top.
 #
 # net  y  x from  x to
 
 set tracks {
-    pos_work     0.95   1.445 11.3
-    pos_work_b   1.45   3.815  8.375
-    pos_nmid     1.95   7.7    9.9
-    pos_pmid     2.05   3.025  5.195
-    VDD          2.55   0.6    5.95
-    HVGND        2.72   7.585 10.6
-    pos_work_b   3.75   1.84  17.9
-    strobe       4.35   0.25   8.77
-    park_pos     4.95   2.9    9.1
-    en_pos       5.55   1.9    9.56
-    neg_work     6.25   1.445  9.8
-    neg_workb    6.85   3.815  8.375
-    neg_na       7.45   8.3    9.9
-    neg_pa       8.0    3.025  5.195
-    VDD          8.6    0.6    5.95
-    HVGND        8.7    7.585 10.6
-    strobe      11.05   0.25   8.77
-    park_neg    11.65   3.42   7.98
-    en_neg      12.25   4.0    9.56
-    neg_workb   13.3    1.84  72.5
-    VDD         13.9    0.6   74.2
-    neg_work    14.5    9.8   73.0
+    neg_work     0.95   1.445  9.8
+    neg_workb    1.55   3.815  8.375
+    neg_na       2.15   8.3    9.9
+    neg_pa       2.7    3.025  5.195
+    VDD          3.3    0.6    5.95
+    HVGND        3.4    7.585 10.6
+    strobe       5.75   0.25   8.77
+    park_neg     6.35   3.42   7.98
+    en_neg       6.95   4.0    9.56
+    strobe       7.5    0.25  15.0
 
-    pos_q2       1.7   16.075 27.01
-    HVGND        2.3   15.285 20.5
-    pos_q3       2.3   12.915 14.495
-    pos_q1       2.9   13.705 25.43
-    pos_work     4.35  11.3   14.89
-    QP           4.95  13.31  14.75
-    QP           6.1   13.09  23.415
-    pos_q3       5.45  12.3   13.7
-    pos_work_b   6.95  12.695 12.9
-    VPP          6.7   17.38  21.65
-    out_x        8.0   11.335 29.1
-    QP           8.55  14.75  23.85
-    HVGND        9.1   10.6   26.09
-    park_pos     9.7    9.1   18.565
-    pos_work_b  10.3   17.775 17.9
-    pos_q2      11.15  15.48  20.5
-    QP          12.575 11.73  14.75
+    pos_work     0.95  12.245 22.1
+    pos_work_b   1.45  14.615 19.175
+    pos_nmid     1.95  18.5   20.7
+    pos_pmid     2.05  13.825 15.995
+    VDD          2.55  11.4   16.75
+    HVGND        2.72  18.385 21.4
+    pos_work_b   3.75  12.64  28.7
+    strobe       4.35  13.2   19.57
+    park_pos     4.95  13.7   19.9
+    en_pos       5.55  12.7   20.36
 
-    VPP          2.3   21.5   28.59
-    pos_q1       4.3   23.455 27.405
-    pos_q2       4.75  20.5   22.27
-    VPP          5.25  21.5   24.56
-    pos_q2       7.5   20.5   25.705
-    VISO        10.2   25.695 29.9
-    VPP         10.6   21.5   23.06
-    pos_q2      12.2   20.5   23.455
+    HVGND        0.45  10.0   77.8
+    VISO         1.05  43.9   92.72
+    neg_workb   10.78   1.84  78.4
+    VDD         11.25   0.6   79.15
+    neg_work    11.72   9.8   79.85
 
-    HVGND        0.55  20.0   63.9
-    VISO         1.05  29.9   74.9
-    VBOT         2.6   30.7   38.475
-    out_x        4.0   29.1   37.76
-    WL           5.4   32.23  36.97
-    VISO         7.85  29.9   37.365
-    QN           8.45  32.625 38.45
+    pos_q2       1.7   26.875 41.01
+    pos_q3       2.3   23.715 25.295
+    HVGND        2.3   26.085 34.5
+    pos_q1       2.9   24.505 39.43
+    pos_work     4.35  22.1   25.69
+    QP           4.95  24.11  25.55
+    pos_q3       5.45  23.1   24.5
+    QP           6.1   23.89  37.415
+    VPP          6.7   29.2   37.2
+    pos_work_b   6.95  23.495 23.7
+    out_x        8.0   22.135 43.1
+    QP           8.55  25.55  37.85
+    HVGND        9.1   21.4   40.09
+    park_pos     9.7   19.9   30.4
+    QP          10.2   22.53  28.06
+    pos_work_b  10.3   28.7   29.7
+    pos_q2      10.3   32.1   37.455
 
-    neg_diode    2.0   42.445 45.605
-    neg_reset    2.5   41.655 49.75
-    VNN          3.1   40.15  47.185
-    neg_set      3.6   44.025 52.995
-    neg_diode    4.7   42.84  45.21
-    neg_set      5.3   40.7   46.0
-    VNN          5.9   40.15  45.3
-    neg_reset    6.5   46.3   49.75
-    neg_reset    8.95  43.01  49.75
-    VNN          9.55  40.15  58.65
-    neg_set     10.15  45.9   47.3
-    neg_reset   10.75  48.54  49.75
-    neg_dreset  11.75  47.75  71.995
-    VMID        12.575 48.145 57.0
+    VPP          2.3   35.5   42.59
+    pos_q1       4.3   37.455 41.405
+    pos_q2       4.75  34.5   36.27
+    VPP          5.25  35.5   38.56
+    pos_q2       7.5   34.5   39.705
+    VISO        10.3   39.695 43.9
 
-    QN           4.4   50.035 51.615
-    neg_dset     2.5   52.205 60.2
-    VMID         4.85  52.6   57.0
-    neg_latch    5.85  50.43  51.9
-    neg_latchb   6.85  51.615 72.4
-    VNN          7.35  50.035 58.65
-    neg_latch    7.85  51.9   72.39
-    neg_set      8.95  52.8   55.17
-    neg_reset   10.15  49.75  56.75
+    VBOT         2.6   44.7   52.475
+    out_x        4.0   43.1   51.76
+    WL           5.4   46.23  50.97
+    VISO         7.85  43.9   51.365
+    QN           8.45  46.625 51.9
 
-    neg_dset     4.65  60.2   62.05
-    HVGND        9.0   60.905 63.9
-    neg_dset    10.3   60.2   70.415
+    neg_diode    1.9   56.445 59.605
+    neg_dset     1.95  61.775 84.415
+    neg_reset    2.45  55.655 66.905
+    VNN          3.0   54.15  73.05
+    neg_set      3.55  58.025 65.15
+    neg_dreset   3.55  66.115 85.995
+    QN           4.3   63.945 65.525
+    neg_diode    4.7   56.84  59.21
+    VMID         4.85  62.17  71.55
+    neg_set      5.3   54.7   60.0
+    neg_latch    5.85  64.34  65.85
+    VNN          5.9   54.15  59.3
+    neg_reset    6.5   60.3   63.75
+    neg_latchb   6.85  65.615 86.8
+    VNN          7.35  64.035 73.05
+    neg_latch    7.85  65.85  85.205
+    neg_reset    8.95  57.01  63.75
+    neg_set      8.95  65.15  69.17
+    VNN          9.55  54.15  73.05
+    neg_set     10.15  59.9   61.3
+    neg_reset   10.15  63.75  70.75
 
-    QN           2.9   65.675 69.5
-    HVGND        3.9   63.8   68.045
-    neg_latch    5.3   64.3   70.415
-    HVGND        5.9   63.8   75.7
-    HVGND        8.45  63.8   73.5
-    neg_latchb   9.05  68.44  72.4
-    VDD         11.0   64.9   74.3
+    HVGND        2.75  74.9   78.0
+    neg_dset     4.65  74.6   75.85
+    HVGND        7.35  74.9   93.52
+    neg_dreset   9.2   75.85  77.7
 
-    VTOP         2.0   77.26  81.835
-    WL           4.0   77.885 91.8
-    QP           6.52  78.28  83.2
-    HVGND        8.2   75.7   90.525
-    out_y        9.7   76.45  89.735
-    WL          10.9   79.465 91.8
-    QN          13.2   76.5   90.13
-    VISO        13.8   74.9   89.34
+    VDD          2.75  78.95  87.575
+    neg_workb    4.4   78.4   84.81
+    VDD          5.0   79.15  86.39
+    neg_work     5.6   79.85  86.39
+    QN           6.5   88.165 91.325
+    neg_latch    9.25  80.55  90.93
+    HVGND        9.75  77.8   87.6
+    neg_latchb  10.25  82.44  86.8
+
+    VTOP         2.3   95.08  100.445
+    HVGND        3.0   93.52  113.675
+    out_y        3.9   95.9   112.885
+    WL           5.1   95.705 114.95
+    QP           7.25  96.1   100.05
+    QN           7.25  101.43 113.28
+    VISO         7.85  92.72  113.28
 }
 
 # Risers on metal 3: net  x  y from  y to
 set risers {
-    strobe       0.25   4.35  11.05
-    pos_work_b   6.45   1.45   3.75
-    neg_workb    6.45   6.85  13.3
-    park_pos     9.1    4.95   9.7
-    neg_work     9.8    6.25  14.5
-    pos_work    11.3    0.95   4.35
-    QP          14.75   4.95  12.575
-    QP          23.0    8.55  14.35
-    pos_nmid     7.7    1.95   3.0
-    neg_na       8.3    7.45  10.0
-    neg_latchb  57.7    3.3    6.85
-    pos_work_b  17.9    3.75  10.3
-    pos_q3      13.7    2.3    5.45
-    pos_work_b  12.9    3.75   6.95
-    pos_q1      24.0    2.9    4.3
-    pos_q2      20.5    1.7   12.2
-    out_x       29.1    4.0    8.0
-    WL          34.3    0.7    5.4
-    QN          38.45   8.45  13.3
-    neg_diode   43.4    2.0    4.7
-    neg_set     45.9    3.6   10.15
-    neg_reset   49.75   2.5   10.75
-    QN          51.0    4.4   13.3
-    neg_latch   51.9    5.85   7.85
-    neg_set     52.9    3.6    8.95
-    neg_dset    60.2    2.5   10.3
-    neg_latch   64.3    5.3    7.85
-    QN          69.5    2.9   13.3
-    neg_latchb  72.4    6.85   9.05
-    QN          76.5   12.8   13.3
-    QP          83.2    6.52  14.35
-    WL          91.8    0.7   10.9
-    out_y       76.45   9.45   9.95
+    strobe       0.25   5.75   7.5
+    neg_workb    6.45   1.55  10.78
+    neg_na       8.3    2.15   9.3
+    neg_work     9.8    0.95  11.72
+    strobe      15.0    4.35   7.5
+    pos_work_b  17.25   1.45   3.75
+    pos_nmid    18.5    1.95   3.0
+    park_pos    19.9    4.95   9.7
+    pos_work    22.1    0.95   4.35
+
+    pos_work_b  23.7    3.75   6.95
+    pos_q3      24.5    2.3    5.45
+    QP          25.55   4.95  10.2
+    pos_work_b  28.7    3.75  10.3
+    pos_q2      34.5    1.7   10.3
+    QP          37.0    8.55  11.65
+    pos_q1      38.0    2.9    4.3
+
+    out_x       43.1    4.0    8.0
+    WL          48.3    0.35   5.4
+    QN          51.9    8.45  11.0
+
+    neg_diode   57.4    1.9    4.7
+    neg_set     59.9    3.55  10.15
+    neg_reset   63.75   2.45  10.15
+    QN          64.45   4.3   11.0
+    neg_set     65.15   3.55   8.95
+    neg_latch   65.85   5.85   7.85
+
+    neg_latchb  73.85   1.5    6.85
+    neg_dset    74.6    1.95   4.65
+    neg_dreset  77.7    3.55   9.2
+
+    neg_workb   78.4    4.4   10.78
+    neg_work    79.85   5.6   11.72
+    neg_latch   80.55   7.85   9.25
+    neg_latchb  86.8    6.85  10.25
+    QN          89.35   6.5   11.0
+
+    out_y       95.9    3.9    8.5
+    QP          97.0    7.25  11.65
+    QN         102.0    7.25  11.0
+    WL         114.95   0.35   5.1
 }
 
 # Shared nets, metal 3 from edge to edge: net  x
 set buses {
     VDD       1.05
-    en_pos    1.9
-    park_pos  2.9
     en_neg    4.0
     park_neg  5.0
     HVGND    10.6
-    VPP      21.65
-    VISO     29.9
-    VBOT     30.7
-    VNN      40.15
-    VMID     57.0
-    VNN      58.65
-    VDD      65.05
-    VISO     74.9
-    HVGND    75.7
-    VTOP     77.26
+    VDD      11.85
+    en_pos   12.7
+    park_pos 13.7
+    HVGND    21.4
+    VPP      35.65
+    VISO     43.9
+    VBOT     44.7
+    VMID     71.55
+    VNN      73.05
+    VDD      79.15
+    VISO     92.72
+    HVGND    93.52
+    VTOP     95.08
 }
 
-# Metal 4 runs along the row for the three nets that cross the deep n-well,
-# each reached from its risers: net  y  x from  x to
+# The three nets that cross the deep n-well run in the row's edge bands, QN
+# and QP at the top and WL at the bottom. They are metal 4 except under the QN
+# capacitor, whose plate rules keep other metal 4 1.34 um away, where they
+# drop to metal 3 between the buses: net  layer  y  x from  x to
 set highways {
-    WL    0.7   34.1  92.0
-    QN   13.3   38.25 76.7
-    QP   14.35  22.8  83.4
+    QP  metal4 11.65  36.8   53.4
+    QP  metal3 11.65  53.4   70.8
+    QP  metal4 11.65  70.8   97.2
+    QN  metal3 11.0   51.9   70.2
+    QN  metal4 11.0   70.2  102.2
+    WL  metal3  0.35  48.3   70.1
+    WL  metal4  0.35  70.1  115.15
 }
 
 # -----------------------------------------------------------------------------
@@ -445,63 +478,61 @@ set highways {
 # name  top plate  bottom plate  w  l  left and bottom of the capacitor layer
 
 set capacitors {
-    pos_nmid_cap  pos_nmid    HVGND 3  3 11.6  1.5
-    neg_na_cap    neg_na      HVGND 3  3 11.6  8.5
-    pos_q2_cap    pos_q2      VPP   4  4 23.5  1.8
-    pos_out_cap   QP          VPP   4  4 23.5  7.3
-    neg_cap       QN          VNN  11.3 8.85 40.7 2.3
-    neg_latch_cap neg_latchb  VNN   5  5 56.8  6.0
-    out_y_cap     out_y       HVGND 10 10.4 78.2 2.3
+    neg_na_cap    neg_na      HVGND 3    3    11.9  7.8
+    pos_nmid_cap  pos_nmid    HVGND 3    3    22.4  1.5
+    pos_q2_cap    pos_q2      VPP   4    4    37.5  1.8
+    pos_out_cap   QP          VPP   4    4    46.3  2.0
+    neg_cap       QN          VNN  11.3  8.85 55.2  2.3
+    neg_latch_cap neg_latchb  VNN   5    5    73.4  3.5
+    out_y_cap     out_y       HVGND 13.7 7.6  98.0  1.85
 }
 
 # Extra plate metal: layer x1 y1 x2 y2
 set plates {
-    metal4 11.2   1.1  17.69 11.9
-    metal4 10.4   5.9  11.2   7.1
-    metal5 16.2   1.095 17.8 11.905
-    metal5  7.2   2.2  11.7   3.8
-    metal5  7.8   9.2  11.7  10.8
-    metal4 23.1   1.4  30.59 11.7
-    metal4 21.45  7.0  23.1   8.0
-    metal5 29.1   1.395 30.7 11.705
-    metal5 20.0   3.0  23.6   4.6
-    metal5 24.5  11.0  26.1  14.95
-    metal4 39.9   1.9  40.5  11.55
-    metal4 55.0   6.5  56.5  10.5
-    metal5 43.2  10.9  44.8  13.95
-    metal5 57.1   2.5  58.7   6.3
-    metal4 75.4   4.5  77.9   5.5
-    metal5 76.0   8.9  78.4  10.5
+    metal4 10.4   8.5  11.6   9.5
+    metal5  7.8   8.5  12.1  10.1
+    metal4 21.2   2.5  22.1   3.5
+    metal5 18.0   2.2  23.0   3.8
+    metal4 35.45  5.3  37.2   6.2
+    metal4 44.5   1.6  46.0   6.2
+    metal5 34.0   3.0  38.2   4.6
+    metal5 47.5   5.0  49.1  11.8
+    metal5 51.1   8.7  55.8  10.3
+    metal4 69.5   4.0  73.1   5.0
+    metal5 73.48  0.7  75.08  4.2
+    metal4 93.3   4.0  97.7   5.0
+    metal5 95.1   7.7  98.6   9.3
 }
 
-# Plate vias: kind x y
+# Plate and highway vias: kind x y
 set plate_vias {
-    via1 20.0   0.55  via1 63.0   0.55
-    via4  8.0   3.0   via3  7.7  3.0
-    via4  8.6  10.0   via3  8.3 10.0
-    via3 10.6   6.5
-    via4 20.6   3.8   via3 20.5  3.8
-    via3 21.65  7.5
-    via4 25.3  14.15
-    via4 44.0  13.15
-    via3 40.15  3.0   via3 40.15  6.5   via3 40.15 10.0
-    via4 57.9   3.3   via3 57.7  3.3
-    via3 75.7   5.0
-    via4 76.0   9.7   via3 76.45 9.7
+    via1 10.0   0.45  via1 30.8   0.45  via1 77.0   0.45
+    via3 10.6   9.0   via4  8.6   9.3   via3  8.3   9.3
+    via3 21.4   3.0   via4 18.8   3.0   via3 18.5   3.0
+    via3 35.65  5.75  via4 34.6   3.8   via3 34.5   3.8
+    via4 48.3  11.0
+    via4 51.9   9.5   via3 51.9   9.5
+    via3 73.05  4.5
+    via4 74.2   1.5   via3 73.85  1.5
+    via3 93.52  4.5   via4 95.9   8.5   via3 95.9   8.5
+    via3 37.0  11.65  via3 53.4  11.65  via3 70.8  11.65
+    via3 70.2  11.0   via3 70.1   0.35  via3 89.35 11.0
+    via3 97.0  11.65  via3 102.0 11.0   via3 114.95 0.35
 }
 
 # Short joints of one net: the VPP straps run to both row edges so that they
 # merge with the next row's, and a few metal 1 and metal 2 pieces join
 # neighbouring pins and tracks: layer x1 y1 x2 y2
 set patches {
-    metal1 21.5   0.0  60.03  0.35
-    metal1 21.5  14.65 60.03 15.0
-    metal1 21.5   0.0  21.79 15.0
-    li     21.56  0.0  21.73 15.0
-    metal1 10.0   0.24 10.5   0.53
-    metal1 10.0  14.47 10.5  14.76
-    metal2 10.41  8.54 10.8  9.26
-    metal1 68.44  5.12 68.835 5.48
+    metal1 35.5   0.0  74.03  0.35
+    metal1 35.5  11.65 74.03 12.0
+    metal1 35.5   0.0  35.79 12.0
+    li     35.56  0.0  35.73 12.0
+    metal1 10.0   0.0  10.5   0.35
+    metal1 10.0  11.65 10.5  12.0
+    metal1 20.8   0.0  21.3   0.35
+    metal1 20.8  11.65 21.3  12.0
+    metal2 21.21  8.54 21.6   9.26
 }
 
 # -----------------------------------------------------------------------------
@@ -682,14 +713,9 @@ foreach vertical $verticals {
     }
 }
 
-# Highways on metal 4, joined to every riser of their net that reaches them
-foreach {net y x1 x2} $highways {
-    rect metal4 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    foreach {rnet x ry1 ry2} $risers {
-        if {$rnet eq $net && ($ry1 == $y || $ry2 == $y)} {
-            via3_at $x $y
-        }
-    }
+# Highways, 0.3 um wide; their vias are in the plate via list
+foreach {net layer y x1 x2} $highways {
+    rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 foreach {layer x1 y1 x2 y2} $patches {
@@ -747,8 +773,8 @@ proc label_at {net layer x y} {
 foreach {net x} $buses {
     set port_place($net) [list metal3 $x [expr {$pitch - 0.3}]]
 }
-set port_place(strobe) {metal3 0.25 7.7}
-set port_place(WL)     {metal3 91.8 7.7}
+set port_place(strobe) {metal3 0.25 6.6}
+set port_place(WL)     {metal3 114.95 3.0}
 
 set index 1
 foreach net $ports {
@@ -756,8 +782,8 @@ foreach net $ports {
     port make $index
     incr index
 }
-label_at QP metal4 50.0 14.35
-label_at QN metal4 50.0 13.3
+label_at QP metal4 45.0 11.65
+label_at QN metal3 60.0 11.0
 
 # -----------------------------------------------------------------------------
 # Output
