@@ -11,11 +11,11 @@
 * ---------------------------------------------------------------- drawn row
 * The extracted driver already holds both junctions as area capacitance
 * (about 0.12 fF/um2), so only the diodes' leakage and forward conduction are
-* added here. VNN p-well 248 um2, VBOT p-well 109 um2, deep n-well 460 um2.
+* added here. VNN p-well 191 um2, VBOT p-well 84 um2, deep n-well 368 um2.
 .subckt wells VBOT VNN VPP HVGND rows=1
-xdvnn VNN   VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={248p*rows} perim={64u*rows}
-xdbot VBOT  VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={109p*rows} perim={43u*rows}
-xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area={460p*rows} perim={91u*rows}
+xdvnn VNN   VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={191p*rows} perim={58u*rows}
+xdbot VBOT  VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={84p*rows} perim={37u*rows}
+xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area={368p*rows} perim={85u*rows}
 .ends wells
 
 * ---------------------------------------------------------------- aggregate rows
@@ -23,8 +23,8 @@ xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area={460p*rows} per
 * beside each diode at about 0.2 fF/um2. Their VNN p-wells sit between two
 * bench rails, where they move no figure, and are left out.
 .subckt bank_wells VBOT VPP HVGND rows=63
-xdbot VBOT  VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={109p*rows} perim={43u*rows}
-cdbot VBOT  VPP {22f*rows}
-xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area={460p*rows} perim={91u*rows}
-cdsub HVGND VPP {92f*rows}
+xdbot VBOT  VPP sky130_fd_pr__model__parasitic__diode_pw2dn area={84p*rows} perim={37u*rows}
+cdbot VBOT  VPP {17f*rows}
+xdsub HVGND VPP sky130_fd_pr__model__parasitic__diode_ps2dn area={368p*rows} perim={85u*rows}
+cdsub HVGND VPP {74f*rows}
 .ends bank_wells
