@@ -614,8 +614,13 @@ foreach {kind net x1 y1 x2 y2} $taps {
 # Tracks, pins and vias
 # -----------------------------------------------------------------------------
 
+# The long tracks of the edge bands are drawn at the metal 2 minimum width,
+# which halves their coupling to each other and to the straps beneath.
+set band_rows {0.45 1.05 10.78 11.25 11.72}
+
 foreach {net y x1 x2} $tracks {
-    rect metal2 [expr {$x1 - 0.19}] [expr {$y - 0.16}] [expr {$x2 + 0.19}] [expr {$y + 0.16}]
+    set half [expr {$y in $band_rows ? 0.07 : 0.16}]
+    rect metal2 [expr {$x1 - 0.19}] [expr {$y - $half}] [expr {$x2 + 0.19}] [expr {$y + $half}]
 }
 
 proc covers {x1 x2 x} {
