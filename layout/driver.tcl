@@ -97,99 +97,99 @@ proc tap {kind net x1 y1 x2 y2} {
 # name  generator  w  l  x0  y0  gate of each finger  net of each strip
 
 set pieces {
-    neg_p1      pfet_01v8       2    0.5  84.945 2.3
-        {neg_workb strobe park_neg}
-        {neg_work VDD neg_pa neg_workb}
-    neg_p2      pfet_01v8       2    0.5  87.905 2.3
-        {en_neg}
-        {VDD neg_pa}
-    neg_nl      nfet_01v8       1    0.5  90.295 2.9
-        {neg_workb park_neg strobe en_neg}
-        {neg_work HVGND neg_workb neg_na HVGND}
-
-    pos_p1      pfet_01v8       1    0.5  1.445  1.8
+    pos_p1       pfet_01v8       1     0.5    1.445  1.8
         {pos_work_b strobe park_pos}
         {pos_work VDD pos_pmid pos_work_b}
-    pos_p2      pfet_01v8       1    0.5  4.405  1.8
+    pos_p2       pfet_01v8       1     0.5    4.405  1.8
         {en_pos}
         {VDD pos_pmid}
-    pos_nl      nfet_01v8       0.65 0.5  6.795  2.4
+    pos_nl       nfet_01v8       0.65  0.5    6.795  2.4
         {pos_work_b park_pos strobe en_pos}
         {pos_work HVGND pos_work_b pos_nmid HVGND}
 
-    pos_input   nfet_g5v0d10v5  2    0.5  11.335 1.3
+    pos_input    nfet_g5v0d10v5  2     0.5   11.335  1.3
         {< pos_work QP QP pos_work pos_work_b pos_work_b >}
         {HVGND HVGND pos_q3 pos_q1 pos_q3 HVGND pos_q2 HVGND HVGND}
-    pos_q3_hold nfet_g5v0d10v5  0.5  0.5  12.3   5.9
+    pos_q3_hold  nfet_g5v0d10v5  0.5   0.5   12.3    5.9
         {pos_work_b}
         {pos_q3 QP}
-    out_mnw     nfet_g5v0d10v5  2.5  0.5  11.335 7.3
+    out_mnw      nfet_g5v0d10v5  2.5   0.5   11.335  7.3
         {QP QP QP QP QP QP QP QP}
         {out_x HVGND out_x HVGND out_x HVGND out_x HVGND out_x}
-    pos_hold    nfet_g5v0d10v5  0.5  0.5  18.4   6.5
+    pos_hold     nfet_g5v0d10v5  0.5   0.5   18.4    6.5
         {pos_work_b park_pos}
         {VPP QP HVGND}
-    pos_out_n   nfet_g5v0d10v5  3    0.5  20.95  7.0
+    pos_out_n    nfet_g5v0d10v5  3     0.5   20.95   7.0
         {pos_q2 pos_q2}
         {QP HVGND QP}
 
-    pos_mirror  pfet_g5v0d10v5  2    0.5  25.47  1.4
+    pos_mirror   pfet_g5v0d10v5  2     0.5   25.47   1.4
         {< pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 >}
         {VPP VPP pos_q2 VPP pos_q1 VPP pos_q2 VPP VPP}
-    pos_keeper  pfet_g5v0d10v5  0.5  2    25.47  5.0
+    pos_keeper   pfet_g5v0d10v5  0.5   2     25.47   5.0
         {QP pos_q2}
         {pos_q2 VPP pos_q1}
-    pos_out_p   pfet_g5v0d10v5  3    0.5  25.47  6.5
+    pos_out_p    pfet_g5v0d10v5  3     0.5   25.47   6.5
         {pos_q2 pos_q2}
         {QP VPP QP}
-    out_hold    pfet_g5v0d10v5  1    0.5  28.5   8.3
+    out_hold     pfet_g5v0d10v5  1     0.5   28.5    8.3
         {VISO}
         {out_x HVGND}
 
-    out_mne     nfet_g5v0d10v5  5    0.5  34.635 2.0
+    out_mne      nfet_g5v0d10v5  5     0.5   34.635  2.0
         {VISO QN QN VISO VISO QN QN VISO}
         {out_x WL VBOT WL out_x WL VBOT WL out_x}
 
-    neg_mirror  nfet_g5v0d10v5  1    0.5  44.065 2.75
+    neg_mirror   nfet_g5v0d10v5  1     0.5   44.065  2.75
         {< neg_set neg_diode neg_diode neg_diode neg_diode neg_set >}
         {VNN neg_reset neg_diode VNN neg_set VNN neg_diode neg_reset VNN}
-    neg_casc_b  nfet_g5v0d10v5  2    0.5  50.975 2.0
+    neg_casc_b   nfet_g5v0d10v5  2     0.5   50.975  2.0
         {VMID VMID}
         {neg_dset neg_set neg_dset}
-    neg_out_n   nfet_g5v0d10v5  3    0.5  53.145 2.0
+    neg_out_n    nfet_g5v0d10v5  3     0.5   53.145  2.0
         {neg_latch neg_latch}
         {QN VNN QN}
-    neg_casc_c  nfet_g5v0d10v5  2    0.5  55.315 2.0
+    neg_casc_c   nfet_g5v0d10v5  2     0.5   55.315  2.0
         {VMID VMID}
         {neg_dreset neg_reset neg_dreset}
-    neg_keeper  nfet_g5v0d10v5  0.5  4    44.065 7.6
+    neg_keeper   nfet_g5v0d10v5  0.5   4     44.065  7.6
         {neg_reset neg_set}
         {neg_set VNN neg_reset}
-    neg_latch_n nfet_g5v0d10v5  1.5  0.5  53.235 6.6
+    neg_latch_n  nfet_g5v0d10v5  1.5   0.5   53.235  6.6
         {< neg_reset neg_reset neg_set neg_set neg_set neg_set neg_reset neg_reset >}
         {VNN VNN neg_latchb VNN neg_latch VNN neg_latch VNN neg_latchb VNN VNN}
 
-    neg_hold_s  nfet_g5v0d10v5  2.5  1.6  64.105 1.8
+    neg_hold_s   nfet_g5v0d10v5  2.5   1.6   64.105  1.8
         {neg_dset}
         {HVGND HVGND}
-    neg_hold_r  nfet_g5v0d10v5  2.5  1.6  64.105 6.3
+    neg_hold_r   nfet_g5v0d10v5  2.5   1.6   64.105  6.3
         {neg_dreset}
         {HVGND HVGND}
 
-    neg_input   pfet_g5v0d10v5  2    0.5  68.875 1.77
+    neg_input    pfet_g5v0d10v5  2     0.5   68.875  1.77
         {< neg_work neg_work neg_workb neg_workb neg_workb neg_workb neg_work neg_work >}
         {VDD VDD neg_dreset VDD neg_dset VDD neg_dset VDD neg_dreset VDD VDD}
-    neg_latch_p pfet_g5v0d10v5  0.5  0.5  68.875 8.3
+    neg_latch_p  pfet_g5v0d10v5  0.5   0.5   68.875  8.3
         {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
         {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
-    neg_out_p   pfet_g5v0d10v5  3    0.5  77.365 5.9
+    neg_out_p    pfet_g5v0d10v5  3     0.5   77.365  5.9
         {neg_latch neg_latch neg_latch neg_latch}
         {QN HVGND QN HVGND QN}
 
-    out_mpw     pfet_g5v0d10v5  5    0.5  96.265 1.6
+    neg_p1       pfet_01v8       2     0.5   84.945  2.3
+        {neg_workb strobe park_neg}
+        {neg_work VDD neg_pa neg_workb}
+    neg_p2       pfet_01v8       2     0.5   87.905  2.3
+        {en_neg}
+        {VDD neg_pa}
+    neg_nl       nfet_01v8       1     0.5   90.295  2.9
+        {neg_workb park_neg strobe en_neg}
+        {neg_work HVGND neg_workb neg_na HVGND}
+
+    out_mpw      pfet_g5v0d10v5  5     0.5   96.265  1.6
         {QP QP QP QP QP QP}
         {WL VTOP WL VTOP WL VTOP WL}
-    out_mpe     pfet_g5v0d10v5  5    0.5  101.595 1.6
+    out_mpe      pfet_g5v0d10v5  5     0.5  101.595  1.6
         {QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN}
         {HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND}
 }
@@ -202,69 +202,69 @@ set pieces {
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
 
-set deep_nwell {32.55 0.0 63.22 12.0}
+set deep_nwell {32.55 0.00 63.22 12.00}
 
 set wells {
-    nwell 83.9  -0.4 89.75  8.59
-    nwell  0.4  -0.4  6.25  6.59
-    nwell  24.31  -0.4  33.58  12.4
-    nwell  32.15  -0.4  63.62  1.03
-    nwell  32.15  10.97  63.62  12.4
-    nwell  42.01  -0.4  43.01  12.4
-    nwell  62.19  -0.4  63.62  12.4
-    nwell  67.72  -0.4  81.75  9.35
-    nwell  95.11  -0.4  115.4  8.99
+    nwell   0.4   -0.4     6.25   6.59
+    nwell  24.31  -0.4    33.58  12.4
+    nwell  32.15  -0.4    63.62   1.03
+    nwell  32.15  10.97   63.62  12.4
+    nwell  42.01  -0.4    43.01  12.4
+    nwell  62.19  -0.4    63.62  12.4
+    nwell  67.72  -0.4    81.75   9.35
+    nwell  83.9   -0.4    89.75   8.59
+    nwell  95.11  -0.4   115.4    8.99
 }
 
 set taps {
-    ntap_lv VDD    84.08  0.00  84.49  8.41
-    ntap_lv VDD    89.16  0.00  89.57  8.41
-    ntap_lv  VDD  84.08  0.00  89.57  0.41
-    ntap_lv VDD    84.08  8.00  89.57  8.41
-    ptap_lv  HVGND  90.09  0.00  93.63  0.41
-    ptap_lv  HVGND  90.09  11.59  93.63  12.00
-    ptap    HVGND  93.90  0.00  94.31 12.00
+    ntap_lv  VDD      0.58   0.00    0.99   6.41
+    ntap_lv  VDD      5.66   0.00    6.07   6.41
+    ntap_lv  VDD      0.58   0.00    6.07   0.41
+    ntap_lv  VDD      0.58   6.00    6.07   6.41
+    ptap_lv  HVGND    6.59   0.00   10.13   0.41
+    ptap_lv  HVGND    6.59  11.59   10.13  12.00
 
-    ntap_lv  VDD  0.58  0.00  0.99  6.41
-    ntap_lv  VDD  5.66  0.00  6.07  6.41
-    ntap_lv  VDD  0.58  0.00  6.07  0.41
-    ntap_lv  VDD  0.58  6.00  6.07  6.41
-    ptap_lv  HVGND  6.59  0.00  10.13  0.41
-    ptap_lv  HVGND  6.59  11.59  10.13  12.00
+    ptap     HVGND   10.4    0.00   10.81  12.00
+    ptap     HVGND   10.4    0.00   23.88   0.41
+    ptap     HVGND   10.4   11.59   23.88  12.00
+    ptap     HVGND   23.47   0.00   23.88  12.00
 
-    ptap  HVGND  10.4  0.00  10.81  12.00
-    ptap  HVGND  10.4  0.00  23.88  0.41
-    ptap  HVGND  10.4  11.59  23.88  12.00
-    ptap  HVGND  23.47  0.00  23.88  12.00
+    ntap     VPP     24.64   0.00   25.05  12.00
+    ntap     VPP     24.64   0.00   63.29   0.41
+    ntap     VPP     24.64  11.59   63.29  12.00
 
-    ntap  VPP  24.64  0.00  25.05  12.00
-    ntap  VPP  24.64  0.00  63.29  0.41
-    ntap  VPP  24.64  11.59  63.29  12.00
+    ptap     VBOT    33.71   1.17   34.12  10.83
+    ptap     VBOT    41.47   1.17   41.88  10.83
+    ptap     VBOT    33.71   1.17   41.88   1.58
+    ptap     VBOT    33.71  10.42   41.88  10.83
 
-    ptap  VBOT  33.71  1.17  34.12  10.83
-    ptap  VBOT  41.47  1.17  41.88  10.83
-    ptap  VBOT  33.71  1.17  41.88  1.58
-    ptap  VBOT  33.71  10.42  41.88  10.83
+    ptap     VNN     43.14   1.17   43.55  10.83
+    ptap     VNN     61.65   1.17   62.06  10.83
+    ptap     VNN     43.14   1.17   62.06   1.58
+    ptap     VNN     43.14  10.42   62.06  10.83
 
-    ptap  VNN  43.14  1.17  43.55  10.83
-    ptap  VNN  61.65  1.17  62.06  10.83
-    ptap  VNN  43.14  1.17  62.06  1.58
-    ptap  VNN  43.14  10.42  62.06  10.83
+    ptap     HVGND   64.05   0.00   67.22   0.41
+    ptap     HVGND   64.05  11.59   67.22  12.00
+    ptap     HVGND   66.81   0.00   67.22  12.00
 
-    ptap  HVGND  64.05  0.00  67.22  0.41
-    ptap  HVGND  64.05  11.59  67.22  12.00
-    ptap  HVGND  66.81  0.00  67.22  12.00
+    ntap     VDD     68.05   0.00   68.46   9.00
+    ntap     VDD     81      0.00   81.41   9.00
+    ntap     VDD     68.05   0.00   81.41   0.41
 
-    ntap  VDD  68.05  0.00  68.46  9.00
-    ntap  VDD  81  0.00  81.41  9.00
-    ntap  VDD  68.05  0.00  81.41  0.41
+    ptap     HVGND   82.54   0.00   82.95  12.00
 
-    ptap  HVGND  82.54  0.00  82.95  12.00
+    ntap_lv  VDD     84.08   0.00   84.49   8.41
+    ntap_lv  VDD     89.16   0.00   89.57   8.41
+    ntap_lv  VDD     84.08   0.00   89.57   0.41
+    ntap_lv  VDD     84.08   8.00   89.57   8.41
+    ptap_lv  HVGND   90.09   0.00   93.63   0.41
+    ptap_lv  HVGND   90.09  11.59   93.63  12.00
+    ptap     HVGND   93.90   0.00   94.31  12.00
 
-    ntap  VTOP  95.44  0.00  95.85  8.66
-    ntap  VTOP  114.66  0.00  115.07  8.66
-    ntap  VTOP  95.44  0.00  115.07  0.41
-    ntap  VTOP  95.44  8.25  115.07  8.66
+    ntap     VTOP    95.44   0.00   95.85   8.66
+    ntap     VTOP   114.66   0.00  115.07   8.66
+    ntap     VTOP    95.44   0.00  115.07   0.41
+    ntap     VTOP    95.44   8.25  115.07   8.66
 }
 
 # -----------------------------------------------------------------------------
@@ -280,174 +280,174 @@ set taps {
 # net  y  x from  x to
 
 set tracks {
-    neg_work  0.95  84.945  93.3
-    neg_workb  1.55  87.315  91.875
-    neg_na       2.15  78.4   93.4
-    neg_pa  2.7  86.525  88.695
-    VDD  3.3  84.1  89.45
-    HVGND  3.4  91.085  94.1
-    strobe       6.35  83.75  92.27
-    park_neg     6.95  86.92  91.48
-    en_neg       7.55  87.5   93.06
+    pos_work     0.95    1.445   11.3
+    pos_work_b   1.45    3.815    8.375
+    pos_nmid     1.95    7.7      9.9
+    pos_pmid     2.05    3.025    5.195
+    VDD          2.55    0.6      5.95
+    HVGND        2.72    7.585   10.6
+    pos_work_b   3.75    1.84    17.9
+    strobe       4.35    0.25     8.77
+    park_pos     4.95    2.9      9.1
+    en_pos       5.55    1.9      9.56
 
-    pos_work  0.95  1.445  11.3
-    pos_work_b  1.45  3.815  8.375
-    pos_nmid  1.95  7.7  9.9
-    pos_pmid  2.05  3.025  5.195
-    VDD  2.55  0.6  5.95
-    HVGND  2.72  7.585  10.6
-    pos_work_b  3.75  1.84  17.9
-    strobe       4.35   0.25   8.77
-    park_pos  4.95  2.9  9.1
-    en_pos  5.55  1.9  9.56
+    HVGND        0.45   10.0     67.0
+    VISO         1.05   33.1     81.92
+    strobe      10.75    0.25    83.75
+    VDD         11.45    0.6     68.35
 
-    HVGND        0.45  10.0   67.0
-    VISO  1.05  33.1  81.92
-    strobe      10.75   0.25  83.75
-    VDD         11.45   0.6   68.35
+    pos_q2       1.7    16.075   30.21
+    pos_q3       2.3    12.915   14.495
+    HVGND        2.3    15.285   23.7
+    pos_q1       2.9    13.705   28.63
+    pos_work     4.35   11.3     14.89
+    QP           4.95   13.31    14.75
+    pos_q3       5.45   12.3     13.7
+    QP           6.1    13.09    26.615
+    VPP          6.7    18.4     26.4
+    pos_work_b   6.95   12.695   12.9
+    out_x        8.0    11.335   32.3
+    QP           8.55   14.75    27.05
+    HVGND        9.1    10.6     29.29
+    park_pos     9.7     9.1     19.6
+    QP          10.2    11.73    17.26
+    pos_work_b  10.3    17.9     18.9
+    pos_q2      10.3    21.3     26.655
 
-    pos_q2  1.7  16.075  30.21
-    pos_q3  2.3  12.915  14.495
-    HVGND  2.3  15.285  23.7
-    pos_q1  2.9  13.705  28.63
-    pos_work  4.35  11.3  14.89
-    QP  4.95  13.31  14.75
-    pos_q3  5.45  12.3  13.7
-    QP  6.1  13.09  26.615
-    VPP  6.7  18.4  26.4
-    pos_work_b  6.95  12.695  12.9
-    out_x  8.0  11.335  32.3
-    QP  8.55  14.75  27.05
-    HVGND  9.1  10.6  29.29
-    park_pos  9.7  9.1  19.6
-    QP  10.2  11.73  17.26
-    pos_work_b  10.3  17.9  18.9
-    pos_q2  10.3  21.3  26.655
+    VPP          2.3    24.7     31.79
+    pos_q1       4.3    26.655   30.605
+    pos_q2       4.75   23.7     25.47
+    VPP          5.25   24.7     27.76
+    pos_q2       7.5    23.7     28.905
+    VISO        10.3    28.895   33.1
 
-    VPP  2.3  24.7  31.79
-    pos_q1  4.3  26.655  30.605
-    pos_q2  4.75  23.7  25.47
-    VPP  5.25  24.7  27.76
-    pos_q2  7.5  23.7  28.905
-    VISO  10.3  28.895  33.1
+    VBOT         2.6    33.9     41.675
+    out_x        4.0    32.3     40.96
+    WL           5.4    35.43    40.17
+    VISO         7.85   33.1     40.565
+    QN           8.45   35.825   41.1
 
-    VBOT  2.6  33.9  41.675
-    out_x  4.0  32.3  40.96
-    WL  5.4  35.43  40.17
-    VISO  7.85  33.1  40.565
-    QN  8.45  35.825  41.1
+    neg_diode    1.9    45.645   48.805
+    neg_dset     1.95   50.975   73.615
+    neg_reset    2.45   44.855   56.105
+    VNN          3.0    43.35    62.25
+    neg_set      3.55   47.225   54.35
+    neg_dreset   3.55   55.315   75.195
+    QN           4.3    53.145   54.725
+    neg_diode    4.7    46.04    48.41
+    VMID         4.85   51.37    60.75
+    neg_set      5.3    43.9     49.2
+    neg_latch    5.85   53.54    55.05
+    VNN          5.9    43.35    48.5
+    neg_reset    6.5    49.5     52.95
+    neg_latchb   6.85   54.815   76
+    VNN          7.35   53.235   62.25
+    neg_latch    7.85   55.05    74.405
+    neg_reset    8.95   46.21    52.95
+    neg_set      8.95   54.35    58.37
+    VNN          9.55   43.35    62.25
+    neg_set     10.15   49.1     50.5
+    neg_reset   10.15   52.95    59.95
 
-    neg_diode  1.9  45.645  48.805
-    neg_dset  1.95  50.975  73.615
-    neg_reset  2.45  44.855  56.105
-    VNN  3.0  43.35  62.25
-    neg_set  3.55  47.225  54.35
-    neg_dreset  3.55  55.315  75.195
-    QN  4.3  53.145  54.725
-    neg_diode  4.7  46.04  48.41
-    VMID  4.85  51.37  60.75
-    neg_set  5.3  43.9  49.2
-    neg_latch  5.85  53.54  55.05
-    VNN  5.9  43.35  48.5
-    neg_reset  6.5  49.5  52.95
-    neg_latchb  6.85  54.815  76
-    VNN  7.35  53.235  62.25
-    neg_latch  7.85  55.05  74.405
-    neg_reset  8.95  46.21  52.95
-    neg_set  8.95  54.35  58.37
-    VNN  9.55  43.35  62.25
-    neg_set  10.15  49.1  50.5
-    neg_reset  10.15  52.95  59.95
+    HVGND        2.75   64.1     67.2
+    neg_dset     4.65   63.8     65.05
+    HVGND        7.35   64.1     82.72
+    neg_dreset   9.2    65.05    66.9
 
-    HVGND  2.75  64.1  67.2
-    neg_dset  4.65  63.8  65.05
-    HVGND  7.35  64.1  82.72
-    neg_dreset  9.2  65.05  66.9
+    VDD          2.75   68.15    76.775
+    neg_work     4.4    70.06    93.3
+    VDD          5.0    68.35    90.9
+    neg_workb    5.6    71.64    90.69
+    QN           6.5    77.365   80.525
+    neg_latch    9.25   69.75    80.13
+    HVGND        9.75   67       76.8
+    neg_latchb  10.25   71.64    76
 
-    VDD  2.75  68.15  76.775
-    neg_work     4.4   70.06  93.3
-    VDD          5.0   68.35  90.9
-    neg_workb    5.6   71.64  90.69
-    QN  6.5  77.365  80.525
-    neg_latch  9.25  69.75  80.13
-    HVGND  9.75  67  76.8
-    neg_latchb  10.25  71.64  76
+    neg_work     0.95   84.945   93.3
+    neg_workb    1.55   87.315   91.875
+    neg_na       2.15   78.4     93.4
+    neg_pa       2.7    86.525   88.695
+    VDD          3.3    84.1     89.45
+    HVGND        3.4    91.085   94.1
+    strobe       6.35   83.75    92.27
+    park_neg     6.95   86.92    91.48
+    en_neg       7.55   87.5     93.06
 
-    VTOP  2.3  95.64  101.005
-    HVGND        3.4   94.1   114.235
-    out_y  3.9  96.46  113.445
-    WL  5.1  96.265  115.51
-    QP  7.25  96.66  100.61
-    QN  7.25  101.99  113.84
-    VISO         9.0   81.92  94.9
-    VISO         7.85  94.9   113.84
+    VTOP         2.3    95.64   101.005
+    HVGND        3.4    94.1    114.235
+    out_y        3.9    96.46   113.445
+    WL           5.1    96.265  115.51
+    QP           7.25   96.66   100.61
+    QN           7.25  101.99   113.84
+    VISO         9.0    81.92    94.9
+    VISO         7.85   94.9    113.84
 }
 
 # Risers on metal 3: net  x  y from  y to
 set risers {
-    strobe      83.75   6.35  10.75
-    neg_workb   89.95   1.55   5.6
-    neg_work    93.3    0.95   4.4
-    neg_na      78.4    2.15   2.5
-    strobe       0.25   4.35  10.75
-    pos_work_b  6.45  1.45  3.75
-    pos_nmid  7.7  1.95  3.0
-    park_pos  9.1  4.95  9.7
-    pos_work  11.3  0.95  4.35
+    strobe       83.75  6.35  10.75
+    neg_workb    89.95  1.55   5.6
+    neg_work     93.3   0.95   4.4
+    neg_na       78.4   2.15   2.5
+    strobe        0.25  4.35  10.75
+    pos_work_b    6.45  1.45   3.75
+    pos_nmid      7.7   1.95   3.0
+    park_pos      9.1   4.95   9.7
+    pos_work     11.3   0.95   4.35
 
-    pos_work_b  12.9  3.75  6.95
-    pos_q3  13.7  2.3  5.45
-    QP  14.75  4.95  10.2
-    pos_work_b  17.9  3.75  10.3
-    pos_q2  23.7  1.7  10.3
-    QP  26.2  8.55  11.65
-    pos_q1  27.2  2.9  4.3
+    pos_work_b   12.9   3.75   6.95
+    pos_q3       13.7   2.3    5.45
+    QP           14.75  4.95  10.2
+    pos_work_b   17.9   3.75  10.3
+    pos_q2       23.7   1.7   10.3
+    QP           26.2   8.55  11.65
+    pos_q1       27.2   2.9    4.3
 
-    out_x  32.3  4.0  8.0
-    WL  37.5  0.35  5.4
-    QN  41.1  8.45  11.0
+    out_x        32.3   4.0    8.0
+    WL           37.5   0.35   5.4
+    QN           41.1   8.45  11.0
 
-    neg_diode  46.6  1.9  4.7
-    neg_set  49.1  3.55  10.15
-    neg_reset  52.95  2.45  10.15
-    QN  53.65  4.3  11.0
-    neg_set  54.35  3.55  8.95
-    neg_latch  55.05  5.85  7.85
+    neg_diode    46.6   1.9    4.7
+    neg_set      49.1   3.55  10.15
+    neg_reset    52.95  2.45  10.15
+    QN           53.65  4.3   11.0
+    neg_set      54.35  3.55   8.95
+    neg_latch    55.05  5.85   7.85
 
-    neg_latchb  63.05  1.5  6.85
-    neg_dset  63.8  1.95  4.65
-    neg_dreset  66.9  3.55  9.2
+    neg_latchb   63.05  1.5    6.85
+    neg_dset     63.8   1.95   4.65
+    neg_dreset   66.9   3.55   9.2
 
-    neg_latch  69.75  7.85  9.25
-    neg_latchb  76  6.85  10.25
-    QN  78.55  6.5  11.0
+    neg_latch    69.75  7.85   9.25
+    neg_latchb   76     6.85  10.25
+    QN           78.55  6.5   11.0
 
-    out_y       96.46   3.9    8.5
-    VISO        94.9    7.85   9.0
-    QP  97.56  7.25  11.65
-    QN  102.56  7.25  11.0
-    WL  115.51  0.35  5.1
+    out_y        96.46  3.9    8.5
+    VISO         94.9   7.85   9.0
+    QP           97.56  7.25  11.65
+    QN          102.56  7.25  11.0
+    WL          115.51  0.35   5.1
 }
 
 # Shared nets, metal 3 from edge to edge: net  x
 set buses {
-    VDD  84.55
-    en_neg  87.5
+    VDD        1.05
+    en_pos     1.9
+    park_pos   2.9
+    HVGND     10.6
+    VPP       24.85
+    VISO      33.1
+    VBOT      33.9
+    VMID      60.75
+    VNN       62.25
+    VDD       68.35
+    VISO      81.92
+    HVGND     82.72
+    VDD       84.55
+    en_neg    87.5
     park_neg  88.5
-    HVGND  94.1
-    VDD  1.05
-    en_pos  1.9
-    park_pos  2.9
-    HVGND  10.6
-    VPP  24.85
-    VISO  33.1
-    VBOT  33.9
-    VMID  60.75
-    VNN  62.25
-    VDD  68.35
-    VISO  81.92
-    HVGND  82.72
-    VTOP  95.64
+    HVGND     94.1
+    VTOP      95.64
 }
 
 # The three nets that cross the deep n-well run in the row's edge bands, QN
@@ -455,13 +455,13 @@ set buses {
 # capacitor, whose plate rules keep other metal 4 1.34 um away, where they
 # drop to metal 3 between the buses: net  layer  y  x from  x to
 set highways {
-    QP  metal4  11.65  26  42.6
-    QP  metal3  11.65  42.6  60
-    QP  metal4  11.65  60  97.76
-    QN  metal3  11.0  41.1  59.4
-    QN  metal4  11.0  59.4  102.76
-    WL  metal3  0.35  37.5  59.3
-    WL  metal4  0.35  59.3  115.71
+    QP  metal4  11.65  26     42.6
+    QP  metal3  11.65  42.6   60
+    QP  metal4  11.65  60     97.76
+    QN  metal3  11.0   41.1   59.4
+    QN  metal4  11.0   59.4  102.76
+    WL  metal3   0.35  37.5   59.3
+    WL  metal4   0.35  59.3  115.71
 }
 
 # -----------------------------------------------------------------------------
@@ -475,58 +475,58 @@ set highways {
 # name  top plate  bottom plate  w  l  left and bottom of the capacitor layer
 
 set capacitors {
-    neg_na_cap    neg_na      HVGND 3    3    77.6  4.6
-    pos_nmid_cap  pos_nmid  HVGND  3  3  11.6  1.5
-    pos_q2_cap  pos_q2  VPP  4  4  26.7  1.8
-    pos_out_cap  QP  VPP  4  4  35.5  2.0
-    neg_cap  QN  VNN  11.3  8.85  44.4  2.3
-    neg_latch_cap  neg_latchb  VNN  5  5  62.6  3.5
-    out_y_cap  out_y  HVGND  13.7  7.6  98.56  1.85
+    pos_nmid_cap   pos_nmid    HVGND   3    3     11.6   1.5
+    pos_q2_cap     pos_q2      VPP     4    4     26.7   1.8
+    pos_out_cap    QP          VPP     4    4     35.5   2.0
+    neg_cap        QN          VNN    11.3  8.85  44.4   2.3
+    neg_latch_cap  neg_latchb  VNN     5    5     62.6   3.5
+    neg_na_cap     neg_na      HVGND   3    3     77.6   4.6
+    out_y_cap      out_y       HVGND  13.7  7.6   98.56  1.85
 }
 
 # Extra plate metal: layer x1 y1 x2 y2
 set plates {
-    metal4  10.4  2.5  11.3  3.5
-    metal5  7.2  2.2  12.2  3.8
-    metal4  24.65  5.3  26.4  6.2
-    metal4  33.7  1.6  35.2  6.2
-    metal5  23.2  3.0  27.4  4.6
-    metal5  36.7  5.0  38.3  11.8
-    metal5  40.3  8.7  45  10.3
-    metal4  58.7  4.0  62.3  5.0
-    metal5  62.68  0.7  64.28  4.2
-    metal5 77.68  1.7  79.28  5.0
-    metal4 83.6   4.2  98.3   5.0
-    metal5  95.66  7.7  99.16  9.3
+    metal4  10.4   2.5  11.3    3.5
+    metal5   7.2   2.2  12.2    3.8
+    metal4  24.65  5.3  26.4    6.2
+    metal4  33.7   1.6  35.2    6.2
+    metal5  23.2   3.0  27.4    4.6
+    metal5  36.7   5.0  38.3   11.8
+    metal5  40.3   8.7  45     10.3
+    metal4  58.7   4.0  62.3    5.0
+    metal5  62.68  0.7  64.28   4.2
+    metal5  77.68  1.7  79.28   5.0
+    metal4  83.6   4.2  98.3    5.0
+    metal5  95.66  7.7  99.16   9.3
 }
 
 # Plate and highway vias: kind x y
 set plate_vias {
-    via1  20.00  0.45  via1  66.20  0.45  via3  10.60  3.00
-    via4   8.00  3.00  via3   7.70  3.00  via3  24.85  5.75
-    via4  23.80  3.80  via3  23.70  3.80  via4  37.50 11.00
-    via4  41.10  9.50  via3  41.10  9.50  via3  62.25  4.50
-    via4  63.40  1.50  via3  63.05  1.50  via4  96.46  8.50
-    via3  96.46  8.50  via3  26.20 11.65  via3  42.60 11.65
-    via3  60.00 11.65  via3  59.40 11.00  via3  59.30  0.35
-    via3  78.55 11.00  via3  97.56 11.65  via3 102.56 11.00
-    via3 115.51  0.35  via1  10.00  0.45  via3  82.72  6.00
-    via3  94.10  4.60  via4  78.40  2.50  via3  78.40  2.50
+    via3   7.70  3.00    via4   8.00  3.00    via1  10.00  0.45
+    via3  10.60  3.00    via1  20.00  0.45    via3  23.70  3.80
+    via4  23.80  3.80    via3  24.85  5.75    via3  26.20 11.65
+    via4  37.50 11.00    via4  41.10  9.50    via3  41.10  9.50
+    via3  42.60 11.65    via3  59.30  0.35    via3  59.40 11.00
+    via3  60.00 11.65    via3  62.25  4.50    via3  63.05  1.50
+    via4  63.40  1.50    via1  66.20  0.45    via4  78.40  2.50
+    via3  78.40  2.50    via3  78.55 11.00    via3  82.72  6.00
+    via3  94.10  4.60    via4  96.46  8.50    via3  96.46  8.50
+    via3  97.56 11.65    via3 102.56 11.00    via3 115.51  0.35
 }
 
 # Short joints of one net: the VPP straps run to both row edges so that they
 # merge with the next row's, and a few metal 1 and metal 2 pieces join
 # neighbouring pins and tracks: layer x1 y1 x2 y2
 set patches {
-    metal1  24.7  0.0  63.23  0.35
-    metal1  24.7  11.65  63.23  12.0
-    metal1  24.7  0.0  24.99  12.0
-    li  24.76  0.0  24.93  12.0
-    metal1  93.5  0.0  94  0.35
-    metal1  93.5  11.65  94  12.0
-    metal1  10  0.0  10.5  0.35
-    metal1  10  11.65  10.5  12.0
-    metal2  10.41  8.54  10.8  9.26
+    metal1  24.7    0.0   63.23   0.35
+    metal1  24.7   11.65  63.23  12.0
+    metal1  24.7    0.0   24.99  12.0
+    li      24.76   0.0   24.93  12.0
+    metal1  93.5    0.0   94      0.35
+    metal1  93.5   11.65  94     12.0
+    metal1  10      0.0   10.5    0.35
+    metal1  10     11.65  10.5   12.0
+    metal2  10.41   8.54  10.8    9.26
 }
 
 # -----------------------------------------------------------------------------
