@@ -166,30 +166,30 @@ set pieces {
         {neg_dreset}
         {HVGND HVGND}
 
-    neg_input    pfet_g5v0d10v5  2     0.5   68.875  1.77
+    neg_input    pfet_g5v0d10v5  2     0.5   69.275  1.77
         {< neg_work neg_work neg_workb neg_workb neg_workb neg_workb neg_work neg_work >}
         {VDD VDD neg_dreset VDD neg_dset VDD neg_dset VDD neg_dreset VDD VDD}
-    neg_latch_p  pfet_g5v0d10v5  0.5   0.5   68.875  8.3
+    neg_latch_p  pfet_g5v0d10v5  0.5   0.5   69.275  8.3
         {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
         {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
-    neg_out_p    pfet_g5v0d10v5  3     0.5   77.365  5.9
+    neg_out_p    pfet_g5v0d10v5  3     0.5   77.765  5.9
         {neg_latch neg_latch neg_latch neg_latch}
         {QN HVGND QN HVGND QN}
 
-    neg_p1       pfet_01v8       2     0.5   84.945  2.3
+    neg_p1       pfet_01v8       2     0.5   85.345  2.3
         {neg_workb strobe park_neg}
         {neg_work VDD neg_pa neg_workb}
-    neg_p2       pfet_01v8       2     0.5   87.905  2.3
+    neg_p2       pfet_01v8       2     0.5   88.305  2.3
         {en_neg}
         {VDD neg_pa}
-    neg_nl       nfet_01v8       1     0.5   90.295  2.9
+    neg_nl       nfet_01v8       1     0.5   90.695  2.9
         {neg_workb park_neg strobe en_neg}
         {neg_work HVGND neg_workb neg_na HVGND}
 
-    out_mpw      pfet_g5v0d10v5  5     0.5   96.265  1.6
+    out_mpw      pfet_g5v0d10v5  5     0.5   96.665  1.6
         {QP QP QP QP QP QP}
         {WL VTOP WL VTOP WL VTOP WL}
-    out_mpe      pfet_g5v0d10v5  5     0.5  101.595  1.6
+    out_mpe      pfet_g5v0d10v5  5     0.5  101.995  1.6
         {QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN}
         {HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND}
 }
@@ -211,9 +211,9 @@ set wells {
     nwell  32.15  10.97   63.62  12.4
     nwell  42.01  -0.4    43.01  12.4
     nwell  62.19  -0.4    63.62  12.4
-    nwell  67.72  -0.4    81.75   9.35
-    nwell  83.9   -0.4    89.75   8.59
-    nwell  95.11  -0.4   115.4    8.99
+    nwell  68.12   0.22   82.15   9.35
+    nwell  84.3   -0.4    90.15   8.59
+    nwell  95.51   0.22  115.8    8.99
 }
 
 set taps {
@@ -247,24 +247,24 @@ set taps {
     ptap     HVGND   64.05  11.59   67.22  12.00
     ptap     HVGND   66.81   0.00   67.22  12.00
 
-    ntap     VDD     68.05   0.00   68.46   9.00
-    ntap     VDD     81      0.00   81.41   9.00
-    ntap     VDD     68.05   0.00   81.41   0.41
+    ntap     VDD     68.45   0.55   68.86   9.00
+    ntap     VDD     81.4    0.55   81.81   9.00
+    ntap     VDD     68.45   0.55   81.81   0.96
 
-    ptap     HVGND   82.54   0.00   82.95  12.00
+    ptap     HVGND   82.94   0.00   83.35  12.00
 
-    ntap_lv  VDD     84.08   0.00   84.49   8.41
-    ntap_lv  VDD     89.16   0.00   89.57   8.41
-    ntap_lv  VDD     84.08   0.00   89.57   0.41
-    ntap_lv  VDD     84.08   8.00   89.57   8.41
-    ptap_lv  HVGND   90.09   0.00   93.63   0.41
-    ptap_lv  HVGND   90.09  11.59   93.63  12.00
-    ptap     HVGND   93.90   0.00   94.31  12.00
+    ntap_lv  VDD     84.48   0.00   84.89   8.41
+    ntap_lv  VDD     89.56   0.00   89.97   8.41
+    ntap_lv  VDD     84.48   0.00   89.97   0.41
+    ntap_lv  VDD     84.48   8.00   89.97   8.41
+    ptap_lv  HVGND   90.49   0.00   94.03   0.41
+    ptap_lv  HVGND   90.49  11.59   94.03  12.00
+    ptap     HVGND   94.3    0.00   94.71  12.00
 
-    ntap     VTOP    95.44   0.00   95.85   8.66
-    ntap     VTOP   114.66   0.00  115.07   8.66
-    ntap     VTOP    95.44   0.00  115.07   0.41
-    ntap     VTOP    95.44   8.25  115.07   8.66
+    ntap     VTOP    95.84   0.55   96.25   8.66
+    ntap     VTOP   115.06   0.55  115.47   8.66
+    ntap     VTOP    95.84   0.55  115.47   0.96
+    ntap     VTOP    95.84   8.25  115.47   8.66
 }
 
 # -----------------------------------------------------------------------------
@@ -291,10 +291,10 @@ set tracks {
     park_pos     4.95    2.9      9.1
     en_pos       5.55    1.9      9.56
 
-    HVGND        0.45   10.0     67.0
-    VISO         1.05   33.1     81.92
-    strobe      10.75    0.25    83.75
-    VDD         11.45    0.6     68.35
+    HVGND        0.45   10       67
+    VISO         1.05   33.1     82.32
+    strobe      10.75    0.25    84.15
+    VDD         11.45    0.6     68.75
 
     pos_q2       1.7    16.075   30.21
     pos_q3       2.3    12.915   14.495
@@ -328,11 +328,11 @@ set tracks {
     QN           8.45   35.825   41.1
 
     neg_diode    1.9    45.645   48.805
-    neg_dset     1.95   50.975   73.615
+    neg_dset     1.95   50.975   74.015
     neg_reset    2.45   44.855   56.105
     VNN          3.0    43.35    62.25
     neg_set      3.55   47.225   54.35
-    neg_dreset   3.55   55.315   75.195
+    neg_dreset   3.55   55.315   75.595
     QN           4.3    53.145   54.725
     neg_diode    4.7    46.04    48.41
     VMID         4.85   51.37    60.75
@@ -340,9 +340,9 @@ set tracks {
     neg_latch    5.85   53.54    55.05
     VNN          5.9    43.35    48.5
     neg_reset    6.5    49.5     52.95
-    neg_latchb   6.85   54.815   76
+    neg_latchb   6.85   54.815   76.4
     VNN          7.35   53.235   62.25
-    neg_latch    7.85   55.05    74.405
+    neg_latch    7.85   55.05    74.805
     neg_reset    8.95   46.21    52.95
     neg_set      8.95   54.35    58.37
     VNN          9.55   43.35    62.25
@@ -351,44 +351,44 @@ set tracks {
 
     HVGND        2.75   64.1     67.2
     neg_dset     4.65   63.8     65.05
-    HVGND        7.35   64.1     82.72
+    HVGND        7.35   64.1     83.12
     neg_dreset   9.2    65.05    66.9
 
-    VDD          2.75   68.15    76.775
-    neg_work     4.4    70.06    93.3
-    VDD          5.0    68.35    90.9
-    neg_workb    5.6    71.64    90.69
-    QN           6.5    77.365   80.525
-    neg_latch    9.25   69.75    80.13
-    HVGND        9.75   67       76.8
-    neg_latchb  10.25   71.64    76
+    VDD          2.75   68.55    77.175
+    neg_work     4.4    70.46    93.7
+    VDD          5.0    68.75    91.3
+    neg_workb    5.6    72.04    91.09
+    QN           6.5    77.765   80.925
+    neg_latch    9.25   70.15    80.53
+    HVGND        9.75   67       77.2
+    neg_latchb  10.25   72.04    76.4
 
-    neg_work     0.95   84.945   93.3
-    neg_workb    1.55   87.315   91.875
-    neg_na       2.15   78.4     93.4
-    neg_pa       2.7    86.525   88.695
-    VDD          3.3    84.1     89.45
-    HVGND        3.4    91.085   94.1
-    strobe       6.35   83.75    92.27
-    park_neg     6.95   86.92    91.48
-    en_neg       7.55   87.5     93.06
+    neg_work     0.95   85.345   93.7
+    neg_workb    1.55   87.715   92.275
+    neg_na       2.15   78.8     93.8
+    neg_pa       2.7    86.925   89.095
+    VDD          3.3    84.5     89.85
+    HVGND        3.4    91.485   94.5
+    strobe       6.35   84.15    92.67
+    park_neg     6.95   87.32    91.88
+    en_neg       7.55   87.9     93.46
 
-    VTOP         2.3    95.64   101.005
-    HVGND        3.4    94.1    114.235
-    out_y        3.9    96.46   113.445
-    WL           5.1    96.265  115.51
-    QP           7.25   96.66   100.61
-    QN           7.25  101.99   113.84
-    VISO         9.0    81.92    94.9
-    VISO         7.85   94.9    113.84
+    VTOP         2.3    96.04   101.405
+    HVGND        3.4    94.5    114.635
+    out_y        3.9    96.86   113.845
+    WL           5.1    96.665  115.91
+    QP           7.25   97.06   101.01
+    QN           7.25  102.39   114.24
+    VISO         9.0    82.32    95.3
+    VISO         7.85   95.3    114.24
 }
 
 # Risers on metal 3: net  x  y from  y to
 set risers {
-    strobe       83.75  6.35  10.75
-    neg_workb    89.95  1.55   5.6
-    neg_work     93.3   0.95   4.4
-    neg_na       78.4   2.15   2.5
+    strobe       84.15  6.35  10.75
+    neg_workb    90.35  1.55   5.6
+    neg_work     93.7   0.95   4.4
+    neg_na       78.8   2.15   2.5
     strobe        0.25  4.35  10.75
     pos_work_b    6.45  1.45   3.75
     pos_nmid      7.7   1.95   3.0
@@ -418,15 +418,15 @@ set risers {
     neg_dset     63.8   1.95   4.65
     neg_dreset   66.9   3.55   9.2
 
-    neg_latch    69.75  7.85   9.25
-    neg_latchb   76     6.85  10.25
-    QN           78.55  6.5   11.0
+    neg_latch    70.15  7.85   9.25
+    neg_latchb   76.4   6.85  10.25
+    QN           78.95  6.5   11.0
 
-    out_y        96.46  3.9    8.5
-    VISO         94.9   7.85   9.0
-    QP           97.56  7.25  11.65
-    QN          102.56  7.25  11.0
-    WL          115.51  0.35   5.1
+    out_y        96.86  3.9    8.5
+    VISO         95.3   7.85   9.0
+    QP           97.96  7.25  11.65
+    QN          102.96  7.25  11.0
+    WL          115.91  0.35   5.1
 }
 
 # Shared nets, metal 3 from edge to edge: net  x
@@ -440,14 +440,14 @@ set buses {
     VBOT      33.9
     VMID      60.75
     VNN       62.25
-    VDD       68.35
-    VISO      81.92
-    HVGND     82.72
-    VDD       84.55
-    en_neg    87.5
-    park_neg  88.5
-    HVGND     94.1
-    VTOP      95.64
+    VDD       68.75
+    VISO      82.32
+    HVGND     83.12
+    VDD       84.95
+    en_neg    87.9
+    park_neg  88.9
+    HVGND     94.5
+    VTOP      96.04
 }
 
 # The three nets that cross the deep n-well run in the row's edge bands, QN
@@ -457,11 +457,11 @@ set buses {
 set highways {
     QP  metal4  11.65  26     42.6
     QP  metal3  11.65  42.6   60
-    QP  metal4  11.65  60     97.76
+    QP  metal4  11.65  60     98.16
     QN  metal3  11.0   41.1   59.4
-    QN  metal4  11.0   59.4  102.76
+    QN  metal4  11.0   59.4  103.16
     WL  metal3   0.35  37.5   59.3
-    WL  metal4   0.35  59.3  115.71
+    WL  metal4   0.35  59.3  116.11
 }
 
 # -----------------------------------------------------------------------------
@@ -480,8 +480,8 @@ set capacitors {
     pos_out_cap    QP          VPP     4    4     35.5   2.0
     neg_cap        QN          VNN    11.3  8.85  44.4   2.3
     neg_latch_cap  neg_latchb  VNN     5    5     62.6   3.5
-    neg_na_cap     neg_na      HVGND   3    3     77.6   4.6
-    out_y_cap      out_y       HVGND  13.7  7.6   98.56  1.85
+    neg_na_cap     neg_na      HVGND   3    3     78     4.6
+    out_y_cap      out_y       HVGND  13.7  7.6   98.96  1.85
 }
 
 # Extra plate metal: layer x1 y1 x2 y2
@@ -495,9 +495,9 @@ set plates {
     metal5  40.3   8.7  45     10.3
     metal4  58.7   4.0  62.3    5.0
     metal5  62.68  0.7  64.28   4.2
-    metal5  77.68  1.7  79.28   5.0
-    metal4  83.6   4.2  98.3    5.0
-    metal5  95.66  7.7  99.16   9.3
+    metal5  78.08  1.7  79.68   5.0
+    metal4  84     4.2  98.7    5.0
+    metal5  96.06  7.7  99.56   9.3
 }
 
 # Plate and highway vias: kind x y
@@ -508,10 +508,10 @@ set plate_vias {
     via4  37.50 11.00    via4  41.10  9.50    via3  41.10  9.50
     via3  42.60 11.65    via3  59.30  0.35    via3  59.40 11.00
     via3  60.00 11.65    via3  62.25  4.50    via3  63.05  1.50
-    via4  63.40  1.50    via1  66.20  0.45    via4  78.40  2.50
-    via3  78.40  2.50    via3  78.55 11.00    via3  82.72  6.00
-    via3  94.10  4.60    via4  96.46  8.50    via3  96.46  8.50
-    via3  97.56 11.65    via3 102.56 11.00    via3 115.51  0.35
+    via4  63.40  1.50    via1  66.20  0.45    via4  78.80  2.50
+    via3  78.80  2.50    via3  78.95 11.00    via3  83.12  6.00
+    via3  94.50  4.60    via4  96.86  8.50    via3  96.86  8.50
+    via3  97.96 11.65    via3 102.96 11.00    via3 115.91  0.35
 }
 
 # Short joints of one net: the VPP straps run to both row edges so that they
@@ -522,8 +522,8 @@ set patches {
     metal1  24.7   11.65  63.23  12.0
     metal1  24.7    0.0   24.99  12.0
     li      24.76   0.0   24.93  12.0
-    metal1  93.5    0.0   94      0.35
-    metal1  93.5   11.65  94     12.0
+    metal1  93.9    0.0   94.4    0.35
+    metal1  93.9   11.65  94.4   12.0
     metal1  10      0.0   10.5    0.35
     metal1  10     11.65  10.5   12.0
     metal2  10.41   8.54  10.8    9.26
@@ -773,7 +773,7 @@ foreach {net x} $buses {
     set port_place($net) [list metal3 $x [expr {$pitch - 0.3}]]
 }
 set port_place(strobe) {metal3 0.25 6.6}
-set port_place(WL)     {metal3 115.51 3.0}
+set port_place(WL)     {metal3 115.91 3.0}
 
 set index 1
 foreach net $ports {
