@@ -251,12 +251,13 @@ Section 5). Section 10 gives the same margins at every corner.
 6.5 Layout
 ----------
 
-The figure below shows the drawn driver, a row of a bank 92.0 um long at a
-pitch of 15.0 um, plotted by scripts/plot_layout.py from the GDS that
+The figure below shows the drawn driver, a row of a bank 116.1 um long at a
+pitch of 12.0 um, plotted by scripts/plot_layout.py from the GDS that
 ``make layout`` writes. The nets that the rows share run on metal 3 from
-edge to edge, and every well is a stripe across the row. One metal 3 bus is
-about 110 Ohm across 64 rows, so a bank needs metal 5 straps over the rows
-for VTOP, VBOT and HVGND, which are not drawn yet.
+edge to edge, and the deep n-well and the tap strips at the row edges
+continue into the next row. One metal 3 bus is about 90 Ohm across 64 rows,
+so a bank needs metal 5 straps over the rows for VTOP, VBOT and HVGND, which
+are not drawn yet.
 
 .. image:: driver_layout.png
 

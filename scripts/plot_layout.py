@@ -32,10 +32,11 @@ def render(gds, png, width):
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
     if box.empty():
         sys.exit(f"plot_layout: {gds} is empty")
+    # Zoom to the cell itself, since zoom_fit adds a margin that the axes would not show.
+    view.zoom_box(box)
     view.save_image(png, width, round(width * box.height() / box.width()))
     return box
 
@@ -61,7 +62,7 @@ def main(argv=None):
     axes.imshow(image, extent=(box.left, box.right, box.bottom, box.top))
     axes.set_xlabel("x (um)", fontsize=8)
     axes.tick_params(labelsize=7)
-    axes.set_yticks([0, 5, 10, 15])
+    axes.set_yticks(range(0, int(box.top) + 1, 4))
     axes.set_title(f"driver, {box.width():.2f} x {box.height():.2f} um", fontsize=9)
     figure.text(0.99, 0.01, args.run, ha="right", va="bottom", fontsize=7, color="0.4")
     figure.savefig(args.png, dpi=100)

@@ -65,21 +65,23 @@ alone was run at the seven crossings on 38731aa (design notes, 1.6).
 
 One driver row (shifter_pos, shifter_neg and output_stage) is drawn by
 `layout/driver.tcl` from the kit's device generators as a row of a bank,
-92.0 um long at a pitch of 15.0 um (1,452.8 um2 drawn, because the deep
-n-well's ring and the VPP stripe reach 0.4 um into the next row). Every well
-is a stripe across the row. The negative domain sits in one deep n-well at
-VPP, which holds the VBOT p-well of MNE and MNWI and the VNN p-well of
-shifter_neg, split by an n-well divider. The nets that the rows of a bank
-share run on metal 3 from edge to edge at fixed places, strobe enters at the
-left edge and WL leaves at the right. Each matched group is drawn on one
-centroid between end dummies, and no net runs beside its complement. Three
-abutted rows pass DRC. A bank of 64 rows still needs metal 5 straps over
-the rows for VTOP, VBOT and HVGND, because one metal 3 bus is about 110 Ohm
-across the bank, and that item stands in the pending list. Every bench that
-holds the driver simulates it from its extracted netlist. The bank parts
-(rail_select, rail_switch and protect_bias) are not drawn and stay
-schematics. `doc/driver_layout.png` shows the layout, plotted by
-`scripts/plot_layout.py` from the GDS that `make layout` writes.
+116.1 um long at a pitch of 12.0 um (1,486.1 um2 drawn, because the n-well
+of the deep n-well's ring and the VPP stripe reach 0.4 um into the next row).
+The negative domain sits in one deep n-well at VPP, which holds the VBOT
+p-well of MNE and MNWI and the VNN p-well of shifter_neg, split by an n-well
+divider. The deep n-well, its ring and the tap strips at both row edges
+continue into the next row, and the other n-wells end above their devices,
+each with its own guard ring. The nets that the rows of a bank share run on
+metal 3 from edge to edge at fixed places, strobe enters at the left edge and
+WL leaves at the right. Each matched group is drawn on one centroid between
+end dummies, and no net runs beside its complement. Three abutted rows pass
+Magic's full rules and the kit's KLayout deck. A bank of 64 rows still needs
+metal 5 straps over the rows for VTOP, VBOT and HVGND, because one metal 3
+bus is about 90 Ohm across the bank, and that item stands in the pending
+list. Every bench that holds the driver simulates it from its extracted
+netlist. The bank parts (rail_select, rail_switch and protect_bias) are not
+drawn and stay schematics. `doc/driver_layout.png` shows the layout, plotted
+by `scripts/plot_layout.py` from the GDS that `make layout` writes.
 
 ![Driver layout](doc/driver_layout.png)
 
