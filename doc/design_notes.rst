@@ -1330,6 +1330,234 @@ plates, and Magic keeps other metal 4 at 1.34 um from a MIM, so the QN
 capacitor is 11.3 x 8.85 um between the WL and QN runs of metal 4. The
 schematics name the new device and size.
 
+6.11 Row at a 12.0 um pitch
+---------------------------
+
+A bank row is one cell high, so the driver row was redrawn at a pitch of
+12.0 um. At 15.0 um most blocks held two device rows one above the other,
+and shifter_neg's work, workb and their VDD shield ran along the top edge
+from the input gate at the left to the input PMOS near the right. The
+redrawn row keeps the blocks in their wells and changes their placement.
+
+* MNW is eight 2.5 um fingers above the shifter_pos input pair, and XMNF,
+  XMNH and XMNO sit beside it, so the HVGND block is two device rows high.
+* casc_c joins casc_b, xmno and the mirror in the lower row of the VNN
+  p-well, in the order mirror, casc_b, xmno, casc_c. dset and dreset leave
+  it on their own tracks with VNN between them and run straight through the
+  hold block to the input PMOS.
+* The VDD domain of shifter_neg has the input PMOS in its lower row and the
+  latch PMOS beside xmpo in its upper row.
+* The shifter_neg input gate sits between the VDD domain and the VTOP
+  domain, beside the input PMOS that it drives (6.15).
+* MPW sits beside MPE in one row, and the y hold plate is 13.7 x 7.6 um in
+  place of 10 x 10.4 um, about the same 210 fF.
+
+The blocks from the strobe at the left edge to WL at the right edge are
+given in the table below.
+
+=============  ======================================================  ============
+x (um)         Contents                                                Well
+=============  ======================================================  ============
+0.4 to 10.8    shifter_pos input gate                                  VDD, HVGND
+10.4 to 23.9   shifter_pos input NMOS, XMNO, XMNF, XMNH, XMNQ, MNW     HVGND
+24.3 to 33.6   shifter_pos mirror, keepers and XMPO, xmph              VPP
+33.6 to 42.0   MNE and MNWI                                            VBOT
+43.0 to 62.2   shifter_neg mirror, keepers, cascodes, latch, xmno      VNN
+63.6 to 67.2   dset and dreset holds                                   HVGND
+68.1 to 82.2   shifter_neg input PMOS, latch PMOS, xmpo                VDD
+83.9 to 94.7   shifter_neg input gate                                  VDD, HVGND
+95.5 to 115.8  MPW, MPE and MPEI                                       VTOP
+=============  ======================================================  ============
+
+The shared nets run on metal 3 from edge to edge at the places given in
+the table below.
+
+=====================================  ================================
+Net                                    Bus x (um)
+=====================================  ================================
+VDD                                    1.05, 68.75 and 84.95
+en_pos, park_pos                       1.9, 2.9
+HVGND                                  10.6, 83.12 and 94.5
+VPP                                    24.85
+VISO                                   33.1 and 82.32
+VBOT                                   33.9
+VMID                                   60.75
+VNN                                    62.25
+en_neg, park_neg                       87.9, 88.9
+VTOP                                   96.04
+=====================================  ================================
+
+The nets that cross the row keep to bands at its edges. HVGND and VISO run
+on metal 2 and WL on metal 3 and 4 along the bottom edge. strobe and VDD run
+on metal 2 and QN and QP on metal 3 and 4 along the top edge. QN, QP and WL
+drop to metal 3 under the QN capacitor (11.3 x 8.85 um), because Magic keeps
+other metal 4 1.34 um from a MIM plate and the plate fills the row between
+the bands. Every other MIM plate lies between the bands.
+
+The figures of the two rows are given in the table below. The 12.0 um row's
+come from runs on 59f0daa: `signoff run` of the driver configuration, the
+driver bench at tt, and `signoff sim` of the macro benches named, all with
+the driver extracted unless the row says schematic. The 15.0 um row's come
+from the runs on fac7949 and 1f26a47, except the driver bench and the edge
+times (2284848, 6.7) and the static bench, which was run on 1f26a47 beside
+the new row.
+
+==================================  ==============  ==============  ==================
+Figure                              15.0 um row     12.0 um row     Run
+==================================  ==============  ==============  ==================
+Pitch, length                       15.0, 92.0 um   12.0, 116.1 um  layout
+Area                                1,452.8 um2     1,486.1 um2     signoff run
+Wiring capacitance, total           526.45 fF       500.35 fF       signoff run
+Wiring on q1, q2                    7.2, 16.1 fF    7.6, 15.7 fF    extraction
+Wiring on set, reset                13.1, 13.1 fF   14.0, 14.9 fF   extraction
+Wiring on latch, latchb             14.1, 14.1 fF   13.7, 15.5 fF   extraction
+Wiring on QP, QN                    35.7, 40.6 fF   38.7, 46.1 fF   extraction
+Driver delay, schematic             10.55 ns        10.52 ns        driver, tt
+Driver delay, extracted             12.66 ns        12.61 ns        driver, tt
+Delay write, read, erase            13.8, 15.7,     13.81, 15.67,   edges, ss_hot
+                                    16.2 ns         15.85 ns
+Edge write, read, erase             9.64, 11.04,    9.61, 11.04,    edges, ss_hot
+                                    10.02 ns        10.32 ns
+Static power, 27 and 85 C           15.82,          15.96,          static, tt
+                                    30.03 nW        30.19 nW
+Write power at 1 MHz                51.9 uW         51.99 uW        dynamic, tt
+gate_stress                         4.46 V          4.4645 V        stress, ss_hot
+junction_forward_v                  0.351,          0.3518,         stress, ss_hot
+                                    0.482 V         0.4833 V        and ss_cold
+model_delay                         11.9 %          11.63 %         model, ss_hot
+pull_path                           under 1600 Ohm  1429.8 Ohm      paths, ss_hot
+==================================  ==============  ==============  ==================
+
+The worst junctions are where they were: shifter_neg's cascode xmcb, its
+set node below VNN at VNN power-down (0.483 V at ss_cold), and the bank's
+VNN switch cascodes (0.470 V). The static figure is set by erase with the
+strobe high, where the bench's window, 3 us after the strobe edge, still
+sees node y settle through MPEI into VBOT. The schematic gives 13.1 nW
+there for the circuits of both 1f26a47 and 59f0daa (static, tt, schematic),
+so the row's layout does not set it.
+
+The coupling between the two sides of each complementary pair is given in
+the table below (extractions of 2284848 and 59f0daa). Each of these nodes
+still has a rail as its largest neighbour. The new largest pair of signal
+nets is QP and QN (6.27 fF), which share the top band. Neither floats while
+the other moves, because QN is held at HVGND or VNN while QP switches, and
+QP is held at HVGND or VPP while QN switches.
+
+==================  ===========  ===========
+Pair                2284848      59f0daa
+==================  ===========  ===========
+dset, dreset        0.47 fF      0.58 fF
+set, reset          1.44 fF      1.47 fF
+latch, latchb       1.78 fF      1.11 fF
+q1, q2              0.91 fF      0.91 fF
+work, work_b        1.44 fF      1.44 fF
+work, workb (neg)   1.29 fF      1.36 fF
+==================  ===========  ===========
+
+6.12 Tap strips at the row edges
+--------------------------------
+
+Each row cell is checked alone by the flow, so an array of three rows was
+assembled from the cell's own GDS, as a bank instances it, and checked with
+Magic's full rules and the kit's KLayout deck on one thread. Magic found no
+error. KLayout found 32 items on the 15.0 um row of 1f26a47 and 36 on the
+first drawing at 12.0 um, before eb7791d, all where two rows meet: nsdm and
+psdm spacing (0.38 um) and hvi spacing (0.7 um). The tap strips along the
+row edges stopped 0.18 to 0.33 um short of the edge, so the implant and
+thick-oxide layers that Magic writes around them left gaps of 0.11 to 0.29
+um to the next row's. Every tap strip and tap column at a row edge now runs
+to the edge, with its local interconnect and metal 1, and merges with the
+next row's. The n-wells around n-tap strips at an edge reach past it like
+the deep n-well ring.
+
+After the wells of 6.13 were cut short, 12 hvi items appeared (8ef39ef)
+where the shifter_neg VDD n-well and the VTOP n-well reached 0.4 um into the
+row below. Their tap strips now sit 0.55 um inside the edge, so those wells
+stay inside the row. Two items remained at the top corner of the HVGND
+column beside the shifter_neg VDD n-well, whose thick-oxide layers were
+0.315 um apart. Magic bridges such a gap inside a cell, and the bridge ends
+in a sliver at the row edge. The VDD domain and everything to its right
+moved 0.4 um to the right, so the two are more than 0.7 um apart and no
+bridge is drawn. Three rows of 59f0daa pass both decks with no error.
+
+6.13 Wiring attempt 1: well outlines
+------------------------------------
+
+The first 12.0 um cut (eb7791d) extracts 540.06 fF of wiring against
+526.45 fF for the 15.0 um row (signoff run of the driver configuration on
+1f26a47). Most of it is the area capacitance of the wells to the substrate
+(120 aF/um2 in Magic's sky130 tech file for n-well and deep n-well), which
+the extraction counts between the well's tie and HVGND. The two 1.8 V
+n-wells, the shifter_neg VDD n-well and the VTOP n-well ran the full height
+of the row. Each now ends above its devices and gate tracks, with its own
+guard ring. The deep n-well, its ring and the VPP stripe keep the full
+height, because a deep n-well island per row costs 6.3 um of spacing. The
+nodes that moved are given in the table below (signoff runs of the driver
+configuration on eb7791d and 993c00d).
+
+=====================  ==========  ==========
+Node pair              eb7791d     993c00d
+=====================  ==========  ==========
+HVGND, VDD             50.49 fF    36.12 fF
+HVGND, VTOP            38.25 fF    29.19 fF
+Total wiring           540.06 fF   516.29 fF
+=====================  ==========  ==========
+
+6.14 Wiring attempt 2: band tracks at minimum width
+---------------------------------------------------
+
+The five long tracks of the edge bands (shifter_neg's work and workb with
+their VDD shield, the HVGND and VISO links) were 0.32 um of metal 2 at a
+0.47 um pitch. Drawn at the 0.14 um minimum, their gap grows from 0.15 to
+0.33 um. The nodes that moved are given in the table below (signoff runs of
+the driver configuration on 993c00d and 714eaab).
+
+=====================  ==========  ==========
+Node pair              993c00d     714eaab
+=====================  ==========  ==========
+VDD, neg workb         12.59 fF    10.13 fF
+VDD, neg work          12.34 fF    10.09 fF
+HVGND, VISO             7.03 fF     6.25 fF
+Total wiring           516.29 fF   504.43 fF
+=====================  ==========  ==========
+
+6.15 Wiring attempt 3: shifter_neg input gate beside its input PMOS
+-------------------------------------------------------------------
+
+The shifter_neg input gate sat beside the shifter_pos one at the left end,
+so work and workb ran about 77 um along the top edge to the input PMOS,
+each with 26 to 30 fF of wiring. The gate now sits between the shifter_neg
+VDD domain and the VTOP domain, and work and workb run about 20 um on
+either side of a VDD track. strobe crosses the row in their place, on the
+top band beside VDD, and the neg_na plate moved over the VDD domain. The
+nodes that moved are given in the table below (signoff runs of the driver
+configuration on 714eaab and c42aa83).
+
+=====================  ==========  ==========
+Node                   714eaab     c42aa83
+=====================  ==========  ==========
+neg work               26.24 fF    10.64 fF
+neg workb              29.73 fF    11.11 fF
+strobe                  9.28 fF    21.72 fF
+Total wiring           504.43 fF   502.27 fF
+=====================  ==========  ==========
+
+The total barely moves, because strobe takes over the long run, but the
+erase return edge of the driver bench at tt (extracted, 714eaab and c42aa83)
+fell from 13.16 to 12.63 ns, because work and workb, which drive the input
+PMOS gates, carry 16 to 19 fF less each. The change is kept.
+
+With the three attempts and the moves of 6.12 the row extracts 500.35 fF
+(signoff run of the driver configuration on 59f0daa), so the goal of
+400 fF is still missed. Of that, 173.7 fF lies between the well ties and
+HVGND or between the wells (HVGND to VPP 68.67, to VDD 36.50 and to VTOP
+27.19 fF, VNN to VPP 27.73 and VBOT to VPP 13.58 fF), nearly all the area
+capacitance of the deep n-well, its ring and the p-wells in it, which keep
+their full height at this pitch. The plates of y and QN bring 17.23 fF to
+HVGND and 13.06 fF to VNN, 0.13 to 0.17 fF per um2 of plate as on the
+15.0 um row, so the seven MIM plates (279 um2) carry about 40 fF that no
+routing removes.
+
 7. Model
 ========
 
