@@ -12,9 +12,10 @@ set um_per_unit [cif scale out]
 # Row frame
 # -----------------------------------------------------------------------------
 # Rows abut at y = 0 and y = pitch. Shared nets run as metal 3 buses from edge
-# to edge at the same x, and every well is a stripe through the row. Only the
-# n-well of the deep n-well ring and of the VPP stripe reach 0.4 um past both
-# edges, where they overlap the same wells of the next row.
+# to edge at the same x. The deep n-well, its ring, the VPP stripe and the tap
+# strips at both edges continue into the next row, and the ring's n-well and
+# the 1.8 V n-wells reach 0.4 um past the edge to enclose their taps. The other
+# n-wells end above their devices, inside the row.
 
 set pitch 12.0
 
@@ -608,7 +609,7 @@ foreach {kind net x1 y1 x2 y2} $taps {
 # -----------------------------------------------------------------------------
 
 # The long tracks of the edge bands are drawn at the metal 2 minimum width,
-# which halves their coupling to each other and to the straps beneath.
+# which widens the gaps between them from 0.15 to 0.33 um.
 set band_rows {0.45 1.05 10.75 11.45}
 
 foreach {net y x1 x2} $tracks {
@@ -712,7 +713,7 @@ foreach vertical $verticals {
     }
 }
 
-# Highways, 0.3 um wide; their vias are in the plate via list
+# Highways, 0.3 um wide, with their vias in the plate via list
 foreach {net layer y x1 x2} $highways {
     rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
