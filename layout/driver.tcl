@@ -12,11 +12,12 @@ set um_per_unit [cif scale out]
 # Row frame
 # -----------------------------------------------------------------------------
 # Rows abut at y = 0 and y = pitch. Shared nets run as metal 3 buses from edge
-# to edge at the same x, and every well is a stripe through the row. Only the
-# n-well of the deep n-well ring and of the VPP stripe reach 0.4 um past both
-# edges, where they overlap the same wells of the next row.
+# to edge at the same x. The deep n-well, its ring, the VPP stripe and the tap
+# strips at both edges continue into the next row, and the ring's n-well and
+# the 1.8 V n-wells reach 0.4 um past the edge to enclose their taps. The other
+# n-wells end above their devices, inside the row.
 
-set pitch 15.0
+set pitch 12.0
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -66,20 +67,24 @@ array set tap_types {
 }
 set straps {}
 
+# A strip that reaches a row edge takes its li and metal 1 to the edge, where
+# they merge with the next row's, and so do its implants.
 proc tap {kind net x1 y1 x2 y2} {
-    global tap_types straps
+    global tap_types straps pitch
     lassign $tap_types($kind) diffusion contact
     rect $diffusion $x1 $y1 $x2 $y2
     rect $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect mcon     [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    set low  [expr {$y1 <= 0.0 ? 0.0 : $y1 + 0.06}]
+    set high [expr {$y2 >= $pitch ? $pitch : $y2 - 0.06}]
     if {$x2 - $x1 > $y2 - $y1} {
         rect li   [expr {$x1 + 0.04}] [expr {$y1 + 0.12}] [expr {$x2 - 0.04}] [expr {$y2 - 0.12}]
     } else {
-        rect li   [expr {$x1 + 0.12}] [expr {$y1 + 0.04}] [expr {$x2 - 0.12}] [expr {$y2 - 0.04}]
+        rect li   [expr {$x1 + 0.12}] [expr {$y1 <= 0.0 ? 0.0 : $y1 + 0.04}] \
+            [expr {$x2 - 0.12}] [expr {$y2 >= $pitch ? $pitch : $y2 - 0.04}]
     }
-    rect metal1   [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-    lappend straps [list $net [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] \
-        [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]]
+    rect metal1   [expr {$x1 + 0.06}] $low [expr {$x2 - 0.06}] $high
+    lappend straps [list $net [expr {$x1 + 0.06}] $low [expr {$x2 - 0.06}] $high]
 }
 
 # -----------------------------------------------------------------------------
@@ -93,98 +98,99 @@ proc tap {kind net x1 y1 x2 y2} {
 # name  generator  w  l  x0  y0  gate of each finger  net of each strip
 
 set pieces {
-    pos_p1      pfet_01v8       1    0.5  1.445  1.8
+    pos_p1       pfet_01v8       1     0.5    1.445  1.8
         {pos_work_b strobe park_pos}
         {pos_work VDD pos_pmid pos_work_b}
-    pos_p2      pfet_01v8       1    0.5  4.405  1.8
+    pos_p2       pfet_01v8       1     0.5    4.405  1.8
         {en_pos}
         {VDD pos_pmid}
-    pos_nl      nfet_01v8       0.65 0.5  6.795  2.4
+    pos_nl       nfet_01v8       0.65  0.5    6.795  2.4
         {pos_work_b park_pos strobe en_pos}
         {pos_work HVGND pos_work_b pos_nmid HVGND}
-    neg_p1      pfet_01v8       2    0.5  1.445  7.6
-        {neg_workb strobe park_neg}
-        {neg_work VDD neg_pa neg_workb}
-    neg_p2      pfet_01v8       2    0.5  4.405  7.6
-        {en_neg}
-        {VDD neg_pa}
-    neg_nl      nfet_01v8       1    0.5  6.795  8.2
-        {neg_workb park_neg strobe en_neg}
-        {neg_work HVGND neg_workb neg_na HVGND}
 
-    pos_input   nfet_g5v0d10v5  2    0.5  11.335 1.3
+    pos_input    nfet_g5v0d10v5  2     0.5   11.335  1.3
         {< pos_work QP QP pos_work pos_work_b pos_work_b >}
         {HVGND HVGND pos_q3 pos_q1 pos_q3 HVGND pos_q2 HVGND HVGND}
-    out_mnw     nfet_g5v0d10v5  5    0.5  11.335 7.3
-        {QP QP QP QP}
-        {out_x HVGND out_x HVGND out_x}
-    pos_out_n   nfet_g5v0d10v5  3    0.5  15.085 7.3
-        {pos_q2 pos_q2}
-        {QP HVGND QP}
-    pos_q3_hold nfet_g5v0d10v5  0.5  0.5  12.3   5.9
+    pos_q3_hold  nfet_g5v0d10v5  0.5   0.5   12.3    5.9
         {pos_work_b}
         {pos_q3 QP}
-    pos_hold    nfet_g5v0d10v5  0.5  0.5  17.38  7.3
+    out_mnw      nfet_g5v0d10v5  2.5   0.5   11.335  7.3
+        {QP QP QP QP QP QP QP QP}
+        {out_x HVGND out_x HVGND out_x HVGND out_x HVGND out_x}
+    pos_hold     nfet_g5v0d10v5  0.5   0.5   18.4    6.5
         {pos_work_b park_pos}
         {VPP QP HVGND}
+    pos_out_n    nfet_g5v0d10v5  3     0.5   20.95   7.0
+        {pos_q2 pos_q2}
+        {QP HVGND QP}
 
-    pos_mirror  pfet_g5v0d10v5  2    0.5  22.27  1.4
+    pos_mirror   pfet_g5v0d10v5  2     0.5   25.47   1.4
         {< pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 pos_q1 >}
         {VPP VPP pos_q2 VPP pos_q1 VPP pos_q2 VPP VPP}
-    pos_keeper  pfet_g5v0d10v5  0.5  2    22.27  5.0
+    pos_keeper   pfet_g5v0d10v5  0.5   2     25.47   5.0
         {QP pos_q2}
         {pos_q2 VPP pos_q1}
-    pos_out_p   pfet_g5v0d10v5  3    0.5  22.27  8.3
+    pos_out_p    pfet_g5v0d10v5  3     0.5   25.47   6.5
         {pos_q2 pos_q2}
         {QP VPP QP}
-    out_hold    pfet_g5v0d10v5  1    0.5  25.3   8.3
+    out_hold     pfet_g5v0d10v5  1     0.5   28.5    8.3
         {VISO}
         {out_x HVGND}
 
-    out_mne     nfet_g5v0d10v5  5    0.5  31.435 2.0
+    out_mne      nfet_g5v0d10v5  5     0.5   34.635  2.0
         {VISO QN QN VISO VISO QN QN VISO}
         {out_x WL VBOT WL out_x WL VBOT WL out_x}
 
-    neg_mirror  nfet_g5v0d10v5  1    0.5  40.865 2.85
+    neg_mirror   nfet_g5v0d10v5  1     0.5   44.065  2.75
         {< neg_set neg_diode neg_diode neg_diode neg_diode neg_set >}
         {VNN neg_reset neg_diode VNN neg_set VNN neg_diode neg_reset VNN}
-    neg_keeper  nfet_g5v0d10v5  0.5  4    40.865 7.6
-        {neg_reset neg_set}
-        {neg_set VNN neg_reset}
-    neg_casc_c  nfet_g5v0d10v5  2    0.5  47.75  10.3
-        {VMID VMID}
-        {neg_dreset neg_reset neg_dreset}
-    neg_out_n   nfet_g5v0d10v5  3    0.5  50.035 2.0
-        {neg_latch neg_latch}
-        {QN VNN QN}
-    neg_casc_b  nfet_g5v0d10v5  2    0.5  52.205 2.0
+    neg_casc_b   nfet_g5v0d10v5  2     0.5   50.975  2.0
         {VMID VMID}
         {neg_dset neg_set neg_dset}
-    neg_latch_n nfet_g5v0d10v5  1.5  0.5  50.035 6.6
+    neg_out_n    nfet_g5v0d10v5  3     0.5   53.145  2.0
+        {neg_latch neg_latch}
+        {QN VNN QN}
+    neg_casc_c   nfet_g5v0d10v5  2     0.5   55.315  2.0
+        {VMID VMID}
+        {neg_dreset neg_reset neg_dreset}
+    neg_keeper   nfet_g5v0d10v5  0.5   4     44.065  7.6
+        {neg_reset neg_set}
+        {neg_set VNN neg_reset}
+    neg_latch_n  nfet_g5v0d10v5  1.5   0.5   53.235  6.6
         {< neg_reset neg_reset neg_set neg_set neg_set neg_set neg_reset neg_reset >}
         {VNN VNN neg_latchb VNN neg_latch VNN neg_latch VNN neg_latchb VNN VNN}
 
-    neg_hold_s  nfet_g5v0d10v5  2.5  1.6  60.905 1.8
+    neg_hold_s   nfet_g5v0d10v5  2.5   1.6   64.105  1.8
         {neg_dset}
         {HVGND HVGND}
-    neg_hold_r  nfet_g5v0d10v5  2.5  1.6  60.905 8.0
+    neg_hold_r   nfet_g5v0d10v5  2.5   1.6   64.105  6.3
         {neg_dreset}
         {HVGND HVGND}
 
-    neg_out_p   pfet_g5v0d10v5  3    0.5  65.675 1.4
-        {neg_latch neg_latch neg_latch neg_latch}
-        {QN HVGND QN HVGND QN}
-    neg_latch_p pfet_g5v0d10v5  0.5  0.5  65.675 6.9
-        {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
-        {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
-    neg_input   pfet_g5v0d10v5  2    0.5  65.675 10.0
+    neg_input    pfet_g5v0d10v5  2     0.5   69.275  1.77
         {< neg_work neg_work neg_workb neg_workb neg_workb neg_workb neg_work neg_work >}
         {VDD VDD neg_dreset VDD neg_dset VDD neg_dset VDD neg_dreset VDD VDD}
+    neg_latch_p  pfet_g5v0d10v5  0.5   0.5   69.275  8.3
+        {< neg_latch neg_latch neg_latchb neg_latchb neg_latchb neg_latchb neg_latch neg_latch >}
+        {HVGND HVGND neg_latchb HVGND neg_latch HVGND neg_latch HVGND neg_latchb HVGND HVGND}
+    neg_out_p    pfet_g5v0d10v5  3     0.5   77.765  5.9
+        {neg_latch neg_latch neg_latch neg_latch}
+        {QN HVGND QN HVGND QN}
 
-    out_mpw     pfet_g5v0d10v5  5    0.5  77.885 1.2
+    neg_p1       pfet_01v8       2     0.5   85.345  2.3
+        {neg_workb strobe park_neg}
+        {neg_work VDD neg_pa neg_workb}
+    neg_p2       pfet_01v8       2     0.5   88.305  2.3
+        {en_neg}
+        {VDD neg_pa}
+    neg_nl       nfet_01v8       1     0.5   90.695  2.9
+        {neg_workb park_neg strobe en_neg}
+        {neg_work HVGND neg_workb neg_na HVGND}
+
+    out_mpw      pfet_g5v0d10v5  5     0.5   96.665  1.6
         {QP QP QP QP QP QP}
         {WL VTOP WL VTOP WL VTOP WL}
-    out_mpe     pfet_g5v0d10v5  5    0.5  77.885 7.3
+    out_mpe      pfet_g5v0d10v5  5     0.5  101.995  1.6
         {QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN QN VISO VISO QN}
         {HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND out_y WL out_y HVGND}
 }
@@ -197,60 +203,69 @@ set pieces {
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
 
-set deep_nwell {29.35 0.0 60.02 15.0}
+set deep_nwell {32.55 0.00 63.22 12.00}
 
 set wells {
-    nwell  0.40  0.0  6.25 15.0
-    nwell 21.11 -0.4 30.38 15.4
-    nwell 28.95 -0.4 60.42  1.03
-    nwell 28.95 13.97 60.42 15.4
-    nwell 38.81 -0.4 39.81 15.4
-    nwell 58.99 -0.4 60.42 15.4
-    nwell 64.52  0.0 74.73 15.0
-    nwell 76.73  0.0 91.68 15.0
+    nwell   0.4   -0.4     6.25   6.59
+    nwell  24.31  -0.4    33.58  12.4
+    nwell  32.15  -0.4    63.62   1.03
+    nwell  32.15  10.97   63.62  12.4
+    nwell  42.01  -0.4    43.01  12.4
+    nwell  62.19  -0.4    63.62  12.4
+    nwell  68.12   0.22   82.15   9.35
+    nwell  84.3   -0.4    90.15   8.59
+    nwell  95.51   0.22  115.8    8.99
 }
 
 set taps {
-    ntap_lv VDD    0.58  0.18  0.99 14.82
-    ntap_lv VDD    5.66  0.18  6.07 14.82
-    ntap_lv VDD    0.58  0.18  6.07  0.59
-    ntap_lv VDD    0.58 14.41  6.07 14.82
-    ptap_lv HVGND  6.59  0.18 10.13  0.59
-    ptap_lv HVGND  6.59 14.41 10.13 14.82
+    ntap_lv  VDD      0.58   0.00    0.99   6.41
+    ntap_lv  VDD      5.66   0.00    6.07   6.41
+    ntap_lv  VDD      0.58   0.00    6.07   0.41
+    ntap_lv  VDD      0.58   6.00    6.07   6.41
+    ptap_lv  HVGND    6.59   0.00   10.13   0.41
+    ptap_lv  HVGND    6.59  11.59   10.13  12.00
 
-    ptap    HVGND 10.40  0.33 10.81 14.67
-    ptap    HVGND 10.40  0.33 20.68  0.74
-    ptap    HVGND 10.40 14.26 20.68 14.67
-    ptap    HVGND 20.27  0.33 20.68 14.67
+    ptap     HVGND   10.4    0.00   10.81  12.00
+    ptap     HVGND   10.4    0.00   23.88   0.41
+    ptap     HVGND   10.4   11.59   23.88  12.00
+    ptap     HVGND   23.47   0.00   23.88  12.00
 
-    ntap    VPP   21.44  0.0  21.85 15.0
-    ntap    VPP   21.44  0.0  60.09  0.41
-    ntap    VPP   21.44 14.59 60.09 15.0
+    ntap     VPP     24.64   0.00   25.05  12.00
+    ntap     VPP     24.64   0.00   63.29   0.41
+    ntap     VPP     24.64  11.59   63.29  12.00
 
-    ptap    VBOT  30.51  1.17 30.92 13.83
-    ptap    VBOT  38.27  1.17 38.68 13.83
-    ptap    VBOT  30.51  1.17 38.68  1.58
-    ptap    VBOT  30.51 13.42 38.68 13.83
+    ptap     VBOT    33.71   1.17   34.12  10.83
+    ptap     VBOT    41.47   1.17   41.88  10.83
+    ptap     VBOT    33.71   1.17   41.88   1.58
+    ptap     VBOT    33.71  10.42   41.88  10.83
 
-    ptap    VNN   39.94  1.17 40.35 13.83
-    ptap    VNN   58.45  1.17 58.86 13.83
-    ptap    VNN   39.94  1.17 58.86  1.58
-    ptap    VNN   39.94 13.42 58.86 13.83
+    ptap     VNN     43.14   1.17   43.55  10.83
+    ptap     VNN     61.65   1.17   62.06  10.83
+    ptap     VNN     43.14   1.17   62.06   1.58
+    ptap     VNN     43.14  10.42   62.06  10.83
 
-    ptap    HVGND 60.85  0.33 64.02  0.74
-    ptap    HVGND 60.85 14.26 64.02 14.67
-    ptap    HVGND 63.61  0.33 64.02 14.67
+    ptap     HVGND   64.05   0.00   67.22   0.41
+    ptap     HVGND   64.05  11.59   67.22  12.00
+    ptap     HVGND   66.81   0.00   67.22  12.00
 
-    ntap    VDD   64.85  0.33 65.26 14.67
-    ntap    VDD   73.99  0.33 74.40 14.67
-    ntap    VDD   64.85  0.33 74.40  0.74
+    ntap     VDD     68.45   0.55   68.86   9.00
+    ntap     VDD     81.4    0.55   81.81   9.00
+    ntap     VDD     68.45   0.55   81.81   0.96
 
-    ptap    HVGND 75.52  0.33 75.93 14.67
+    ptap     HVGND   82.94   0.00   83.35  12.00
 
-    ntap    VTOP  77.06  0.33 77.47 14.67
-    ntap    VTOP  90.94  0.33 91.35 14.67
-    ntap    VTOP  77.06  0.33 91.35  0.74
-    ntap    VTOP  77.06 14.26 91.35 14.67
+    ntap_lv  VDD     84.48   0.00   84.89   8.41
+    ntap_lv  VDD     89.56   0.00   89.97   8.41
+    ntap_lv  VDD     84.48   0.00   89.97   0.41
+    ntap_lv  VDD     84.48   8.00   89.97   8.41
+    ptap_lv  HVGND   90.49   0.00   94.03   0.41
+    ptap_lv  HVGND   90.49  11.59   94.03  12.00
+    ptap     HVGND   94.3    0.00   94.71  12.00
+
+    ntap     VTOP    95.84   0.55   96.25   8.66
+    ntap     VTOP   115.06   0.55  115.47   8.66
+    ntap     VTOP    95.84   0.55  115.47   0.96
+    ntap     VTOP    95.84   8.25  115.47   8.66
 }
 
 # -----------------------------------------------------------------------------
@@ -260,178 +275,194 @@ set taps {
 # is placed wherever a track meets a pin, strap or riser of its own net. The
 # track order keeps every complementary pair (work and work_b, q1 and q2, set
 # and reset, dset and dreset, latch and latchb) apart or behind a quiet net.
+# The bands along both row edges are kept for the nets that cross the row:
+# HVGND and VISO on metal 2 at the bottom, strobe and VDD on metal 2 at the top.
 #
 # net  y  x from  x to
 
 set tracks {
-    pos_work     0.95   1.445 11.3
-    pos_work_b   1.45   3.815  8.375
-    pos_nmid     1.95   7.7    9.9
-    pos_pmid     2.05   3.025  5.195
-    VDD          2.55   0.6    5.95
-    HVGND        2.72   7.585 10.6
-    pos_work_b   3.75   1.84  17.9
-    strobe       4.35   0.25   8.77
-    park_pos     4.95   2.9    9.1
-    en_pos       5.55   1.9    9.56
-    neg_work     6.25   1.445  9.8
-    neg_workb    6.85   3.815  8.375
-    neg_na       7.45   8.3    9.9
-    neg_pa       8.0    3.025  5.195
-    VDD          8.6    0.6    5.95
-    HVGND        8.7    7.585 10.6
-    strobe      11.05   0.25   8.77
-    park_neg    11.65   3.42   7.98
-    en_neg      12.25   4.0    9.56
-    neg_workb   13.3    1.84  72.5
-    VDD         13.9    0.6   74.2
-    neg_work    14.5    9.8   73.0
+    pos_work     0.95    1.445   11.3
+    pos_work_b   1.45    3.815    8.375
+    pos_nmid     1.95    7.7      9.9
+    pos_pmid     2.05    3.025    5.195
+    VDD          2.55    0.6      5.95
+    HVGND        2.72    7.585   10.6
+    pos_work_b   3.75    1.84    17.9
+    strobe       4.35    0.25     8.77
+    park_pos     4.95    2.9      9.1
+    en_pos       5.55    1.9      9.56
 
-    pos_q2       1.7   16.075 27.01
-    HVGND        2.3   15.285 20.5
-    pos_q3       2.3   12.915 14.495
-    pos_q1       2.9   13.705 25.43
-    pos_work     4.35  11.3   14.89
-    QP           4.95  13.31  14.75
-    QP           6.1   13.09  23.415
-    pos_q3       5.45  12.3   13.7
-    pos_work_b   6.95  12.695 12.9
-    VPP          6.7   17.38  21.65
-    out_x        8.0   11.335 29.1
-    QP           8.55  14.75  23.85
-    HVGND        9.1   10.6   26.09
-    park_pos     9.7    9.1   18.565
-    pos_work_b  10.3   17.775 17.9
-    pos_q2      11.15  15.48  20.5
-    QP          12.575 11.73  14.75
+    HVGND        0.45   10       67
+    VISO         1.05   33.1     82.32
+    strobe      10.75    0.25    84.15
+    VDD         11.45    0.6     68.75
 
-    VPP          2.3   21.5   28.59
-    pos_q1       4.3   23.455 27.405
-    pos_q2       4.75  20.5   22.27
-    VPP          5.25  21.5   24.56
-    pos_q2       7.5   20.5   25.705
-    VISO        10.2   25.695 29.9
-    VPP         10.6   21.5   23.06
-    pos_q2      12.2   20.5   23.455
+    pos_q2       1.7    16.075   30.21
+    pos_q3       2.3    12.915   14.495
+    HVGND        2.3    15.285   23.7
+    pos_q1       2.9    13.705   28.63
+    pos_work     4.35   11.3     14.89
+    QP           4.95   13.31    14.75
+    pos_q3       5.45   12.3     13.7
+    QP           6.1    13.09    26.615
+    VPP          6.7    18.4     26.4
+    pos_work_b   6.95   12.695   12.9
+    out_x        8.0    11.335   32.3
+    QP           8.55   14.75    27.05
+    HVGND        9.1    10.6     29.29
+    park_pos     9.7     9.1     19.6
+    QP          10.2    11.73    17.26
+    pos_work_b  10.3    17.9     18.9
+    pos_q2      10.3    21.3     26.655
 
-    HVGND        0.55  20.0   63.9
-    VISO         1.05  29.9   74.9
-    VBOT         2.6   30.7   38.475
-    out_x        4.0   29.1   37.76
-    WL           5.4   32.23  36.97
-    VISO         7.85  29.9   37.365
-    QN           8.45  32.625 38.45
+    VPP          2.3    24.7     31.79
+    pos_q1       4.3    26.655   30.605
+    pos_q2       4.75   23.7     25.47
+    VPP          5.25   24.7     27.76
+    pos_q2       7.5    23.7     28.905
+    VISO        10.3    28.895   33.1
 
-    neg_diode    2.0   42.445 45.605
-    neg_reset    2.5   41.655 49.75
-    VNN          3.1   40.15  47.185
-    neg_set      3.6   44.025 52.995
-    neg_diode    4.7   42.84  45.21
-    neg_set      5.3   40.7   46.0
-    VNN          5.9   40.15  45.3
-    neg_reset    6.5   46.3   49.75
-    neg_reset    8.95  43.01  49.75
-    VNN          9.55  40.15  58.65
-    neg_set     10.15  45.9   47.3
-    neg_reset   10.75  48.54  49.75
-    neg_dreset  11.75  47.75  71.995
-    VMID        12.575 48.145 57.0
+    VBOT         2.6    33.9     41.675
+    out_x        4.0    32.3     40.96
+    WL           5.4    35.43    40.17
+    VISO         7.85   33.1     40.565
+    QN           8.45   35.825   41.1
 
-    QN           4.4   50.035 51.615
-    neg_dset     2.5   52.205 60.2
-    VMID         4.85  52.6   57.0
-    neg_latch    5.85  50.43  51.9
-    neg_latchb   6.85  51.615 72.4
-    VNN          7.35  50.035 58.65
-    neg_latch    7.85  51.9   72.39
-    neg_set      8.95  52.8   55.17
-    neg_reset   10.15  49.75  56.75
+    neg_diode    1.9    45.645   48.805
+    neg_dset     1.95   50.975   74.015
+    neg_reset    2.45   44.855   56.105
+    VNN          3.0    43.35    62.25
+    neg_set      3.55   47.225   54.35
+    neg_dreset   3.55   55.315   75.595
+    QN           4.3    53.145   54.725
+    neg_diode    4.7    46.04    48.41
+    VMID         4.85   51.37    60.75
+    neg_set      5.3    43.9     49.2
+    neg_latch    5.85   53.54    55.05
+    VNN          5.9    43.35    48.5
+    neg_reset    6.5    49.5     52.95
+    neg_latchb   6.85   54.815   76.4
+    VNN          7.35   53.235   62.25
+    neg_latch    7.85   55.05    74.805
+    neg_reset    8.95   46.21    52.95
+    neg_set      8.95   54.35    58.37
+    VNN          9.55   43.35    62.25
+    neg_set     10.15   49.1     50.5
+    neg_reset   10.15   52.95    59.95
 
-    neg_dset     4.65  60.2   62.05
-    HVGND        9.0   60.905 63.9
-    neg_dset    10.3   60.2   70.415
+    HVGND        2.75   64.1     67.2
+    neg_dset     4.65   63.8     65.05
+    HVGND        7.35   64.1     83.12
+    neg_dreset   9.2    65.05    66.9
 
-    QN           2.9   65.675 69.5
-    HVGND        3.9   63.8   68.045
-    neg_latch    5.3   64.3   70.415
-    HVGND        5.9   63.8   75.7
-    HVGND        8.45  63.8   73.5
-    neg_latchb   9.05  68.44  72.4
-    VDD         11.0   64.9   74.3
+    VDD          2.75   68.55    77.175
+    neg_work     4.4    70.46    93.7
+    VDD          5.0    68.75    91.3
+    neg_workb    5.6    72.04    91.09
+    QN           6.5    77.765   80.925
+    neg_latch    9.25   70.15    80.53
+    HVGND        9.75   67       77.2
+    neg_latchb  10.25   72.04    76.4
 
-    VTOP         2.0   77.26  81.835
-    WL           4.0   77.885 91.8
-    QP           6.52  78.28  83.2
-    HVGND        8.2   75.7   90.525
-    out_y        9.7   76.45  89.735
-    WL          10.9   79.465 91.8
-    QN          13.2   76.5   90.13
-    VISO        13.8   74.9   89.34
+    neg_work     0.95   85.345   93.7
+    neg_workb    1.55   87.715   92.275
+    neg_na       2.15   78.8     93.8
+    neg_pa       2.7    86.925   89.095
+    VDD          3.3    84.5     89.85
+    HVGND        3.4    91.485   94.5
+    strobe       6.35   84.15    92.67
+    park_neg     6.95   87.32    91.88
+    en_neg       7.55   87.9     93.46
+
+    VTOP         2.3    96.04   101.405
+    HVGND        3.4    94.5    114.635
+    out_y        3.9    96.86   113.845
+    WL           5.1    96.665  115.91
+    QP           7.25   97.06   101.01
+    QN           7.25  102.39   114.24
+    VISO         9.0    82.32    95.3
+    VISO         7.85   95.3    114.24
 }
 
 # Risers on metal 3: net  x  y from  y to
 set risers {
-    strobe       0.25   4.35  11.05
-    pos_work_b   6.45   1.45   3.75
-    neg_workb    6.45   6.85  13.3
-    park_pos     9.1    4.95   9.7
-    neg_work     9.8    6.25  14.5
-    pos_work    11.3    0.95   4.35
-    QP          14.75   4.95  12.575
-    QP          23.0    8.55  14.35
-    pos_nmid     7.7    1.95   3.0
-    neg_na       8.3    7.45  10.0
-    neg_latchb  57.7    3.3    6.85
-    pos_work_b  17.9    3.75  10.3
-    pos_q3      13.7    2.3    5.45
-    pos_work_b  12.9    3.75   6.95
-    pos_q1      24.0    2.9    4.3
-    pos_q2      20.5    1.7   12.2
-    out_x       29.1    4.0    8.0
-    WL          34.3    0.7    5.4
-    QN          38.45   8.45  13.3
-    neg_diode   43.4    2.0    4.7
-    neg_set     45.9    3.6   10.15
-    neg_reset   49.75   2.5   10.75
-    QN          51.0    4.4   13.3
-    neg_latch   51.9    5.85   7.85
-    neg_set     52.9    3.6    8.95
-    neg_dset    60.2    2.5   10.3
-    neg_latch   64.3    5.3    7.85
-    QN          69.5    2.9   13.3
-    neg_latchb  72.4    6.85   9.05
-    QN          76.5   12.8   13.3
-    QP          83.2    6.52  14.35
-    WL          91.8    0.7   10.9
-    out_y       76.45   9.45   9.95
+    strobe       84.15  6.35  10.75
+    neg_workb    90.35  1.55   5.6
+    neg_work     93.7   0.95   4.4
+    neg_na       78.8   2.15   2.5
+    strobe        0.25  4.35  10.75
+    pos_work_b    6.45  1.45   3.75
+    pos_nmid      7.7   1.95   3.0
+    park_pos      9.1   4.95   9.7
+    pos_work     11.3   0.95   4.35
+
+    pos_work_b   12.9   3.75   6.95
+    pos_q3       13.7   2.3    5.45
+    QP           14.75  4.95  10.2
+    pos_work_b   17.9   3.75  10.3
+    pos_q2       23.7   1.7   10.3
+    QP           26.2   8.55  11.65
+    pos_q1       27.2   2.9    4.3
+
+    out_x        32.3   4.0    8.0
+    WL           37.5   0.35   5.4
+    QN           41.1   8.45  11.0
+
+    neg_diode    46.6   1.9    4.7
+    neg_set      49.1   3.55  10.15
+    neg_reset    52.95  2.45  10.15
+    QN           53.65  4.3   11.0
+    neg_set      54.35  3.55   8.95
+    neg_latch    55.05  5.85   7.85
+
+    neg_latchb   63.05  1.5    6.85
+    neg_dset     63.8   1.95   4.65
+    neg_dreset   66.9   3.55   9.2
+
+    neg_latch    70.15  7.85   9.25
+    neg_latchb   76.4   6.85  10.25
+    QN           78.95  6.5   11.0
+
+    out_y        96.86  3.9    8.5
+    VISO         95.3   7.85   9.0
+    QP           97.96  7.25  11.65
+    QN          102.96  7.25  11.0
+    WL          115.91  0.35   5.1
 }
 
 # Shared nets, metal 3 from edge to edge: net  x
 set buses {
-    VDD       1.05
-    en_pos    1.9
-    park_pos  2.9
-    en_neg    4.0
-    park_neg  5.0
-    HVGND    10.6
-    VPP      21.65
-    VISO     29.9
-    VBOT     30.7
-    VNN      40.15
-    VMID     57.0
-    VNN      58.65
-    VDD      65.05
-    VISO     74.9
-    HVGND    75.7
-    VTOP     77.26
+    VDD        1.05
+    en_pos     1.9
+    park_pos   2.9
+    HVGND     10.6
+    VPP       24.85
+    VISO      33.1
+    VBOT      33.9
+    VMID      60.75
+    VNN       62.25
+    VDD       68.75
+    VISO      82.32
+    HVGND     83.12
+    VDD       84.95
+    en_neg    87.9
+    park_neg  88.9
+    HVGND     94.5
+    VTOP      96.04
 }
 
-# Metal 4 runs along the row for the three nets that cross the deep n-well,
-# each reached from its risers: net  y  x from  x to
+# The three nets that cross the deep n-well run in the row's edge bands, QN
+# and QP at the top and WL at the bottom. They are metal 4 except under the QN
+# capacitor, whose plate rules keep other metal 4 1.34 um away, where they
+# drop to metal 3 between the buses: net  layer  y  x from  x to
 set highways {
-    WL    0.7   34.1  92.0
-    QN   13.3   38.25 76.7
-    QP   14.35  22.8  83.4
+    QP  metal4  11.65  26     42.6
+    QP  metal3  11.65  42.6   60
+    QP  metal4  11.65  60     98.16
+    QN  metal3  11.0   41.1   59.4
+    QN  metal4  11.0   59.4  103.16
+    WL  metal3   0.35  37.5   59.3
+    WL  metal4   0.35  59.3  116.11
 }
 
 # -----------------------------------------------------------------------------
@@ -445,63 +476,58 @@ set highways {
 # name  top plate  bottom plate  w  l  left and bottom of the capacitor layer
 
 set capacitors {
-    pos_nmid_cap  pos_nmid    HVGND 3  3 11.6  1.5
-    neg_na_cap    neg_na      HVGND 3  3 11.6  8.5
-    pos_q2_cap    pos_q2      VPP   4  4 23.5  1.8
-    pos_out_cap   QP          VPP   4  4 23.5  7.3
-    neg_cap       QN          VNN  11.3 8.85 40.7 2.3
-    neg_latch_cap neg_latchb  VNN   5  5 56.8  6.0
-    out_y_cap     out_y       HVGND 10 10.4 78.2 2.3
+    pos_nmid_cap   pos_nmid    HVGND   3    3     11.6   1.5
+    pos_q2_cap     pos_q2      VPP     4    4     26.7   1.8
+    pos_out_cap    QP          VPP     4    4     35.5   2.0
+    neg_cap        QN          VNN    11.3  8.85  44.4   2.3
+    neg_latch_cap  neg_latchb  VNN     5    5     62.6   3.5
+    neg_na_cap     neg_na      HVGND   3    3     78     4.6
+    out_y_cap      out_y       HVGND  13.7  7.6   98.96  1.85
 }
 
 # Extra plate metal: layer x1 y1 x2 y2
 set plates {
-    metal4 11.2   1.1  17.69 11.9
-    metal4 10.4   5.9  11.2   7.1
-    metal5 16.2   1.095 17.8 11.905
-    metal5  7.2   2.2  11.7   3.8
-    metal5  7.8   9.2  11.7  10.8
-    metal4 23.1   1.4  30.59 11.7
-    metal4 21.45  7.0  23.1   8.0
-    metal5 29.1   1.395 30.7 11.705
-    metal5 20.0   3.0  23.6   4.6
-    metal5 24.5  11.0  26.1  14.95
-    metal4 39.9   1.9  40.5  11.55
-    metal4 55.0   6.5  56.5  10.5
-    metal5 43.2  10.9  44.8  13.95
-    metal5 57.1   2.5  58.7   6.3
-    metal4 75.4   4.5  77.9   5.5
-    metal5 76.0   8.9  78.4  10.5
+    metal4  10.4   2.5  11.3    3.5
+    metal5   7.2   2.2  12.2    3.8
+    metal4  24.65  5.3  26.4    6.2
+    metal4  33.7   1.6  35.2    6.2
+    metal5  23.2   3.0  27.4    4.6
+    metal5  36.7   5.0  38.3   11.8
+    metal5  40.3   8.7  45     10.3
+    metal4  58.7   4.0  62.3    5.0
+    metal5  62.68  0.7  64.28   4.2
+    metal5  78.08  1.7  79.68   5.0
+    metal4  84     4.2  98.7    5.0
+    metal5  96.06  7.7  99.56   9.3
 }
 
-# Plate vias: kind x y
+# Plate and highway vias: kind x y
 set plate_vias {
-    via1 20.0   0.55  via1 63.0   0.55
-    via4  8.0   3.0   via3  7.7  3.0
-    via4  8.6  10.0   via3  8.3 10.0
-    via3 10.6   6.5
-    via4 20.6   3.8   via3 20.5  3.8
-    via3 21.65  7.5
-    via4 25.3  14.15
-    via4 44.0  13.15
-    via3 40.15  3.0   via3 40.15  6.5   via3 40.15 10.0
-    via4 57.9   3.3   via3 57.7  3.3
-    via3 75.7   5.0
-    via4 76.0   9.7   via3 76.45 9.7
+    via3   7.70  3.00    via4   8.00  3.00    via1  10.00  0.45
+    via3  10.60  3.00    via1  20.00  0.45    via3  23.70  3.80
+    via4  23.80  3.80    via3  24.85  5.75    via3  26.20 11.65
+    via4  37.50 11.00    via4  41.10  9.50    via3  41.10  9.50
+    via3  42.60 11.65    via3  59.30  0.35    via3  59.40 11.00
+    via3  60.00 11.65    via3  62.25  4.50    via3  63.05  1.50
+    via4  63.40  1.50    via1  66.20  0.45    via4  78.80  2.50
+    via3  78.80  2.50    via3  78.95 11.00    via3  83.12  6.00
+    via3  94.50  4.60    via4  96.86  8.50    via3  96.86  8.50
+    via3  97.96 11.65    via3 102.96 11.00    via3 115.91  0.35
 }
 
 # Short joints of one net: the VPP straps run to both row edges so that they
 # merge with the next row's, and a few metal 1 and metal 2 pieces join
 # neighbouring pins and tracks: layer x1 y1 x2 y2
 set patches {
-    metal1 21.5   0.0  60.03  0.35
-    metal1 21.5  14.65 60.03 15.0
-    metal1 21.5   0.0  21.79 15.0
-    li     21.56  0.0  21.73 15.0
-    metal1 10.0   0.24 10.5   0.53
-    metal1 10.0  14.47 10.5  14.76
-    metal2 10.41  8.54 10.8  9.26
-    metal1 68.44  5.12 68.835 5.48
+    metal1  24.7    0.0   63.23   0.35
+    metal1  24.7   11.65  63.23  12.0
+    metal1  24.7    0.0   24.99  12.0
+    li      24.76   0.0   24.93  12.0
+    metal1  93.9    0.0   94.4    0.35
+    metal1  93.9   11.65  94.4   12.0
+    metal1  10      0.0   10.5    0.35
+    metal1  10     11.65  10.5   12.0
+    metal2  10.41   8.54  10.8    9.26
 }
 
 # -----------------------------------------------------------------------------
@@ -582,8 +608,13 @@ foreach {kind net x1 y1 x2 y2} $taps {
 # Tracks, pins and vias
 # -----------------------------------------------------------------------------
 
+# The long tracks of the edge bands are drawn at the metal 2 minimum width,
+# which widens the gaps between them from 0.15 to 0.33 um.
+set band_rows {0.45 1.05 10.75 11.45}
+
 foreach {net y x1 x2} $tracks {
-    rect metal2 [expr {$x1 - 0.19}] [expr {$y - 0.16}] [expr {$x2 + 0.19}] [expr {$y + 0.16}]
+    set half [expr {$y in $band_rows ? 0.07 : 0.16}]
+    rect metal2 [expr {$x1 - 0.19}] [expr {$y - $half}] [expr {$x2 + 0.19}] [expr {$y + $half}]
 }
 
 proc covers {x1 x2 x} {
@@ -682,14 +713,9 @@ foreach vertical $verticals {
     }
 }
 
-# Highways on metal 4, joined to every riser of their net that reaches them
-foreach {net y x1 x2} $highways {
-    rect metal4 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    foreach {rnet x ry1 ry2} $risers {
-        if {$rnet eq $net && ($ry1 == $y || $ry2 == $y)} {
-            via3_at $x $y
-        }
-    }
+# Highways, 0.3 um wide, with their vias in the plate via list
+foreach {net layer y x1 x2} $highways {
+    rect $layer $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
 
 foreach {layer x1 y1 x2 y2} $patches {
@@ -747,8 +773,8 @@ proc label_at {net layer x y} {
 foreach {net x} $buses {
     set port_place($net) [list metal3 $x [expr {$pitch - 0.3}]]
 }
-set port_place(strobe) {metal3 0.25 7.7}
-set port_place(WL)     {metal3 91.8 7.7}
+set port_place(strobe) {metal3 0.25 6.6}
+set port_place(WL)     {metal3 115.91 3.0}
 
 set index 1
 foreach net $ports {
@@ -756,8 +782,8 @@ foreach net $ports {
     port make $index
     incr index
 }
-label_at QP metal4 50.0 14.35
-label_at QN metal4 50.0 13.3
+label_at QP metal4 34.2 11.65
+label_at QN metal3 49.2 11.0
 
 # -----------------------------------------------------------------------------
 # Output
