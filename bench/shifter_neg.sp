@@ -49,7 +49,7 @@ xdut1 strobe en park vdd1 vpp1 vnn1 vmidpin1 hvgnd1 qnpin1 shifter_neg
 
 * VNN p-well junction as estimated in wells.sp, inside the sense sources so
 * that its leakage counts. Its capacitance sits between two held rails here.
-xdpw1    vnn1    vpp1    sky130_fd_pr__model__parasitic__diode_pw2dn area=248p perim=64u
+xdpw1    vnn1    vpp1    sky130_fd_pr__model__parasitic__diode_pw2dn area=191p perim=58u
 
 * wire estimate, shifter to output stage
 cwire1   qn1     0       10f

@@ -23,9 +23,11 @@ vm0   m0_src 0 pwl(0 0 8.0u 0 8.001u {vdd} 16.5u {vdd} 16.501u 0 25.0u 0 25.001u
 vstb  stb_src 0 pwl(0 0 12.0u 0 12.001u {vdd} 16.0u {vdd} 16.001u 0
 + 20.5u 0 20.501u {vdd} 24.5u {vdd} 24.501u 0 30.5u 0 30.501u {vdd})
 
-.tran 5n 34.5u
+.tran 5n 60.5u
 * The power step averages the pin power over the last microsecond of each of
-* the seven states. HVGND carries no power.
+* the seven states. HVGND carries no power. Erase is held 30 us, because node
+* y of output_stage returns the charge of the erase edge into VBOT through a
+* subthreshold path, which falls only as about 1/t.
 .control
 save v(VDD) v(VPP) v(VNN) v(VMID) v(VTOP) v(VBOT) v(VISO)
 + i(v.xwl.vs_vdd) i(v.xwl.vs_vpp) i(v.xwl.vs_vnn) i(v.xwl.vs_vmid)

@@ -291,10 +291,12 @@ the design and what covers it.
      - The drawn driver is nine times the area of its devices (15,770 um2)
        and its wiring nearly doubles the delay. The cell cannot tile.
      - serious
-     - Redrawn as a 92.0 x 15.0 um row (1,452.8 um2 drawn) with wells as
-       stripes, shared nets on metal 3 buses from edge to edge, local routes
-       on metal 1 and 2 and the MIM plates over the devices (design notes,
-       6.7). Wiring fell from 1,133 to 508 fF.
+     - Redrawn as a row 116.1 um long at a 12.0 um pitch (1,486.1 um2
+       drawn) with wells as stripes, shared nets on metal 3 buses from edge
+       to edge, local routes on metal 1 and 2 and the MIM plates over the
+       devices (design notes, 6.7 and 6.11). Wiring fell from 1,133 to
+       500 fF, short of the 400 fF goal after three attempts (6.13 to
+       6.15), which stands in the pending list.
      - driver.area_um2 and driver.wiring_fF of signoff/driver.toml, the
        delay, power and stress rows on the extraction
    * - M3
