@@ -1307,6 +1307,31 @@ Both entries stay in. The margin of the first is 0.21 V at one corner, so it
 may drop out again with a stronger VTOP leg to HVGND, which startup_current
 would still see.
 
+5.10 Static erase window inside the y discharge
+-----------------------------------------------
+
+The static bench averaged each state over its last microsecond, 3 us after
+the state's edge. Since the y hold of 3.3, the erase work edge leaves its
+charge on node y, which returns it into VBOT through a subthreshold path at a
+current that falls as about 1/t rather than exponentially. The erase-on
+window therefore read 15.96 nW at tt, twice every other state, and most of
+it was the VBOT term. The bench now holds erase 30 us before its window. The
+erase-on state read at three delays after its edge is given below (static
+bench, tt, 27 C, extracted row, circuit of 3654ea5, the first two rows from
+a 40.5 us run of the same bench).
+
+==============================  ==========
+Window after the erase edge     erase_on
+==============================  ==========
+3 to 4 us                       15.96 nW
+9 to 10 us                      7.70 nW
+29 to 30 us                     4.49 nW
+==============================  ==========
+
+With the longer hold the worst state is write on at 5.21 nW (tt, 27 C) and
+21.11 nW (tt, 85 C), and no other state moved. The tail is charge of the
+erase edge, not a standing current.
+
 6. Driver layout
 ================
 
