@@ -1889,3 +1889,32 @@ pfet_01v8 drain-source            2.247 V (XMPI)       2.110 V (xmpp)
 The largest gate-source of a g5v0d10v5 device is 4.966 V at ff_hot, on MNW
 with QP a little above VPP at a work edge, against 5.080 V on xmlx before,
 where reset lifted set through the first cell's wiring.
+
+9.5 1.8 V devices at ff_hot
+---------------------------
+
+At ff_hot VDD is 1.98 V, 30 mV above the 1.95 V to which the kit's 1.8 V
+models are valid, so every 1.8 V device whose gate or drain swings from
+HVGND to VDD passes that range by the supply alone. The kit's own standard
+cells of the sequencer do too. What the edges add on top of VDD is now at
+most 0.27 V. The worst figure of each class at ff_hot is given below (stress
+bench, extracted row, 1557158).
+
+================================  ===========  ================================
+Class, figure                     Value        Device
+================================  ===========  ================================
+nfet_01v8 gate-source             2.146 V      row x57 (shifter_neg input gate)
+nfet_01v8 drain-source            2.201 V      row x44
+pfet_01v8 gate-source             2.253 V      xtop_gnd.xmpp, at power-up
+pfet_01v8 drain-source            2.122 V      xtop_gnd.xmps
+pfet_01v8_hvt gate-source         2.023 V      sequencer buffer xb_ready
+pfet_01v8_hvt drain-source        2.028 V      sequencer buffer xb_en_neg
+================================  ===========  ================================
+
+Meeting 1.95 V at this corner would need thick-oxide (g5v0d10v5) devices in
+both input stacks of every shifter and in the rail_select buffers, a change
+of the plan that has not been made, and the kit's standard cells of the
+sequencer cannot meet it at 1.98 V at all. Every MIM capacitor is
+within its 5 V range at ff_hot, the closest being the VISO plate of
+rail_switch at 4.963 V, and the largest gate-source of a g5v0d10v5 device is
+4.963 V.
