@@ -221,13 +221,15 @@ of rows switching together (1, 8 and 64, at 2 pF each).
 
 .. image:: delay_rows.png
 
-In that run (``make sweeps`` at tt on d36eb44, the two files changed being
-the sequence outputs of ``make sequence``) the model stays within 8.2 %
-of the transistors on every edge of every case, the largest gap being the
-erase work edge at 0.5 pF. The slower edge of write and erase is the return
-to HVGND, which draws through no bank leg, so only the read work edge grows
-with the number of rows on the strobe. Every case meets the specification's
-40 ns, the slowest being read at 4 pF (26.97 ns).
+In that run (``make sweeps`` at tt on 1557158) the model stays within
+10.7 % of the transistors on every edge at 2 pF, and within 16.1 % over all
+loads, the largest gap being the erase work edge at 0.5 pF (4.59 ns on the
+transistors against 3.85 ns on the model). The model leaves out the charge
+that the erase work edge puts on the y hold of the output stage (design
+notes, 3.3), which weighs most at the lightest load. The slower edge of write
+and erase is the return to HVGND, which draws through no bank leg, so only
+the read work edge grows with the number of rows on the strobe. Every case
+meets the specification's 40 ns, the slowest being read at 4 pF (22.98 ns).
 
 6.3 Static power
 ----------------
@@ -323,11 +325,12 @@ figure below shows the read error of every read.
 
 .. image:: sequence.png
 
-In that run (``make sequence``, model bench at tt on d36eb44) the 1000
-operations took 780.3 us, of which 404.5 us were 267 mode changes, and drew
-1309.6 nJ: 362.3 nJ into the rows, 429.6 nJ into the shifters and gates and
-517.6 nJ over the mode changes. The worst read-level error was 0.3 uV, with
-44 rows on the strobe. Static leakage is not counted.
+In that run (``make sequence``, model bench at tt on 1557158, the two files
+changed being the plots of ``make sweeps``) the 1000 operations took
+774.9 us, of which 405.2 us were 267 mode changes, and drew 1074.9 nJ:
+354.3 nJ into the rows, 205.9 nJ into the shifters and gates and 514.8 nJ
+over the mode changes. The worst read-level error was 32 uV, with 44 rows on
+the strobe. Static leakage is not counted.
 
 10. Passive components
 ======================
