@@ -337,11 +337,10 @@ the strobe. Static leakage is not counted.
 
 .. include:: tables/passives.rst
 
-The MIM capacitors of the drawn driver's shifter_pos nodes to VPP pass the
-5 V range of the kit's model by 13 mV at ff_hot (design notes, 9.2), and the
-1.8 V input
-devices of the drawn driver pass the 1.95 V range of theirs at strobe and
-mode edges (design notes, 9.1).
+Every MIM capacitor stays within the 5 V range of the kit's model at every
+corner, the closest being the VISO plate of rail_switch at 4.963 V at
+ff_hot. The 1.8 V devices pass the 1.95 V to which their models are valid at
+ff_hot, where VDD itself is 1.98 V, by up to 0.30 V (design notes, 9.5).
 
 11. Model
 =========
