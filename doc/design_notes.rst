@@ -1767,6 +1767,17 @@ HVGND and 13.06 fF to VNN, 0.13 to 0.17 fF per um2 of plate as on the
 15.0 um row, so the seven MIM plates (279 um2) carry about 40 fF that no
 routing removes.
 
+6.16 HVI feedback when the GDS is written
+-----------------------------------------
+
+Magic writes the GDS with seven feedback entries, each "CIF error in cell
+driver, layer HVI: parent and child disagree on CIF", where the thick-oxide
+layer of a device cell and of the top cell overlap and their grown shapes
+differ. The entries do not stop the script, and the GDS that it writes passes
+Magic's rules and the kit's KLayout deck in the sign-off run of .ci/run on
+0a94717, and three abutted rows pass both decks (6.12). The layers have not
+been changed for it.
+
 7. Model
 ========
 
@@ -1890,8 +1901,8 @@ The largest gate-source of a g5v0d10v5 device is 4.966 V at ff_hot, on MNW
 with QP a little above VPP at a work edge, against 5.080 V on xmlx before,
 where reset lifted set through the first cell's wiring.
 
-9.5 1.8 V devices at ff_hot
----------------------------
+9.5 1.8 V devices past their model range
+----------------------------------------
 
 At ff_hot VDD is 1.98 V, 30 mV above the 1.95 V to which the kit's 1.8 V
 models are valid, so every 1.8 V device whose gate or drain swings from
@@ -1904,14 +1915,21 @@ bench, extracted row, 1557158).
 Class, figure                     Value        Device
 ================================  ===========  ================================
 nfet_01v8 gate-source             2.146 V      row x57 (shifter_neg input gate)
-nfet_01v8 drain-source            2.201 V      row x44
+nfet_01v8 drain-source            2.201 V      row x44 (strobe device)
 pfet_01v8 gate-source             2.253 V      xtop_gnd.xmpp, at power-up
 pfet_01v8 drain-source            2.122 V      xtop_gnd.xmps
 pfet_01v8_hvt gate-source         2.023 V      sequencer buffer xb_ready
 pfet_01v8_hvt drain-source        2.028 V      sequencer buffer xb_en_neg
 ================================  ===========  ================================
 
-Meeting 1.95 V at this corner would need thick-oxide (g5v0d10v5) devices in
+At tt the strobe and mode edges alone carry three figures past 1.95 V:
+2.027 V drain-source on the strobe device of the row's shifter_neg input gate
+(x44), 2.045 V gate-source on xmpp of the bank's VTOP gate shifter copy
+xtop_vpp, and 1.958 V drain-source on the row's shifter_pos input gate (x34)
+(sign-off run of .ci/run on 0a94717). These kicks of up to 0.25 V above VDD
+have not been mended. Both ss corners stay within 1.95 V.
+
+Meeting 1.95 V at ff_hot would need thick-oxide (g5v0d10v5) devices in
 both input stacks of every shifter and in the rail_select buffers, a change
 of the plan that has not been made, and the kit's standard cells of the
 sequencer cannot meet it at 1.98 V at all. Every MIM capacitor is

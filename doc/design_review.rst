@@ -325,8 +325,10 @@ the design and what covers it.
        nodes, q3, x and y, the VHI precharge, the VISO buffer wells on VHI,
        the VBOT gate shifter's load, QN parked after the VTOP step. Node y
        took three attempts (design notes, 4.3, 4.4 and 3.3). What remains
-       lies at VNN power-down, in the cascode drains and the VNN-side PMOS
-       of rail_switch.
+       lies at VNN power-down in the shifter_neg cascode drains, whose
+       cascodes lose their drive as VMID falls to VNN/2. It took three
+       attempts (2.18, 2.21 and 2.22), of which the VNN-side PMOS wells of
+       rail_switch on VHI are kept. The figure is 0.483 V at ss_cold.
      - row junction_bias, in the pending list with its figure
    * - M6
      - The shifter_neg mirror centroids are 2.37 um apart, the ABBA pairs
@@ -345,7 +347,8 @@ the design and what covers it.
      - Strobe devices at the rail side of the PMOS stacks and en at the rail
        side of the NMOS stacks with holds on their middle nodes (design
        notes, 1.7). Every MIM is now within its range. The 1.8 V devices
-       still pass 1.95 V at ff_hot, where VDD itself is 1.98 V (9.4).
+       still pass 1.95 V at ff_hot, where VDD itself is 1.98 V, and three
+       pass it at tt through edge kicks (9.4 and 9.5).
      - the stress bench's class and passive margins at every corner
    * - M8
      - The review table, the README and the crossing record run ahead of

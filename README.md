@@ -33,33 +33,45 @@ electrical table, curves, rails and design choices.
 ## 1. Results
 
 The results come from one whole run of `.ci/run` in a clean clone of commit
-d36eb44 (67 minutes on 8 cores, 164 unit tests passed). `signoff/driver.toml`
-ended SIGNOFF PASS and `signoff/wordline.toml` SIGNOFF OPEN: 37 of 38 rows
-met, and three of four planted faults caught. Only a last line of SIGNOFF
-PASS is signed off. Every row with its limit, worst figure, corner and source
-is in the datasheet's electrical table (doc/tables/electrical.rst, written by
-`make datasheet` from that run). The misses, each in `signoff/pending`, are
-given below.
+0a94717 with an empty HOME (46 minutes on 8 cores, of which the first 23
+shared the cores with `make sweeps` and `make sequence`; 195 unit tests
+passed). `signoff/driver.toml` ended SIGNOFF OPEN: DRC, LVS, extraction and
+driver_delay passed, the area goal was met and the wiring goal missed, and
+two of three planted faults were caught. `signoff/wordline.toml` ended
+SIGNOFF OPEN: 37 of 38 rows and all 8 goals met, and all four planted faults
+caught. Only a last line of SIGNOFF PASS is signed off. Every row with its
+limit, worst figure, corner and source is in the datasheet's electrical
+table (doc/tables/electrical.rst, written by `make datasheet` from that
+run). The misses, each in `signoff/pending`, are given below.
 
 | Item | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| junction_bias (project row) | 0.3 V | 0.769 V | ss_hot | missed, pending |
-| fault vtop_gates_on_vpp on row startup | caught | not caught | every corner | pending; vtop_gates_on_vpp_current catches the slip |
+| junction_bias (project row) | 0.3 V | 0.483 V | ss_cold (0.352 V ss_hot, 0.313 V ff_hot, 0.412 V tt) | missed after three recorded attempts at the last cause, pending |
+| goal driver.wiring_fF | 400 fF | 500.35 fF | extraction | missed after three recorded attempts, pending |
+| fault dnwell_untied on lvs | caught | not caught | LVS | pending, 'tool:'; dnwell_untied_nets catches it on the row extra_nets |
+| bank_bus_straps | metal 5 straps | not built | bank | pending |
+| nfet_01v8 gate-source, drain-source | 1.95 V model range | 2.146 V, 2.201 V | ff_hot (2.027 V drain-source at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
+| pfet_01v8 gate-source, drain-source | 1.95 V model range | 2.253 V, 2.122 V | ff_hot (2.045 V and 1.958 V at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
+| pfet_01v8_hvt of the kit's standard cells | 1.95 V model range | 2.023 V, 2.028 V | ff_hot, where VDD is 1.98 V | outside range, pending as devices_1v8_range (design notes, 9.5) |
 
-Among the rows met: slowest delay 24.5 ns (ss_hot, extracted driver), model
-agreement model_delay 9.64 % (ff_hot), pull_path 1430.9 Ohm (ss_hot),
-rail_delay 24.51 ns (ss_hot), bank_share 2.85 nW (tt, 85 C). The planted
-circuit fault mpw_third is caught by pull_path (2742 Ohm at ss_hot). In
-the same run the drawn driver passed DRC, LVS and extraction, and the faults
-pwells_merged, sequencer_early_park and vtop_gates_on_vpp_current were
-caught. `doc/function_tt.png` shows WL at the far end and the bank rails
-through all twelve mode changes, plotted by `make datasheet` from that run's
-function bench at tt.
+The goals met are the delays (delay_write 13.81, delay_read 15.67,
+delay_erase 15.85 ns at ss_hot, delay_mismatch 12.76 ns and delay_3sigma
+12.77 ns at tt, against 18 ns), write_power 51.99 uW (52), static_power
+5.21 nW (8), gate_stress 4.963 V at ff_hot (5.0) and driver.area_um2
+1,486.1 um2 (2,000). Among the rows met: model_delay 11.63 % (ss_hot),
+pull_path 1429.8 Ohm (ss_hot), rail_delay 15.84 ns (ss_hot), bank_share
+2.92 nW (tt, 85 C), drain_stress 8.03 V (ff_hot). Every MIM capacitor stays
+within its 5 V range, the closest at 4.963 V (ff_hot). The planted faults
+sequencer_early_park, mpw_third (pull_path 2739.6 Ohm at ss_hot),
+vtop_gates_on_vpp (startup 0.706 V at ff_hot), vtop_gates_on_vpp_current,
+pwells_merged and dnwell_untied_nets were caught. `doc/function_tt.png`
+shows WL at the far end and the bank rails through all twelve mode changes,
+plotted by `make datasheet` from that run's function bench at tt.
 
 The crossing table `doc/crossings.rst` comes from `make crossings` on
-7ac724b, before the park hold of shifter_pos and the VHI and VISO changes of
-rail_switch, and was not rerun. After the park hold the shifter_pos bench
-alone was run at the seven crossings on 38731aa (design notes, 1.6).
+1557158, whose circuits and layout are those of 0a94717, with no miss. The
+datasheet's delay sweeps and the bit-sliced sequence come from `make sweeps`
+and `make sequence` on the same commit.
 
 ## 2. Layout
 
@@ -128,8 +140,9 @@ commands set up and use a fresh machine:
 | `make test` | the product's own tests (pytest), then draws the driver and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and any missing
-Debian packages, then calls `make test`. The targets in the table below are
-run by hand and are not part of CI.
+Debian packages, prints the open items of `signoff/pending`, then calls
+`make test`. The targets in the table below are run by hand and are not part
+of CI.
 
 | Command | What it does |
 |---|---|
