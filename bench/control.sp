@@ -3,6 +3,8 @@
 * =============================================================================
 * The kit buffers give every analog input a real driver and real edges. The
 * bridges are set to 10 ps because their 1 ns default would skew the clock.
+* The input bridge has one threshold. Between two it gives an unknown, and a
+* clock edge that crosses that band over two time points fires posedge twice.
 * The kit's standard cells come from the sign-off runner, by name.
 
 .subckt control clk rst_n mode1 mode0 strobe VDD HVGND en_pos en_neg park_pos
@@ -10,7 +12,7 @@
 + sel_iso_vnn ready
 
 .model sequencer_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
-.model to_logic  adc_bridge(in_low=0.6 in_high=1.0 rise_delay=10p fall_delay=10p)
+.model to_logic  adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=200p t_fall=200p)
 
 * ---------------------------------------------------------------- logic side

@@ -272,22 +272,23 @@ three rails fed through 1 Ohm and 5 nH, a supply path that a board and
 package can give, with 100 nF of decoupling (20 mOhm series resistance) at
 each rail pin. The delay through that path is the row rail_delay. The 64 rows
 of the bank switch on one strobe, so each rail's peak current is set by the
-bank switch leg and the rows' pull paths. The average over a strobe period
-follows 64 C V f, about 0.58 mA for VPP at 1 MHz.
+bank switch leg and the rows' pull paths. The rows' own charge, 64 C V f,
+is about 0.58 mA of the VPP average at 1 MHz.
 
 .. include:: tables/rails.rst
 
-Supplies that meet the delay figures must hold each rail to its +/-5 % band
-at these currents. Two weaker paths were run once at ss_hot on the rails
-bench while it was designed, with the driver as a schematic: 5 Ohm, 20 nH
-and 10 nF gave a slowest delay of 24.69 ns and 48 mV of VPP droop, and
+The pin currents and droop leave out the shifter and gate charge of the other
+63 rows, whose gates follow the drawn row's through bench sources, so they
+understate a bank's currents, most on VNN in erase. Supplies that meet the
+delay figures must hold each rail to its +/-5 % band at a bank's currents,
+which exceed these figures. Two weaker paths were run once at ss_hot on the
+rails bench while it was designed, with the driver as a schematic: 5 Ohm,
+20 nH and 10 nF gave a slowest delay of 24.69 ns and 48 mV of VPP droop, and
 1 Ohm and 5 nH with no decoupling gave 24.75 ns with 720 mV of VPP droop, so
 the delay depends little on the supply path and the decoupling serves the
 rails' own band. A 0.5 nH mounting inductance of the decoupling capacitor
 raised the VPP peak to 170.5 mA at tt and moved the delay by under 0.04 ns
-(design notes, 8.3). The pin currents leave out the gate charge of the 63
-aggregate rows, whose shifters are bench sources, about 4 % of the VPP and
-VNN averages.
+(design notes, 8.3).
 
 8. Bank leakage
 ===============
@@ -309,9 +310,9 @@ bank_share).
 
 The energy per strobe cycle of one row and each row's share of a mode change
 of the bank are given in the tables below, from the model bench at every
-corner of the sign-off run named with them. The strobe energy holds the row's C V^2, drawn from the
-mode's rail through the pull path, and the charge of the shifters and the
-output gates.
+corner of the sign-off run named with them. The strobe energy holds the row's
+C V^2, drawn from the mode's rail through the pull path, and the charge of the
+shifters and the output gates.
 
 .. include:: tables/energy.rst
 
@@ -329,8 +330,10 @@ In that run (``make sequence``, model bench at tt on 1557158, the two files
 changed being the plots of ``make sweeps``) the 1000 operations took
 774.9 us, of which 405.2 us were 267 mode changes, and drew 1074.9 nJ:
 354.3 nJ into the rows, 205.9 nJ into the shifters and gates and 514.8 nJ
-over the mode changes. The worst read-level error was 32 uV, with 44 rows on
-the strobe. Static leakage is not counted.
+over the mode changes. The mode-change energy and the total count the
+shifters of one row only, so they understate the bank's energy, most over
+changes into or out of erase. The worst read-level error was 32 uV, with 44
+rows on the strobe. Static leakage is not counted.
 
 10. Passive components
 ======================

@@ -395,7 +395,8 @@ the plan itself are listed first.
      - An n-well on HVGND forward-biases when QN or latch is lifted as VNN
        returns (design notes, 1.11).
 
-The findings of that reading are given below.
+The findings of that reading (N1 and N2), and one from a later comparison
+of the bank benches with the sequencer's RTL (N3), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +426,13 @@ The findings of that reading are given below.
      - minor
      - The records follow the last sign-off run.
      - reading
+   * - N3
+     - Two clock-bridge thresholds counted some clock edges twice, and the
+       63 aggregate rows draw no shifter charge from the rails.
+     - moderate
+     - One bridge threshold. Datasheet Sections 7 and 9 state what the bank
+       figures leave out.
+     - datasheet change table, reading
 
 The reading found the QN park order, the VDD n-well of the shifter_neg
 latch (about 1.5 V of threshold at ss_cold against 4.275 V of drive), the x

@@ -103,7 +103,10 @@ def table(totals, changes, errors, ops, run):
         f"The sequence applies {CONVOLUTIONS} convolution reads of {INPUT_BITS}-bit inputs to "
         f"all {ROWS} rows of one bank, one bit slice a strobe, with {UPDATES} erase and write "
         "pairs of single rows between them. Every figure comes from the model. Static "
-        "leakage is not counted.",
+        "leakage is not counted. The energy of the mode changes and the total energy count "
+        "the bank parts, the rows' output stages and the shifters of one row only. Both "
+        "leave out the other 63 rows' shifters and so understate the bank's energy, most "
+        "over changes into or out of erase.",
         "",
         "The operations and their totals are given in the table below.",
         "",

@@ -175,7 +175,10 @@ def energy(folder, run):
                        ["Corner", "Write", "Read", "Erase"], strobe)
             + list_table("Each mode change's time from request to ready and each row's share "
                          "of the bank's energy over the change (a 64th) are given in the "
-                         "table below, energies in pJ.",
+                         "table below, energies in pJ. The energies count the bank parts, "
+                         "the rows' output stages and the shifters of one row only. They "
+                         "leave out the other 63 rows' shifters and so understate each row's "
+                         "share, most for changes into or out of erase.",
                          ["Change", "Time (us)"] + list(CORNERS), change_rows))
 
 
