@@ -326,14 +326,13 @@ figure below shows the read error of every read.
 
 .. image:: sequence.png
 
-In that run (``make sequence``, model bench at tt on 1557158, the two files
-changed being the plots of ``make sweeps``) the 1000 operations took
-774.9 us, of which 405.2 us were 267 mode changes, and drew 1074.9 nJ:
-354.3 nJ into the rows, 205.9 nJ into the shifters and gates and 514.8 nJ
-over the mode changes. The mode-change energy and the total count the
-shifters of one row only, so they understate the bank's energy, most over
-changes into or out of erase. The worst read-level error was 32 uV, with 44
-rows on the strobe. Static leakage is not counted.
+In that run (``make sequence``, model bench at tt on c08ceab with no file
+changed) the 1000 operations took 791.8 us, of which 422.1 us were 267 mode
+changes, and drew 1074.9 nJ: 354.3 nJ into the rows, 205.9 nJ into the
+shifters and gates and 514.8 nJ over the mode changes. The mode-change energy
+and the total count the shifters of one row only, so they understate the
+bank's energy, most over changes into or out of erase. The worst read-level
+error was 32 uV, with 44 rows on the strobe. Static leakage is not counted.
 
 10. Passive components
 ======================
