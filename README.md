@@ -33,9 +33,8 @@ electrical table, curves, rails and design choices.
 ## 1. Results
 
 The results come from one whole run of `.ci/run` in a clean clone of commit
-0a94717 with an empty HOME (46 minutes on 8 cores, of which the first 23
-shared the cores with `make sweeps` and `make sequence`; 195 unit tests
-passed). `signoff/driver.toml` ended SIGNOFF OPEN: DRC, LVS, extraction and
+c08ceab with an empty HOME (89 minutes on 8 cores; 195 unit tests passed).
+`signoff/driver.toml` ended SIGNOFF OPEN: DRC, LVS, extraction and
 driver_delay passed, the area goal was met and the wiring goal missed, and
 two of three planted faults were caught. `signoff/wordline.toml` ended
 SIGNOFF OPEN: 37 of 38 rows and all 8 goals met, and all four planted faults
@@ -51,14 +50,14 @@ run). The misses, each in `signoff/pending`, are given below.
 | fault dnwell_untied on lvs | caught | not caught | LVS | pending, 'tool:'; dnwell_untied_nets catches it on the row extra_nets |
 | bank_bus_straps | metal 5 straps | not built | bank | pending |
 | nfet_01v8 gate-source, drain-source | 1.95 V model range | 2.146 V, 2.201 V | ff_hot (2.027 V drain-source at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
-| pfet_01v8 gate-source, drain-source | 1.95 V model range | 2.253 V, 2.122 V | ff_hot (2.045 V and 1.958 V at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
+| pfet_01v8 gate-source, drain-source | 1.95 V model range | 2.253 V, 2.114 V | ff_hot (2.045 V and 1.958 V at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
 | pfet_01v8_hvt of the kit's standard cells | 1.95 V model range | 2.023 V, 2.028 V | ff_hot, where VDD is 1.98 V | outside range, pending as devices_1v8_range (design notes, 9.5) |
 
 The goals met are the delays (delay_write 13.81, delay_read 15.67,
 delay_erase 15.85 ns at ss_hot, delay_mismatch 12.76 ns and delay_3sigma
 12.77 ns at tt, against 18 ns), write_power 51.99 uW (52), static_power
 5.21 nW (8), gate_stress 4.963 V at ff_hot (5.0) and driver.area_um2
-1,486.1 um2 (2,000). Among the rows met: model_delay 11.63 % (ss_hot),
+1,486.1 um2 (2,000). Among the rows met: model_delay 11.62 % (ss_hot),
 pull_path 1429.8 Ohm (ss_hot), rail_delay 15.84 ns (ss_hot), bank_share
 2.92 nW (tt, 85 C), drain_stress 8.03 V (ff_hot). Every MIM capacitor stays
 within its 5 V range, the closest at 4.963 V (ff_hot). The planted faults
@@ -69,9 +68,13 @@ shows WL at the far end and the bank rails through all twelve mode changes,
 plotted by `make datasheet` from that run's function bench at tt.
 
 The crossing table `doc/crossings.rst` comes from `make crossings` on
-1557158, whose circuits and layout are those of 0a94717, with no miss. The
-datasheet's delay sweeps and the bit-sliced sequence come from `make sweeps`
-and `make sequence` on the same commit.
+1557158, with no miss, and the datasheet's delay sweeps from `make sweeps` on
+the same commit. Its circuits and layout are those of c08ceab, but its
+benches still passed the clock to the sequencer through a bridge with two
+thresholds, which shortened the mode changes. The bit-sliced sequence comes
+from `make sequence` on c08ceab. The datasheet's mode-change times (0.77 us
+among idle, write and read, 1.85 us into or out of erase) come from this
+run.
 
 ## 2. Layout
 
