@@ -68,13 +68,13 @@ shows WL at the far end and the bank rails through all twelve mode changes,
 plotted by `make datasheet` from that run's function bench at tt.
 
 The crossing table `doc/crossings.rst` comes from `make crossings` on
-1557158, with no miss, and the datasheet's delay sweeps from `make sweeps` on
-the same commit. Its circuits and layout are those of c08ceab, but its
-benches still passed the clock to the sequencer through a bridge with two
-thresholds, which shortened the mode changes. The bit-sliced sequence comes
-from `make sequence` on c08ceab. The datasheet's mode-change times (0.77 us
-among idle, write and read, 1.85 us into or out of erase) come from this
-run.
+1557158, with no miss, and the datasheet's delay sweeps from `make sweeps`
+on the same commit. The circuits and layout of 1557158 are those of c08ceab,
+but its benches still passed the clock to the sequencer through a bridge
+with two thresholds, which shortened the mode changes. The bit-sliced
+sequence comes from `make sequence` on c08ceab. The datasheet's mode-change
+times (0.77 us among idle, write and read, 1.85 us into or out of erase)
+come from this run.
 
 ## 2. Layout
 
