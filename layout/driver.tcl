@@ -104,7 +104,7 @@ set pieces {
     pos_p2       pfet_01v8       1     0.5    4.405  1.8
         {en_pos}
         {VDD pos_pmid}
-    pos_nl       nfet_01v8       0.65  0.5    6.795  2.4
+    pos_nl       nfet_01v8       0.65  0.5    6.695  2.4
         {pos_work_b park_pos strobe en_pos}
         {pos_work HVGND pos_work_b pos_nmid HVGND}
 
@@ -202,11 +202,17 @@ set pieces {
 # (shifter_neg mirror, cascodes and latch), split by an n-well divider. Its
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
+#
+# The 1.8 V diffusion and taps of both input gates end 0.4 um short of the
+# HVGND tap columns beside them. Magic grows the thick-oxide implant of such
+# a narrow column to 0.84 um, 0.215 um past the tap, and diff/tap.23 keeps
+# 1.8 V diffusion 0.18 um from it, which Magic's rules and the manufacturing
+# deck do not check against a tap.
 
 set deep_nwell {32.55 0.00 63.22 12.00}
 
 set wells {
-    nwell   0.4   -0.4     6.25   6.59
+    nwell   0.4   -0.4     6.21   6.59
     nwell  24.31  -0.4    33.58  12.4
     nwell  32.15  -0.4    63.62   1.03
     nwell  32.15  10.97   63.62  12.4
@@ -219,11 +225,11 @@ set wells {
 
 set taps {
     ntap_lv  VDD      0.58   0.00    0.99   6.41
-    ntap_lv  VDD      5.66   0.00    6.07   6.41
-    ntap_lv  VDD      0.58   0.00    6.07   0.41
-    ntap_lv  VDD      0.58   6.00    6.07   6.41
-    ptap_lv  HVGND    6.59   0.00   10.13   0.41
-    ptap_lv  HVGND    6.59  11.59   10.13  12.00
+    ntap_lv  VDD      5.62   0.00    6.03   6.41
+    ntap_lv  VDD      0.58   0.00    6.03   0.41
+    ntap_lv  VDD      0.58   6.00    6.03   6.41
+    ptap_lv  HVGND    6.59   0.00   10.0    0.41
+    ptap_lv  HVGND    6.59  11.59   10.0   12.00
 
     ptap     HVGND   10.4    0.00   10.81  12.00
     ptap     HVGND   10.4    0.00   23.88   0.41
@@ -260,7 +266,7 @@ set taps {
     ntap_lv  VDD     84.48   8.00   89.97   8.41
     ptap_lv  HVGND   90.49   0.00   94.03   0.41
     ptap_lv  HVGND   90.49  11.59   94.03  12.00
-    ptap     HVGND   94.3    0.00   94.71  12.00
+    ptap     HVGND   94.45   0.00   94.86  12.00
 
     ntap     VTOP    95.84   0.55   96.25   8.66
     ntap     VTOP   115.06   0.55  115.47   8.66
@@ -286,7 +292,7 @@ set tracks {
     pos_nmid     1.95    7.7      9.9
     pos_pmid     2.05    3.025    5.195
     VDD          2.55    0.6      5.95
-    HVGND        2.72    7.585   10.6
+    HVGND        2.72    7.485   10.6
     pos_work_b   3.75    1.84    17.9
     strobe       4.35    0.25     8.77
     park_pos     4.95    2.9      9.1
@@ -523,10 +529,10 @@ set patches {
     metal1  24.7   11.65  63.23  12.0
     metal1  24.7    0.0   24.99  12.0
     li      24.76   0.0   24.93  12.0
-    metal1  93.9    0.0   94.4    0.35
-    metal1  93.9   11.65  94.4   12.0
-    metal1  10      0.0   10.5    0.35
-    metal1  10     11.65  10.5   12.0
+    metal1  93.9    0.0   94.55   0.35
+    metal1  93.9   11.65  94.55  12.0
+    metal1   9.9    0.0   10.5    0.35
+    metal1   9.9   11.65  10.5   12.0
     metal2  10.41   8.54  10.8    9.26
 }
 
