@@ -1574,7 +1574,7 @@ x (um)         Contents                                                Well
 43.0 to 62.2   shifter_neg mirror, keepers, cascodes, latch, xmno      VNN
 63.6 to 67.2   dset and dreset holds                                   HVGND
 68.1 to 82.2   shifter_neg input PMOS, latch PMOS, xmpo                VDD
-83.9 to 94.7   shifter_neg input gate                                  VDD, HVGND
+83.9 to 94.9   shifter_neg input gate                                  VDD, HVGND
 95.5 to 115.8  MPW, MPE and MPEI                                       VTOP
 =============  ======================================================  ============
 
@@ -1668,7 +1668,8 @@ work, workb (neg)   1.29 fF      1.36 fF
 
 Each row cell is checked alone by the flow, so an array of three rows was
 assembled from the cell's own GDS, as a bank instances it, and checked with
-Magic's full rules and the kit's KLayout deck on one thread. Magic found no
+Magic's full rules and the kit's KLayout manufacturing deck on one thread.
+Magic found no
 error. KLayout found 32 items on the 15.0 um row of 1f26a47 and 36 on the
 first drawing at 12.0 um, before eb7791d, all where two rows meet: nsdm and
 psdm spacing (0.38 um) and hvi spacing (0.7 um). The tap strips along the
@@ -1687,7 +1688,9 @@ column beside the shifter_neg VDD n-well, whose thick-oxide layers were
 0.315 um apart. Magic bridges such a gap inside a cell, and the bridge ends
 in a sliver at the row edge. The VDD domain and everything to its right
 moved 0.4 um to the right, so the two are more than 0.7 um apart and no
-bridge is drawn. Three rows of 59f0daa pass both decks with no error.
+bridge is drawn. Three rows of 59f0daa pass both decks with no error. The
+spacing of 1.8 V diffusion to the thick-oxide implant, which neither deck
+checks in full, is given in 6.17.
 
 6.13 Wiring attempt 1: well outlines
 ------------------------------------
@@ -1774,9 +1777,33 @@ Magic writes the GDS with seven feedback entries, each "CIF error in cell
 driver, layer HVI: parent and child disagree on CIF", where the thick-oxide
 layer of a device cell and of the top cell overlap and their grown shapes
 differ. The entries do not stop the script, and the GDS that it writes passes
-Magic's rules and the kit's KLayout deck in the sign-off run of .ci/run on
-0a94717, and three abutted rows pass both decks (6.12). The layers have not
-been changed for it.
+Magic's rules and the kit's KLayout manufacturing deck in the sign-off run of
+.ci/run on 0a94717, and three abutted rows pass both decks (6.12). The layers
+have not been changed for it.
+
+6.17 1.8 V diffusion beside the thick-oxide implant
+---------------------------------------------------
+
+Magic writes the thick-oxide implant 0.185 um around every 5 V diffusion and
+tap, and widens a piece narrower than 0.84 um to that width about its centre,
+so beside a 0.41 um tap column it reaches 0.215 um past the tap. Diff/tap.23
+keeps 1.8 V diffusion and taps 0.18 um from the implant. Magic's rules check
+it only between 1.8 V and 5 V diffusion of one type (0.36 um), and the kit's
+KLayout manufacturing deck, which signoff runs, does not check it. A 1.8 V
+strip at the 0.27 um diffusion spacing from a 5 V tap therefore passes both
+and lies 0.055 to 0.085 um from the implant. The kit's full KLayout deck,
+with its front-end rules switched on, reports it as hvdifftap.23.
+
+The 1.8 V diffusion and taps of both input gates end at least 0.4 um from
+the HVGND tap columns beside them. At the shifter_pos gate the input NMOS and
+the right side of the VDD n-well sit as far left as the 0.34 um spacing of
+n-diffusion to n-well allows. The nearest 1.8 V diffusion is 0.185 um from
+the implant, and the full deck reports no hvdifftap.23 item on the row or on
+three abutted rows (GDS of bd16cc6, one thread). Magic's full rules and the
+manufacturing deck pass the three rows, and the row extracts 500.35 fF of
+wiring (sign-off run of .ci/run on f91f139). The full deck reports 74 items
+of other rules on the row (56 hvpoly.14, 8 hvdifftap.20, 2 hvdifftap.18,
+2 hvdifftap.24 and 6 m4.5ab), which have not been examined.
 
 7. Model
 ========

@@ -33,7 +33,7 @@ electrical table, curves, rails and design choices.
 ## 1. Results
 
 The results come from one whole run of `.ci/run` in a clean clone of commit
-c08ceab with an empty HOME (89 minutes on 8 cores; 195 unit tests passed).
+f91f139 with an empty HOME (46 minutes on 8 cores; 195 unit tests passed).
 `signoff/driver.toml` ended SIGNOFF OPEN: DRC, LVS, extraction and
 driver_delay passed, the area goal was met and the wiring goal missed, and
 two of three planted faults were caught. `signoff/wordline.toml` ended
@@ -53,9 +53,9 @@ run). The misses, each in `signoff/pending`, are given below.
 | pfet_01v8 gate-source, drain-source | 1.95 V model range | 2.253 V, 2.114 V | ff_hot (2.045 V and 1.958 V at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
 | pfet_01v8_hvt of the kit's standard cells | 1.95 V model range | 2.023 V, 2.028 V | ff_hot, where VDD is 1.98 V | outside range, pending as devices_1v8_range (design notes, 9.5) |
 
-The goals met are the delays (delay_write 13.81, delay_read 15.67,
-delay_erase 15.85 ns at ss_hot, delay_mismatch 12.76 ns and delay_3sigma
-12.77 ns at tt, against 18 ns), write_power 51.99 uW (52), static_power
+The goals met are the delays (delay_write 13.85, delay_read 15.67,
+delay_erase 15.85 ns at ss_hot, delay_mismatch 12.81 ns and delay_3sigma
+12.81 ns at tt, against 18 ns), write_power 51.99 uW (52), static_power
 5.21 nW (8), gate_stress 4.963 V at ff_hot (5.0) and driver.area_um2
 1,486.1 um2 (2,000). Among the rows met: model_delay 11.62 % (ss_hot),
 pull_path 1429.8 Ohm (ss_hot), rail_delay 15.84 ns (ss_hot), bank_share
@@ -72,9 +72,10 @@ The crossing table `doc/crossings.rst` comes from `make crossings` on
 on the same commit. The circuits and layout of 1557158 are those of c08ceab,
 but its benches still passed the clock to the sequencer through a bridge
 with two thresholds, which shortened the mode changes. The bit-sliced
-sequence comes from `make sequence` on c08ceab. The datasheet's mode-change
-times (0.77 us among idle, write and read, 1.85 us into or out of erase)
-come from this run.
+sequence comes from `make sequence` on c08ceab. The circuits of f91f139 are
+those of c08ceab, and its layout differs only by the moves of design notes
+6.17. The datasheet's mode-change times (0.77 us among idle, write and read,
+1.85 us into or out of erase) come from the sign-off run of f91f139.
 
 ## 2. Layout
 
@@ -90,13 +91,16 @@ each with its own guard ring. The nets that the rows of a bank share run on
 metal 3 from edge to edge at fixed places, strobe enters at the left edge and
 WL leaves at the right. Each matched group is drawn on one centroid between
 end dummies, and no net runs beside its complement. Three abutted rows pass
-Magic's full rules and the kit's KLayout deck. A bank of 64 rows still needs
-metal 5 straps over the rows for VTOP, VBOT and HVGND, because one metal 3
-bus is about 90 Ohm across the bank, and that item stands in the pending
-list. Every bench that holds the driver simulates it from its extracted
-netlist. The bank parts (rail_select, rail_switch and protect_bias) are not
-drawn and stay schematics. `doc/driver_layout.png` shows the layout, plotted
-by `scripts/plot_layout.py` from the GDS that `make layout` writes.
+Magic's full rules and the kit's KLayout manufacturing deck. Every 1.8 V
+diffusion and tap lies at least 0.185 um from the thick-oxide implant that
+Magic writes around the 5 V devices, against the 0.18 um of diff/tap.23, which
+neither of those decks checks in full (design notes, 6.17). A bank of 64 rows
+still needs metal 5 straps over the rows for VTOP, VBOT and HVGND, because one
+metal 3 bus is about 90 Ohm across the bank, and that item stands in the
+pending list. Every bench that holds the driver simulates it from its
+extracted netlist. The bank parts (rail_select, rail_switch and protect_bias)
+are not drawn and stay schematics. `doc/driver_layout.png` shows the layout,
+plotted by `scripts/plot_layout.py` from the GDS that `make layout` writes.
 
 ![Driver layout](doc/driver_layout.png)
 
