@@ -1669,16 +1669,15 @@ work, workb (neg)   1.29 fF      1.36 fF
 Each row cell is checked alone by the flow, so an array of three rows was
 assembled from the cell's own GDS, as a bank instances it, and checked with
 Magic's full rules and the kit's KLayout manufacturing deck on one thread.
-Magic found no
-error. KLayout found 32 items on the 15.0 um row of 1f26a47 and 36 on the
-first drawing at 12.0 um, before eb7791d, all where two rows meet: nsdm and
-psdm spacing (0.38 um) and hvi spacing (0.7 um). The tap strips along the
-row edges stopped 0.18 to 0.33 um short of the edge, so the implant and
-thick-oxide layers that Magic writes around them left gaps of 0.11 to 0.29
-um to the next row's. Every tap strip and tap column at a row edge now runs
-to the edge, with its local interconnect and metal 1, and merges with the
-next row's. The n-wells around n-tap strips at an edge reach past it like
-the deep n-well ring.
+Magic found no error. KLayout found 32 items on the 15.0 um row of 1f26a47 and
+36 on the first drawing at 12.0 um, before eb7791d, all where two rows meet:
+nsdm and psdm spacing (0.38 um) and hvi spacing (0.7 um). The tap strips along
+the row edges stopped 0.18 to 0.33 um short of the edge, so the implant and
+thick-oxide layers that Magic writes around them left gaps of 0.11 to 0.29 um
+to the next row's. Every tap strip and tap column at a row edge now runs to
+the edge, with its local interconnect and metal 1, and merges with the next
+row's. The n-wells around n-tap strips at an edge reach past it like the deep
+n-well ring.
 
 After the wells of 6.13 were cut short, 12 hvi items appeared (8ef39ef)
 where the shifter_neg VDD n-well and the VTOP n-well reached 0.4 um into the

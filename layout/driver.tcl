@@ -203,9 +203,9 @@ set pieces {
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
 #
-# The 1.8 V diffusion and taps of both input gates end 0.4 um short of the
-# HVGND tap columns beside them. Magic grows the thick-oxide implant of such
-# a narrow column to 0.84 um, 0.215 um past the tap, and diff/tap.23 keeps
+# The 1.8 V diffusion and taps of both input gates end at least 0.4 um short
+# of the HVGND tap columns beside them. Magic grows the thick-oxide implant of
+# such a narrow column to 0.84 um, 0.215 um past the tap, and diff/tap.23 keeps
 # 1.8 V diffusion 0.18 um from it, which Magic's rules and the manufacturing
 # deck do not check against a tap.
 
