@@ -8,7 +8,7 @@ JOBS    ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps rtl layout sim curves datasheet test unit signoff crossings sequence sweeps clean
+.PHONY: all deps rtl layout full_drc sim curves datasheet test unit signoff crossings sequence sweeps clean
 
 all: rtl
 
@@ -33,6 +33,12 @@ layout:
 	rm -f build/layout/driver.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/driver.tcl < /dev/null
 	test -s build/layout/driver.gds
+
+# The kit's full KLayout deck with its front-end rules on, on the row and on
+# three abutted rows. Its high-voltage diffusion and tap rules (hvdifftap) are
+# checked by neither the manufacturing deck nor Magic's rules in full.
+full_drc: deps layout
+	$(PYTHON) scripts/full_drc.py build/layout/driver.gds build/full_drc
 
 # ---------------------------------------------------------------- main job
 # Whole macro through every mode at typical, WL at each step and a PNG under
@@ -76,7 +82,7 @@ signoff: rtl layout
 	    $(SIGNOFF) run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
-test: unit signoff
+test: unit full_drc signoff
 
 # ---------------------------------------------------------------- crossings
 # Block benches at the crossings of the specification's ranges, outside CI.

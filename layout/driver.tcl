@@ -13,9 +13,10 @@ set um_per_unit [cif scale out]
 # -----------------------------------------------------------------------------
 # Rows abut at y = 0 and y = pitch. Shared nets run as metal 3 buses from edge
 # to edge at the same x. The deep n-well, its ring, the VPP stripe and the tap
-# strips at both edges continue into the next row, and the ring's n-well and
-# the 1.8 V n-wells reach 0.4 um past the edge to enclose their taps. The other
-# n-wells end above their devices, inside the row.
+# strips at both edges continue into the next row. The VPP stripe and the
+# 1.8 V n-wells reach 0.4 um past the edge to enclose their taps, the deep
+# n-well 0.29 um and its ring's n-well 0.69 um. The other n-wells end above
+# their devices, inside the row.
 
 set pitch 12.0
 
@@ -160,10 +161,10 @@ set pieces {
         {< neg_reset neg_reset neg_set neg_set neg_set neg_set neg_reset neg_reset >}
         {VNN VNN neg_latchb VNN neg_latch VNN neg_latch VNN neg_latchb VNN VNN}
 
-    neg_hold_s   nfet_g5v0d10v5  2.5   1.6   64.105  1.8
+    neg_hold_s   nfet_g5v0d10v5  2.5   1.6   64.495  1.8
         {neg_dset}
         {HVGND HVGND}
-    neg_hold_r   nfet_g5v0d10v5  2.5   1.6   64.105  6.3
+    neg_hold_r   nfet_g5v0d10v5  2.5   1.6   64.495  6.3
         {neg_dreset}
         {HVGND HVGND}
 
@@ -203,21 +204,26 @@ set pieces {
 # ring is the VPP stripe on the left, a stripe on the right and two bands at
 # the row edges, which the VPP n-taps strap.
 #
+# The ring lies 1.03 um inside the deep n-well's edge (nwell.5a), and p-taps
+# and 5 V n-diffusion keep 0.43 um from it (hvdifftap.18, .20, .24). The deep
+# n-well therefore reaches past each row edge, where it merges with the next
+# row's, and the VBOT p-tap ring has no column beside the divider.
+#
 # The 1.8 V diffusion and taps of both input gates end at least 0.4 um short
 # of the HVGND tap columns beside them. Magic grows the thick-oxide implant of
 # such a narrow column to 0.84 um, 0.215 um past the tap, and diff/tap.23 keeps
 # 1.8 V diffusion 0.18 um from it, which Magic's rules and the manufacturing
 # deck do not check against a tap.
 
-set deep_nwell {32.55 0.00 63.22 12.00}
+set deep_nwell {32.25 -0.29 63.52 12.29}
 
 set wells {
     nwell   0.4   -0.4     6.21   6.59
-    nwell  24.31  -0.4    33.58  12.4
-    nwell  32.15  -0.4    63.62   1.03
-    nwell  32.15  10.97   63.62  12.4
-    nwell  42.01  -0.4    43.01  12.4
-    nwell  62.19  -0.4    63.62  12.4
+    nwell  24.31  -0.4    33.28  12.4
+    nwell  31.85  -0.69   63.92   0.74
+    nwell  31.85  11.26   63.92  12.69
+    nwell  41.87  -0.4    42.71  12.4
+    nwell  62.49  -0.4    63.92  12.4
     nwell  68.12   0.22   82.15   9.35
     nwell  84.3   -0.4    90.15   8.59
     nwell  95.51   0.22  115.8    8.99
@@ -241,18 +247,17 @@ set taps {
     ntap     VPP     24.64  11.59   63.29  12.00
 
     ptap     VBOT    33.71   1.17   34.12  10.83
-    ptap     VBOT    41.47   1.17   41.88  10.83
-    ptap     VBOT    33.71   1.17   41.88   1.58
-    ptap     VBOT    33.71  10.42   41.88  10.83
+    ptap     VBOT    33.71   1.17   41.44   1.58
+    ptap     VBOT    33.71  10.42   41.44  10.83
 
     ptap     VNN     43.14   1.17   43.55  10.83
     ptap     VNN     61.65   1.17   62.06  10.83
     ptap     VNN     43.14   1.17   62.06   1.58
     ptap     VNN     43.14  10.42   62.06  10.83
 
-    ptap     HVGND   64.05   0.00   67.22   0.41
-    ptap     HVGND   64.05  11.59   67.22  12.00
-    ptap     HVGND   66.81   0.00   67.22  12.00
+    ptap     HVGND   64.44   0.00   67.37   0.41
+    ptap     HVGND   64.44  11.59   67.37  12.00
+    ptap     HVGND   66.9    0.00   67.37  12.00
 
     ntap     VDD     68.45   0.55   68.86   9.00
     ntap     VDD     81.4    0.55   81.81   9.00
@@ -356,10 +361,10 @@ set tracks {
     neg_set     10.15   49.1     50.5
     neg_reset   10.15   52.95    59.95
 
-    HVGND        2.75   64.1     67.2
-    neg_dset     4.65   63.8     65.05
-    HVGND        7.35   64.1     83.12
-    neg_dreset   9.2    65.05    66.9
+    HVGND        2.75   64.49    67.35
+    neg_dset     4.65   63.8     65.44
+    HVGND        7.35   64.49    83.12
+    neg_dreset   9.2    65.44    66.9
 
     VDD          2.75   68.55    77.175
     neg_work     4.4    70.46    93.7
