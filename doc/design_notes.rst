@@ -1687,9 +1687,9 @@ column beside the shifter_neg VDD n-well, whose thick-oxide layers were
 0.315 um apart. Magic bridges such a gap inside a cell, and the bridge ends
 in a sliver at the row edge. The VDD domain and everything to its right
 moved 0.4 um to the right, so the two are more than 0.7 um apart and no
-bridge is drawn. Three rows of 59f0daa pass both decks with no error. The
-spacing of 1.8 V diffusion to the thick-oxide implant, which neither deck
-checks in full, is given in 6.17.
+bridge is drawn. Three rows of 581a8c9 pass both decks with no error. The
+spacings to the thick-oxide implant and to the 5 V n-well, which neither deck
+checks in full, are given in 6.17.
 
 6.13 Wiring attempt 1: well outlines
 ------------------------------------
@@ -1772,37 +1772,61 @@ routing removes.
 6.16 HVI feedback when the GDS is written
 -----------------------------------------
 
-Magic writes the GDS with seven feedback entries, each "CIF error in cell
+Magic writes the GDS with five feedback entries, each "CIF error in cell
 driver, layer HVI: parent and child disagree on CIF", where the thick-oxide
 layer of a device cell and of the top cell overlap and their grown shapes
 differ. The entries do not stop the script, and the GDS that it writes passes
 Magic's rules and the kit's KLayout manufacturing deck in the sign-off run of
-.ci/run on 0a94717, and three abutted rows pass both decks (6.12). The layers
+.ci/run on 581a8c9, and three abutted rows pass both decks (6.12). The layers
 have not been changed for it.
 
-6.17 1.8 V diffusion beside the thick-oxide implant
----------------------------------------------------
+6.17 Diffusion and taps beside the high-voltage layers
+------------------------------------------------------
 
 Magic writes the thick-oxide implant 0.185 um around every 5 V diffusion and
 tap, and widens a piece narrower than 0.84 um to that width about its centre,
 so beside a 0.41 um tap column it reaches 0.215 um past the tap. Diff/tap.23
-keeps 1.8 V diffusion and taps 0.18 um from the implant. Magic's rules check
-it only between 1.8 V and 5 V diffusion of one type (0.36 um), and the kit's
-KLayout manufacturing deck, which signoff runs, does not check it. A 1.8 V
-strip at the 0.27 um diffusion spacing from a 5 V tap therefore passes both
-and lies 0.055 to 0.085 um from the implant. The kit's full KLayout deck,
-with its front-end rules switched on, reports it as hvdifftap.23.
+keeps 1.8 V diffusion and taps 0.18 um from the implant (hvdifftap.23 in the
+kit's full KLayout deck), and Magic's rules check it only between 1.8 V and
+5 V diffusion of one type (0.36 um). The 1.8 V diffusion and taps of both
+input gates end at least 0.4 um from the HVGND tap columns beside them. At
+the shifter_pos gate the input NMOS and the right side of the VDD n-well sit
+as far left as the 0.34 um spacing of n-diffusion to n-well allows, and the
+nearest 1.8 V diffusion is 0.185 um from the implant.
 
-The 1.8 V diffusion and taps of both input gates end at least 0.4 um from
-the HVGND tap columns beside them. At the shifter_pos gate the input NMOS and
-the right side of the VDD n-well sit as far left as the 0.34 um spacing of
-n-diffusion to n-well allows. The nearest 1.8 V diffusion is 0.185 um from
-the implant, and the full deck reports no hvdifftap.23 item on the row or on
-three abutted rows (GDS of bd16cc6, one thread). Magic's full rules and the
-manufacturing deck pass the three rows, and the row extracts 500.35 fF of
-wiring (sign-off run of .ci/run on f91f139). The full deck reports 74 items
-of other rules on the row (56 hvpoly.14, 8 hvdifftap.20, 2 hvdifftap.18,
-2 hvdifftap.24 and 6 m4.5ab), which have not been examined.
+The ring of the deep n-well is a 5 V n-well at VPP, and its junctions with
+the VBOT and VNN p-wells carry up to 9.45 V in erase at ff_hot. The kit's
+rules keep p-taps 0.43 um from such a well (hvdifftap.20) and 5 V n-diffusion
+0.43 um from it (hvdifftap.18 and .24). Magic's rules check only 0.13 um from
+a p-tap to n-well, 0.76 um from 5 V diffusion inside an n-well to a p-tap and
+0.34 um from n-diffusion to n-well, which a p-tap 0.13 um from the well
+passes. The ring must lie 1.03 um inside the deep n-well's edge (nwell.5a).
+The deep n-well therefore reaches 0.29 um past each row edge, where it merges
+with the next row's, and its sides lie 0.3 um further out, so the ring ends
+0.43 um from the p-tap rings and still encloses the VPP n-taps by 0.33 um.
+Tap columns on both sides of the n-well divider would need 0.44 um more than
+the two p-wells leave. The VBOT ring has no column beside the divider and
+keeps its taps on the other three sides, within 7 um of MNE. The holds and
+the HVGND taps beside them sit 0.39 um further right. The drawn extent is
+116.1 x 13.38 um (1,552.9 um2), while the row repeats at 12.0 um, and the row
+extracts 504.25 fF of wiring (sign-off run of .ci/run on 581a8c9).
+
+The kit's KLayout manufacturing deck, which signoff runs, has no hvdifftap
+rule. `make full_drc`, part of `make test`, runs the kit's full KLayout deck
+with its front-end rules on and one thread, on the row and on three rows
+abutted at 12.0 um, and fails on any hvdifftap item. On 581a8c9 it reports no
+hvdifftap item, and 56 hvpoly.14 and 6 m4.5ab items on the row and the same
+62 on three rows. Neither is a fault. The kit's rule hvpoly.14 reads "(poly
+and diff) cannot straddle Hvi", and the deck flags every poly piece that
+crosses the implant's edge. The 56 pieces are gates of 5 V devices whose
+contact heads reach past the implant, which Magic writes around the
+diffusion, and no gate (poly over diffusion) and no diffusion crosses that
+edge on the row or on three rows. The m4.5ab items are edge pairs at zero
+distance inside one metal 4 shape, where a finger joins a MIM bottom plate,
+because the full deck sizes metal 4 down and up by 1.5 um to find wide metal
+without clipping the result to metal 4. The manufacturing deck clips it, and
+with its front-end and back-end rules on it reports nothing on the row or on
+three rows.
 
 7. Model
 ========

@@ -291,11 +291,11 @@ the design and what covers it.
      - The drawn driver is nine times the area of its devices (15,770 um2)
        and its wiring nearly doubles the delay. The cell cannot tile.
      - serious
-     - Redrawn as a row 116.1 um long at a 12.0 um pitch (1,486.1 um2
+     - Redrawn as a row 116.1 um long at a 12.0 um pitch (1,552.9 um2
        drawn) with wells as stripes, shared nets on metal 3 buses from edge
        to edge, local routes on metal 1 and 2 and the MIM plates over the
        devices (design notes, 6.7 and 6.11). Wiring fell from 1,133 to
-       500 fF, short of the 400 fF goal after three attempts (6.13 to
+       504 fF, short of the 400 fF goal after three attempts (6.13 to
        6.15), which stands in the pending list.
      - driver.area_um2 and driver.wiring_fF of signoff/driver.toml, the
        delay, power and stress rows on the extraction
@@ -395,8 +395,9 @@ the plan itself are listed first.
      - An n-well on HVGND forward-biases when QN or latch is lifted as VNN
        returns (design notes, 1.11).
 
-The findings of that reading (N1 and N2), and one from a later comparison
-of the bank benches with the sequencer's RTL (N3), are given below.
+The findings of that reading (N1 and N2), one from a later comparison of
+the bank benches with the sequencer's RTL (N3) and one from the kit's full
+KLayout deck (N4), are given below.
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +434,12 @@ of the bank benches with the sequencer's RTL (N3), are given below.
      - One bridge threshold. Datasheet Sections 7 and 9 state what the bank
        figures leave out.
      - datasheet change table, reading
+   * - N4
+     - P-taps and 5 V n-diffusion lay 0.13 and 0.34 um from the deep
+       n-well's ring, against 0.43 um.
+     - serious
+     - Deep n-well past the row edges, holds moved (design notes, 6.17).
+     - ``make full_drc``
 
 The reading found the QN park order, the VDD n-well of the shifter_neg
 latch (about 1.5 V of threshold at ss_cold against 4.275 V of drive), the x

@@ -209,6 +209,10 @@ set pieces {
 # n-well therefore reaches past each row edge, where it merges with the next
 # row's, and the VBOT p-tap ring has no column beside the divider.
 #
+# The HVGND column beside the holds is 0.47 um wide, so that its thick-oxide
+# layer ends flush with that of the tap bands. Magic widens the layer of a
+# narrower column past the bands, and the step leaves a notch between rows.
+#
 # The 1.8 V diffusion and taps of both input gates end at least 0.4 um short
 # of the HVGND tap columns beside them. Magic grows the thick-oxide implant of
 # such a narrow column to 0.84 um, 0.215 um past the tap, and diff/tap.23 keeps

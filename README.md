@@ -33,32 +33,33 @@ electrical table, curves, rails and design choices.
 ## 1. Results
 
 The results come from one whole run of `.ci/run` in a clean clone of commit
-f91f139 with an empty HOME (46 minutes on 8 cores; 195 unit tests passed).
-`signoff/driver.toml` ended SIGNOFF OPEN: DRC, LVS, extraction and
-driver_delay passed, the area goal was met and the wiring goal missed, and
-two of three planted faults were caught. `signoff/wordline.toml` ended
-SIGNOFF OPEN: 37 of 38 rows and all 8 goals met, and all four planted faults
-caught. Only a last line of SIGNOFF PASS is signed off. Every row with its
-limit, worst figure, corner and source is in the datasheet's electrical
-table (doc/tables/electrical.rst, written by `make datasheet` from that
-run). The misses, each in `signoff/pending`, are given below.
+581a8c9 with an empty HOME (31 minutes on 8 cores; 204 unit tests passed, and
+`make full_drc` found no hvdifftap item). `signoff/driver.toml` ended SIGNOFF
+OPEN: DRC, LVS, extraction and driver_delay passed, the area goal was met and
+the wiring goal missed, and two of three planted faults were caught.
+`signoff/wordline.toml` ended SIGNOFF OPEN: 37 of 38 rows and all 8 goals met,
+and all four planted faults caught. Only a last line of SIGNOFF PASS is signed
+off. Every row with its limit, worst figure, corner and source is in the
+datasheet's electrical table (doc/tables/electrical.rst, written by
+`make datasheet` from that run). The misses, each in `signoff/pending`, are
+given below.
 
 | Item | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | junction_bias (project row) | 0.3 V | 0.483 V | ss_cold (0.352 V ss_hot, 0.313 V ff_hot, 0.412 V tt) | missed after three recorded attempts at the last cause, pending |
-| goal driver.wiring_fF | 400 fF | 500.35 fF | extraction | missed after three recorded attempts, pending |
+| goal driver.wiring_fF | 400 fF | 504.25 fF | extraction | missed after three recorded attempts, pending |
 | fault dnwell_untied on lvs | caught | not caught | LVS | pending, 'tool:'; dnwell_untied_nets catches it on the row extra_nets |
 | bank_bus_straps | metal 5 straps | not built | bank | pending |
 | nfet_01v8 gate-source, drain-source | 1.95 V model range | 2.146 V, 2.201 V | ff_hot (2.027 V drain-source at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
 | pfet_01v8 gate-source, drain-source | 1.95 V model range | 2.253 V, 2.114 V | ff_hot (2.045 V and 1.958 V at tt) | outside range, pending as devices_1v8_range (design notes, 9.5) |
 | pfet_01v8_hvt of the kit's standard cells | 1.95 V model range | 2.023 V, 2.028 V | ff_hot, where VDD is 1.98 V | outside range, pending as devices_1v8_range (design notes, 9.5) |
 
-The goals met are the delays (delay_write 13.85, delay_read 15.67,
-delay_erase 15.85 ns at ss_hot, delay_mismatch 12.81 ns and delay_3sigma
-12.81 ns at tt, against 18 ns), write_power 51.99 uW (52), static_power
-5.21 nW (8), gate_stress 4.963 V at ff_hot (5.0) and driver.area_um2
-1,486.1 um2 (2,000). Among the rows met: model_delay 11.62 % (ss_hot),
-pull_path 1429.8 Ohm (ss_hot), rail_delay 15.84 ns (ss_hot), bank_share
+The goals met are the delays (delay_write 13.81, delay_read 15.67,
+delay_erase 15.86 ns at ss_hot, delay_mismatch 12.78 ns and delay_3sigma
+12.78 ns at tt, against 18 ns), write_power 51.98 uW (52), static_power
+5.20 nW (8), gate_stress 4.963 V at ff_hot (5.0) and driver.area_um2
+1,552.9 um2 (2,000). Among the rows met: model_delay 11.83 % (ss_hot),
+pull_path 1429.8 Ohm (ss_hot), rail_delay 15.85 ns (ss_hot), bank_share
 2.92 nW (tt, 85 C), drain_stress 8.03 V (ff_hot). Every MIM capacitor stays
 within its 5 V range, the closest at 4.963 V (ff_hot). The planted faults
 sequencer_early_park, mpw_third (pull_path 2739.6 Ohm at ss_hot),
@@ -72,35 +73,39 @@ The crossing table `doc/crossings.rst` comes from `make crossings` on
 on the same commit. The circuits and layout of 1557158 are those of c08ceab,
 but its benches still passed the clock to the sequencer through a bridge
 with two thresholds, which shortened the mode changes. The bit-sliced
-sequence comes from `make sequence` on c08ceab. The circuits of f91f139 are
+sequence comes from `make sequence` on c08ceab. The circuits of 581a8c9 are
 those of c08ceab, and its layout differs only by the moves of design notes
 6.17. The datasheet's mode-change times (0.77 us among idle, write and read,
-1.85 us into or out of erase) come from the sign-off run of f91f139.
+1.85 us into or out of erase) come from the sign-off run of 581a8c9.
 
 ## 2. Layout
 
 One driver row (shifter_pos, shifter_neg and output_stage) is drawn by
 `layout/driver.tcl` from the kit's device generators as a row of a bank,
-116.1 um long at a pitch of 12.0 um (1,486.1 um2 drawn, because the n-well
-of the deep n-well's ring and the VPP stripe reach 0.4 um into the next row).
-The negative domain sits in one deep n-well at VPP, which holds the VBOT
-p-well of MNE and MNWI and the VNN p-well of shifter_neg, split by an n-well
-divider. The deep n-well, its ring and the tap strips at both row edges
-continue into the next row, and the other n-wells end above their devices,
-each with its own guard ring. The nets that the rows of a bank share run on
-metal 3 from edge to edge at fixed places, strobe enters at the left edge and
-WL leaves at the right. Each matched group is drawn on one centroid between
-end dummies, and no net runs beside its complement. Three abutted rows pass
-Magic's full rules and the kit's KLayout manufacturing deck. Every 1.8 V
-diffusion and tap lies at least 0.185 um from the thick-oxide implant that
-Magic writes around the 5 V devices, against the 0.18 um of diff/tap.23, which
-neither of those decks checks in full (design notes, 6.17). A bank of 64 rows
-still needs metal 5 straps over the rows for VTOP, VBOT and HVGND, because one
-metal 3 bus is about 90 Ohm across the bank, and that item stands in the
-pending list. Every bench that holds the driver simulates it from its
-extracted netlist. The bank parts (rail_select, rail_switch and protect_bias)
-are not drawn and stay schematics. `doc/driver_layout.png` shows the layout,
-plotted by `scripts/plot_layout.py` from the GDS that `make layout` writes.
+116.1 um long at a pitch of 12.0 um (1,552.9 um2 drawn, because the deep
+n-well reaches 0.29 um and its ring's n-well 0.69 um into the next row). The
+negative domain sits in one deep n-well at VPP, which holds the VBOT p-well of
+MNE and MNWI and the VNN p-well of shifter_neg, split by an n-well divider.
+The deep n-well, its ring and the tap strips at both row edges continue into
+the next row, and the other n-wells end above their devices, each with its own
+guard ring. The nets that the rows of a bank share run on metal 3 from edge to
+edge at fixed places, strobe enters at the left edge and WL leaves at the
+right. Each matched group is drawn on one centroid between end dummies, and no
+net runs beside its complement. Three abutted rows pass Magic's full rules and
+the kit's KLayout manufacturing deck. Neither deck checks the kit's spacings
+to the high-voltage layers in full, so `make test` also runs the kit's full
+KLayout deck with its front-end rules on, on the row and on three abutted rows
+(`make full_drc`), and fails on any hvdifftap item. In the sign-off run of
+.ci/run on 581a8c9 it found none. Every 1.8 V diffusion and tap lies at least
+0.185 um from the thick-oxide implant (the rule is 0.18 um), and every p-tap
+and 5 V n-diffusion at least 0.43 um from the 5 V n-well ring of the deep
+n-well (design notes, 6.17). A bank of 64 rows still needs metal 5 straps over
+the rows for VTOP, VBOT and HVGND, because one metal 3 bus is about 90 Ohm
+across the bank, and that item stands in the pending list. Every bench that
+holds the driver simulates it from its extracted netlist. The bank parts
+(rail_select, rail_switch and protect_bias) are not drawn and stay schematics.
+`doc/driver_layout.png` shows the layout, plotted by `scripts/plot_layout.py`
+from the GDS that `make layout` writes.
 
 ![Driver layout](doc/driver_layout.png)
 
@@ -144,7 +149,7 @@ commands set up and use a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | draws the driver, runs the whole macro through every mode change at typical, prints WL at each step and writes `build/sim/function_tt.png` |
-| `make test` | the product's own tests (pytest), then draws the driver and runs `signoff run` on every configuration in `signoff/` |
+| `make test` | the product's own tests (pytest), then draws the driver, runs the kit's full KLayout deck on it (`make full_drc`) and runs `signoff run` on every configuration in `signoff/` |
 
 `.ci/run` installs the Python packages in `requirements.txt` and any missing
 Debian packages, prints the open items of `signoff/pending`, then calls
@@ -154,6 +159,7 @@ of CI.
 | Command | What it does |
 |---|---|
 | `make layout` | draws the driver with Magic into `build/layout/driver.gds` |
+| `make full_drc` | the kit's full KLayout deck with its front-end rules on the driver and on three abutted rows, failing on any hvdifftap item |
 | `make crossings` | the block benches and the edges bench at the crossings of the specification's ranges, outside CI, and writes `doc/crossings.rst` |
 | `make sequence` | the model bench at tt, then the thousand-operation bit-sliced sequence on the model, and writes `doc/sequence.rst` and `doc/sequence.png` |
 | `make sweeps` | delay against row capacitance and rows switching at tt, model beside transistors, and writes `doc/delay_load.png` and `doc/delay_rows.png` |
@@ -176,5 +182,5 @@ of CI.
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `tb/` | self-checking testbench and reset test of the sequencer |
 | `flow/` | OpenROAD (ORFS) settings and constraints of the sequencer |
-| `scripts/` | sequencer bench and flow scripts, the crossing and datasheet tables and the plots |
+| `scripts/` | sequencer bench and flow scripts, the kit's full KLayout deck on the driver, the crossing and datasheet tables and the plots |
 | `doc/` | the datasheet, design review record, design notes, the crossing and sequence tables, and the plots |
