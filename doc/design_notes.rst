@@ -1814,7 +1814,8 @@ extracts 504.25 fF of wiring (sign-off run of .ci/run on 581a8c9).
 The kit's KLayout manufacturing deck, which signoff runs, has no hvdifftap
 rule. `make full_drc`, part of `make test`, runs the kit's full KLayout deck
 with its front-end rules on and one thread, on the row and on three rows
-abutted at 12.0 um, and fails on any hvdifftap item. On 581a8c9 it reports no
+abutted at 12.0 um, and fails on any hvdifftap item and on a report that
+holds no hvdifftap rule. On 581a8c9 it reports no
 hvdifftap item, and 56 hvpoly.14 and 6 m4.5ab items on the row and the same
 62 on three rows. Neither is a fault. The kit's rule hvpoly.14 reads "(poly
 and diff) cannot straddle Hvi", and the deck flags every poly piece that

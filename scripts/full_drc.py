@@ -108,8 +108,11 @@ def main():
             listed = ", ".join(f"{rule} {number}" for rule, number in sorted(found.items()))
             print(f"full_drc: {name}: {sum(found.values())} items"
                   + (f" ({listed})" if listed else ""))
-            for rule, number in failing(counts, GATED).items():
-                misses.append(f"{name} {rule} {number}")
+            try:
+                gated = failing(counts, GATED)
+            except DrcReportError as error:
+                sys.exit(f"full_drc: {report}: {error}")
+            misses += [f"{name} {rule} {number}" for rule, number in gated.items()]
 
     if misses:
         sys.exit("full_drc: FAIL " + ", ".join(misses))

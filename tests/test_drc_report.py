@@ -35,7 +35,12 @@ def test_items_counted_per_rule():
 def test_only_gated_rules_with_items_fail():
     counts = item_counts(case("report.lyrdb"))
     assert failing(counts, "hvdifftap") == {"hvdifftap.20": 2}
-    assert failing(counts, "m4") == {}
+    assert failing(counts, "hvdifftap.18") == {}
+
+
+def test_gated_rules_absent_from_report_fail():
+    with pytest.raises(DrcReportError):
+        failing(item_counts(case("report.lyrdb")), "m4")
 
 
 # Unreadable reports

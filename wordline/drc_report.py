@@ -42,5 +42,8 @@ def item_counts(path):
 
 def failing(counts, prefix):
     """Rules under prefix that hold items, with their counts."""
+    # A report without the rules means that they did not run, not that they passed.
+    if not any(rule.startswith(prefix) for rule in counts):
+        raise DrcReportError(f"the report holds no rule {prefix}")
     return {rule: number for rule, number in sorted(counts.items())
             if rule.startswith(prefix) and number > 0}
