@@ -1777,7 +1777,7 @@ driver, layer HVI: parent and child disagree on CIF", where the thick-oxide
 layer of a device cell and of the top cell overlap and their grown shapes
 differ. The entries do not stop the script, and the GDS that it writes passes
 Magic's rules and the kit's KLayout manufacturing deck in the sign-off run of
-.ci/run on 581a8c9, and three abutted rows pass both decks (6.12). The layers
+.ci/run on 70483ed, and three abutted rows pass both decks (6.12). The layers
 have not been changed for it.
 
 6.17 Diffusion and taps beside the high-voltage layers
@@ -1809,25 +1809,24 @@ the two p-wells leave. The VBOT ring has no column beside the divider and
 keeps its taps on the other three sides, within 7 um of MNE. The holds and
 the HVGND taps beside them sit 0.39 um further right. The drawn extent is
 116.1 x 13.38 um (1,552.9 um2), while the row repeats at 12.0 um, and the row
-extracts 504.25 fF of wiring (sign-off run of .ci/run on 581a8c9).
+extracts 504.25 fF of wiring (sign-off run of .ci/run on 70483ed).
 
 The kit's KLayout manufacturing deck, which signoff runs, has no hvdifftap
 rule. `make full_drc`, part of `make test`, runs the kit's full KLayout deck
 with its front-end rules on and one thread, on the row and on three rows
 abutted at 12.0 um, and fails on any hvdifftap item and on a report that
-holds no hvdifftap rule. On 581a8c9 it reports no
-hvdifftap item, and 56 hvpoly.14 and 6 m4.5ab items on the row and the same
-62 on three rows. Neither is a fault. The kit's rule hvpoly.14 reads "(poly
-and diff) cannot straddle Hvi", and the deck flags every poly piece that
-crosses the implant's edge. The 56 pieces are gates of 5 V devices whose
-contact heads reach past the implant, which Magic writes around the
-diffusion, and no gate (poly over diffusion) and no diffusion crosses that
-edge on the row or on three rows. The m4.5ab items are edge pairs at zero
-distance inside one metal 4 shape, where a finger joins a MIM bottom plate,
-because the full deck sizes metal 4 down and up by 1.5 um to find wide metal
-without clipping the result to metal 4. The manufacturing deck clips it, and
-with its front-end and back-end rules on it reports nothing on the row or on
-three rows.
+holds no hvdifftap rule. On 70483ed it reports no hvdifftap item, and 56
+hvpoly.14 and 6 m4.5ab items on the row and the same 62 on three rows.
+Neither is a fault. The kit's rule hvpoly.14 reads "(poly and diff) cannot
+straddle Hvi", and the deck flags every poly piece that crosses the implant's
+edge. The 56 pieces are gates of 5 V devices whose contact heads reach past
+the implant, which Magic writes around the diffusion, and no gate (poly over
+diffusion) and no diffusion crosses that edge on the row or on three rows.
+The m4.5ab items are edge pairs at zero distance inside one metal 4 shape,
+where a finger joins a MIM bottom plate, because the full deck sizes metal 4
+down and up by 1.5 um to find wide metal without clipping the result to
+metal 4. The manufacturing deck clips it, and with its front-end and back-end
+rules on it reports nothing on the row or on three rows.
 
 7. Model
 ========

@@ -33,7 +33,7 @@ electrical table, curves, rails and design choices.
 ## 1. Results
 
 The results come from one whole run of `.ci/run` in a clean clone of commit
-581a8c9 with an empty HOME (31 minutes on 8 cores; 204 unit tests passed, and
+70483ed with an empty HOME (30 minutes on 8 cores; 205 unit tests passed, and
 `make full_drc` found no hvdifftap item). `signoff/driver.toml` ended SIGNOFF
 OPEN: DRC, LVS, extraction and driver_delay passed, the area goal was met and
 the wiring goal missed, and two of three planted faults were caught.
@@ -73,10 +73,10 @@ The crossing table `doc/crossings.rst` comes from `make crossings` on
 on the same commit. The circuits and layout of 1557158 are those of c08ceab,
 but its benches still passed the clock to the sequencer through a bridge
 with two thresholds, which shortened the mode changes. The bit-sliced
-sequence comes from `make sequence` on c08ceab. The circuits of 581a8c9 are
+sequence comes from `make sequence` on c08ceab. The circuits of 70483ed are
 those of c08ceab, and its layout differs only by the moves of design notes
 6.17. The datasheet's mode-change times (0.77 us among idle, write and read,
-1.85 us into or out of erase) come from the sign-off run of 581a8c9.
+1.85 us into or out of erase) come from the sign-off run of 70483ed.
 
 ## 2. Layout
 
@@ -96,7 +96,7 @@ the kit's KLayout manufacturing deck. Neither deck checks the kit's spacings
 to the high-voltage layers in full, so `make test` also runs the kit's full
 KLayout deck with its front-end rules on, on the row and on three abutted rows
 (`make full_drc`), and fails on any hvdifftap item. In the sign-off run of
-.ci/run on 581a8c9 it found none. Every 1.8 V diffusion and tap lies at least
+.ci/run on 70483ed it found none. Every 1.8 V diffusion and tap lies at least
 0.185 um from the thick-oxide implant (the rule is 0.18 um), and every p-tap
 and 5 V n-diffusion at least 0.43 um from the 5 V n-well ring of the deep
 n-well (design notes, 6.17). A bank of 64 rows still needs metal 5 straps over
